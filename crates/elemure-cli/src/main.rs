@@ -1,0 +1,119 @@
+//! The elemure command
+
+use std::env;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use elemure::emit;
+use elemure::library;
+use elemure::lint;
+use elemure::tech::Tech;
+
+const USAGE: &str = "usage:
+  elemure build [--out FOLDER] [--kit KIT]      write every view of every cell (default build/, ihp-sg13g2)
+  elemure lint NETLIST [--top CELL] [--min N]   check the floating gates of a SPICE netlist";
+
+fn main() -> ExitCode {
+    let arguments: Vec<String> = env::args().skip(1).collect();
+    let result = match arguments.first().map(String::as_str) {
+        Some("build") => build(&arguments[1..]),
+        Some("lint") => lint_netlist(&arguments[1..]),
+        Some("help") | Some("--help") | Some("-h") => {
+            println!("{USAGE}");
+            Ok(())
+        }
+        _ => Err(format!("unknown or missing command\n{USAGE}")),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("elemure: {message}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+/// Read `--name value` options; anything else is an error.
+fn options(arguments: &[String], names: &[&str]) -> Result<(Vec<String>, Vec<(String, String)>), String> {
+    let mut positional = Vec::new();
+    let mut pairs = Vec::new();
+    let mut index = 0;
+    while index < arguments.len() {
+        let argument = &arguments[index];
+        if let Some(name) = argument.strip_prefix("--") {
+            if !names.contains(&name) {
+                return Err(format!("unknown option {argument}\n{USAGE}"));
+            }
+            let value = arguments
+                .get(index + 1)
+                .ok_or_else(|| format!("option {argument} needs a value"))?;
+            pairs.push((name.to_string(), value.clone()));
+            index += 2;
+        } else {
+            positional.push(argument.clone());
+            index += 1;
+        }
+    }
+    Ok((positional, pairs))
+}
+
+fn option<'a>(pairs: &'a [(String, String)], name: &str) -> Option<&'a str> {
+    pairs.iter().rev().find(|(key, _)| key == name).map(|(_, value)| value.as_str())
+}
+
+fn build(arguments: &[String]) -> Result<(), String> {
+    let (positional, pairs) = options(arguments, &["out", "kit"])?;
+    if !positional.is_empty() {
+        return Err(format!("build takes no file names\n{USAGE}"));
+    }
+    let out = PathBuf::from(option(&pairs, "out").unwrap_or("build"));
+    let kit = option(&pairs, "kit").unwrap_or("ihp-sg13g2");
+    let tech = Tech::load(kit).map_err(|error| error.to_string())?;
+
+    // Build and check every view in memory before writing any
+    let cells = library::all_cells(&tech).map_err(|error| error.to_string())?;
+    let mut views = Vec::new();
+    for cell in &cells {
+        let spice = emit::spice(cell);
+        let report = lint::check_floating_gates_min(&spice, Some(&cell.name), cell.floating_gates.len())
+            .map_err(|error| format!("{}: {error}", cell.name))?;
+        if !report.passed() {
+            return Err(format!("{} fails the floating-gate check:\n{report}", cell.name));
+        }
+        let gds = emit::gds(cell, &tech).map_err(|error| error.to_string())?;
+        let lef = emit::lef(cell).map_err(|error| error.to_string())?;
+        views.push((cell.name.clone(), spice, gds, lef));
+    }
+
+    for (name, spice, gds, lef) in &views {
+        write(&out.join("spice").join(format!("{name}.spice")), spice.as_bytes())?;
+        write(&out.join("lef").join(format!("{name}.lef")), lef.as_bytes())?;
+        emit::write_gds(&out.join("gds").join(format!("{name}.gds")), gds).map_err(|error| error.to_string())?;
+        println!("elemure: wrote {name} (spice, gds, lef) under {}", out.display());
+    }
+    Ok(())
+}
+
+fn write(path: &Path, bytes: &[u8]) -> Result<(), String> {
+    emit::write_atomic(path, bytes).map_err(|error| error.to_string())
+}
+
+fn lint_netlist(arguments: &[String]) -> Result<(), String> {
+    let (positional, pairs) = options(arguments, &["top", "min"])?;
+    let [path] = positional.as_slice() else {
+        return Err(format!("lint takes one netlist\n{USAGE}"));
+    };
+    let minimum = match option(&pairs, "min") {
+        Some(text) => text.parse::<usize>().map_err(|_| format!("--min needs a count, not '{text}'"))?,
+        None => 0,
+    };
+    let text = std::fs::read_to_string(path).map_err(|error| format!("cannot read netlist {path}: {error}"))?;
+    let report = lint::check_floating_gates_min(&text, option(&pairs, "top"), minimum)
+        .map_err(|error| format!("{path}: {error}"))?;
+    println!("{report}");
+    if report.passed() {
+        Ok(())
+    } else {
+        Err(format!("{path}: floating-gate check failed"))
+    }
+}
