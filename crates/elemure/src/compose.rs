@@ -9,9 +9,14 @@ use crate::tech::Tech;
 const UNIT_GAP: Nm = 1_500;
 /// Gap between the end units of the row and the dummy columns.
 const END_GAP: Nm = 2_500;
-/// Width and pitch of the Metal4 input lines under the active row.
+/// Top of the channel under the active row: one Metal5 space below the units' bottom plates.
+const CHANNEL_TOP: Nm = -(600 + 240);
+/// Width and pitch of the Metal4 input lines in the channel.
 const INPUT_LINE: Nm = 300;
 const INPUT_PITCH: Nm = 600;
+
+/// Gate capacitance of an hv pMOS in weak inversion at tt (Elemure architecture, Signal path speed).
+pub const WEAK_INVERSION_GATE_FF_PER_UM2: f64 = 1.57;
 
 /// How a parent ties the reset switch's far terminal.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -77,22 +82,23 @@ impl FgMos {
             switch,
         };
 
-        // Check that every input line lands on a unit's bottom plate
-        let rules = Rules::from_tech(tech)?;
-        let lines_top = fg.input_line_centre(inputs - 1) + rules.via_pad / 2;
-        if lines_top > fg.side() + rules.mim_metal5 {
-            return Err(DeviceError::OutOfRange {
-                parameter: "inputs",
-                value: inputs.to_string(),
-                range: format!("too many for a unit side of {unit_side}; widen the unit"),
-            });
-        }
         Ok(fg)
     }
 
     /// Input capacitance in fF, at the typical corner.
     pub fn input_capacitance_ff(&self) -> f64 {
         self.unit.capacitance_ff() * self.units_per_input as f64
+    }
+
+    /// Designed coupling weight of each input: its capacitance over the gate's total.
+    ///
+    /// The total counts the inputs and the device's gate capacitance in weak inversion.
+    /// Wiring, drain and switch capacitance are left to extraction, which the FG bench measures.
+    pub fn designed_weights(&self) -> Vec<f64> {
+        let input = self.input_capacitance_ff();
+        let gate = WEAK_INVERSION_GATE_FF_PER_UM2 * self.device.width.as_um() * self.device.length.as_um();
+        let total = input * self.inputs as f64 + gate;
+        vec![input / total; self.inputs]
     }
 
     /// Unit order along the row, as input indices: each half interleaves the inputs, the right half mirrors the left.
@@ -109,10 +115,9 @@ impl FgMos {
         self.unit.width.as_nm()
     }
 
+    /// Centre of an input's Metal4 line in the shielded channel under the row.
     fn input_line_centre(&self, input: usize) -> Nm {
-        // Keep the lowest via pad inside the unit's bottom plate
-        let plate_margin = 600;
-        -plate_margin + 200 + input as Nm * INPUT_PITCH
+        CHANNEL_TOP - 360 - input as Nm * INPUT_PITCH
     }
 
     /// Left edges of the active units.
@@ -128,24 +133,31 @@ impl FgMos {
         let rules = Rules::from_tech(tech)?;
         let mut cell = Cell::new(self.name.clone());
         let side = self.side();
-        let pitch = side + UNIT_GAP;
         let positions = self.unit_positions();
         let order = self.row_order();
         let enclosure = rules.mim_metal5;
         let inset = rules.mim_top_inset;
         let left_column = -(side + END_GAP);
         let right_column = positions[positions.len() - 1] + side + END_GAP;
-        let bottom_row = -pitch;
+        let bottom_row = CHANNEL_TOP - enclosure - side;
+        let lowest_line = self.input_line_centre(self.inputs - 1) - INPUT_LINE / 2;
+        let band_bottom = (bottom_row - enclosure).min(lowest_line - 300);
 
         // Place the active units, bottom plate on the input and top plate on the gate
+        let stub_top = -(enclosure - rules.via_pad / 2);
         for (index, (&x, &input)) in positions.iter().zip(&order).enumerate() {
             self.unit.draw(&mut cell, &rules, Point::new(x, 0));
-            let line = self.input_line_centre(input);
-            via_stack(&mut cell, &rules, Point::new(x + side / 2, line), "Metal4", "Metal5");
             cell.add_device(self.unit.device(&format!("C{index}"), "fg", &format!("IN{}", input + 1)));
+
+            // Drop each bottom plate on Metal3 to its input's line, which crosses no gap
+            let line = self.input_line_centre(input);
+            let centre = x + side / 2;
+            via_stack(&mut cell, &rules, Point::new(centre, stub_top), "Metal3", "Metal5");
+            via_stack(&mut cell, &rules, Point::new(centre, line), "Metal3", "Metal4");
+            cell.draw("Metal3.drawing", Rect::new(centre - 150, line, centre + 150, stub_top));
         }
 
-        // Run one Metal4 line per input from its outermost unit to the left edge
+        // Run one Metal4 line per input in the shielded channel, out to the left edge
         let edge = left_column - enclosure;
         for input in 0..self.inputs {
             let line = self.input_line_centre(input);
@@ -207,13 +219,23 @@ impl FgMos {
         }
         let bands = [
             Rect::new(left_column, top_row, right_column + side, top_row + side),
-            Rect::new(left_column, bottom_row, right_column + side, bottom_row + side),
+            Rect::new(left_column, band_bottom + enclosure, right_column + side, CHANNEL_TOP - enclosure),
             Rect::new(left_column, bottom_row, left_column + side, top_row + side),
             Rect::new(right_column, bottom_row, right_column + side, top_row + side),
         ];
+
+        // Cover the bands and the channel on Metal5, and join the dummies' top plates
         for band in bands {
             cell.draw("Metal5.drawing", band.grow(enclosure));
-            cell.draw("TopMetal1.drawing", band.grow(-inset));
+        }
+        let plates = [
+            Rect::new(left_column, top_row, right_column + side, top_row + side),
+            Rect::new(left_column, bottom_row, right_column + side, bottom_row + side),
+            bands[2],
+            bands[3],
+        ];
+        for plate in plates {
+            cell.draw("TopMetal1.drawing", plate.grow(-inset));
         }
         let tie = Point::new(left_column + side / 2, bottom_row + side + UNIT_GAP / 2);
         cell.draw("TopVia1.drawing", Rect::centred(tie, rules.top_via, rules.top_via));
@@ -357,8 +379,8 @@ mod tests {
         assert!(odd.to_string().contains("units per input"));
         let none = FgMos::new(&tech, "fg", 0, 2, um(2.53), um(4.0), um(4.0)).unwrap_err();
         assert!(none.to_string().contains("inputs"));
-        let crowded = FgMos::new(&tech, "fg", 8, 2, um(2.53), um(4.0), um(4.0)).unwrap_err();
-        assert!(crowded.to_string().contains("widen the unit"));
+        let crowded = FgMos::new(&tech, "fg", 9, 2, um(2.53), um(4.0), um(4.0)).unwrap_err();
+        assert!(crowded.to_string().contains("parameter inputs"));
         let short = FgMos::new(&tech, "fg", 2, 2, um(2.53), um(4.0), um(0.395)).unwrap_err();
         assert!(short.to_string().contains("parameter L"));
     }
@@ -382,5 +404,10 @@ mod tests {
             .count();
         assert_eq!(inputs, 4);
         assert!((fg.input_capacitance_ff() - 20.0).abs() < 0.1);
+
+        // Compare the designed weight with 20 fF / (2 x 20 fF + 1.57 fF/um2 x 16 um2)
+        let hand = 20.0 / (40.0 + 1.57 * 16.0);
+        let weight = fg.designed_weights()[0];
+        assert!((weight - hand).abs() / hand < 0.01, "{weight} against {hand}");
     }
 }

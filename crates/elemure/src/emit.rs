@@ -58,6 +58,15 @@ pub fn spice(cell: &Cell) -> String {
     text
 }
 
+/// Parameters that the benches read: the designed weight of each floating-gate input.
+pub fn design_parameters(name: &str, weights: &[f64]) -> String {
+    let mut text = format!("* {name}: designed coupling weights, written by elemure build\n");
+    for (index, weight) in weights.iter().enumerate() {
+        let _ = writeln!(text, ".param {name}_w{}_design = {weight:.6}", index + 1);
+    }
+    text
+}
+
 fn pin_layer(metal: &str) -> String {
     format!("{metal}.pin")
 }
@@ -88,14 +97,17 @@ pub fn gds(cell: &Cell, tech: &Tech) -> Result<GdsLibrary, EmitError> {
         for (metal, rect) in &port.pins {
             let layer = tech.layer(&pin_layer(metal))?;
             structure.elems.push(boundary(layer, rect));
+            // Label the pin on the pin purpose for Magic and on the text purpose for KLayout
             let centre = rect.centre();
-            structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: port.name.clone(),
-                layer: layer.0,
-                texttype: layer.1,
-                xy: GdsPoint::new(centre.x as i32, centre.y as i32),
-                ..Default::default()
-            }));
+            for purpose in [layer, tech.layer(&format!("{metal}.text"))?] {
+                structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                    string: port.name.clone(),
+                    layer: purpose.0,
+                    texttype: purpose.1,
+                    xy: GdsPoint::new(centre.x as i32, centre.y as i32),
+                    ..Default::default()
+                }));
+            }
         }
     }
 

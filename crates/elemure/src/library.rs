@@ -1,6 +1,5 @@
 //! The cells that `elemure build` writes
 
-use crate::cell::Cell;
 use crate::compose::FgMos;
 use crate::device::DeviceError;
 use crate::geom::Length;
@@ -14,12 +13,4 @@ pub fn floating_gate_cells(tech: &Tech) -> Result<Vec<FgMos>, DeviceError> {
         FgMos::new(tech, "fgmos2", 2, 2, um(2.53), um(4.0), um(4.0))?,
         FgMos::new(tech, "fgmos3", 3, 2, um(2.53), um(4.0), um(4.0))?,
     ])
-}
-
-/// Build every cell.
-pub fn all_cells(tech: &Tech) -> Result<Vec<Cell>, DeviceError> {
-    floating_gate_cells(tech)?
-        .iter()
-        .map(|fg| fg.build(tech))
-        .collect()
 }

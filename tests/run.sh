@@ -1,0 +1,243 @@
+#!/usr/bin/env bash
+# Script tests: the command line, the lint on built and extracted netlists, and the FG figures
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+elemure="$root/target/debug/elemure"
+scratch=$(mktemp -d /tmp/elemure-tests.XXXXXX)
+trap 'rm -rf "$scratch"' EXIT
+passed=0
+failed=0
+
+check() {
+    local name=$1
+    shift
+    echo "test $name ..."
+    if "$@" > "$scratch/$name.out" 2>&1; then
+        echo "test $name ... ok"
+        passed=$((passed + 1))
+    else
+        echo "test $name ... FAILED"
+        sed 's/^/    /' "$scratch/$name.out" | tail -20
+        failed=$((failed + 1))
+    fi
+}
+
+# Run ngspice on a deck in a folder of its own, with the kit's start-up file beside it
+spice() {
+    local folder=$1 deck=$2
+    mkdir -p "$folder"
+    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/"
+    (cd "$folder" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b "$deck" > run.log 2>&1)
+    local faults="^Error|[Ee]rror:|too small|aborted|= +failed"
+    if grep -q -E "$faults" "$folder/run.log"; then
+        echo "ngspice failed on $deck:"
+        grep -E "$faults" "$folder/run.log" | head -5
+        return 1
+    fi
+}
+
+# Read a printed figure; a missing one is an error
+figure() {
+    local log=$1 name=$2 value
+    value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3; exit }' "$log")
+    if [ -z "$value" ]; then
+        echo "figure $name missing from $log" >&2
+        return 1
+    fi
+    echo "$value"
+}
+
+# Compare two numbers within a relative tolerance
+near() {
+    awk -v a="$1" -v b="$2" -v tolerance="$3" 'BEGIN {
+        scale = (b < 0 ? -b : b); if (scale == 0) scale = 1
+        difference = a - b; if (difference < 0) difference = -difference
+        exit !(difference / scale <= tolerance)
+    }'
+}
+
+expect_failure() {
+    ! "$@"
+}
+
+# Command line
+
+cli_unknown_kit() {
+    local out="$scratch/nokit"
+    ! "$elemure" build --kit nokit --out "$out" 2> "$scratch/nokit.err" || return 1
+    grep -q "unknown kit 'nokit'" "$scratch/nokit.err" || return 1
+    [ ! -e "$out" ]
+}
+
+cli_no_pdk_root() {
+    local out="$scratch/nopdk"
+    ! env -u PDK_ROOT "$elemure" build --out "$out" 2> "$scratch/nopdk.err" || return 1
+    grep -q "PDK_ROOT is not set" "$scratch/nopdk.err" || return 1
+    [ ! -e "$out" ]
+}
+
+cli_missing_kit_file() {
+    local kit="$scratch/kit/ihp-sg13g2/libs.tech/klayout/tech" out="$scratch/missing"
+    mkdir -p "$kit/drc/rule_decks"
+    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp" "$kit/"
+    ! PDK_ROOT="$scratch/kit" "$elemure" build --out "$out" 2> "$scratch/missing.err" || return 1
+    grep -q "kit file missing: .*sg13g2_tech_default.json" "$scratch/missing.err" || return 1
+    [ ! -e "$out" ]
+}
+
+cli_garbled_kit_file() {
+    local kit="$scratch/garbled/ihp-sg13g2/libs.tech/klayout/tech" out="$scratch/garbledout"
+    mkdir -p "$kit/drc/rule_decks"
+    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp" "$kit/"
+    echo '{"drc_rules": {"Cnt_a": 0.16,' > "$kit/drc/rule_decks/sg13g2_tech_default.json"
+    ! PDK_ROOT="$scratch/garbled" "$elemure" build --out "$out" 2> "$scratch/garbled.err" || return 1
+    grep -q "garbled: not JSON" "$scratch/garbled.err" || return 1
+    [ ! -e "$out" ]
+}
+
+cli_bad_option() {
+    ! "$elemure" build --size 3 2> /dev/null && ! "$elemure" lint 2> /dev/null && ! "$elemure" frobnicate 2> /dev/null
+}
+
+# Floating-gate lint on the emitted and extracted views
+
+lint_emitted_views() {
+    for cell in fgmos2 fgmos3; do
+        "$elemure" lint "build/spice/$cell.spice" --min 1 || return 1
+    done
+}
+
+lint_extracted_views() {
+    signoff extract signoff/rmsdc.toml fgmos2 fgmos3 || return 1
+    for cell in fgmos2 fgmos3; do
+        "$elemure" lint "build/extracted/$cell.spice" --min 1 || return 1
+    done
+}
+
+lint_cases() {
+    "$elemure" lint tests/cases/lint/clean_two_input.sp --min 1 || return 1
+    for case in resistor_on_gate second_switch capacitors_only garbled_element empty subckt_without_ends; do
+        expect_failure "$elemure" lint "tests/cases/lint/$case.sp" || { echo "$case passed"; return 1; }
+    done
+    expect_failure "$elemure" lint tests/cases/lint/no_such_file.sp || return 1
+    expect_failure "$elemure" lint tests/cases/lint/clean_two_input.sp --min 2
+}
+
+# FG bench figures on stand-in gates
+
+fg_measure_run() {
+    local name=$1 parameters=$2 folder="$scratch/measure_$1"
+    mkdir -p "$folder"
+    {
+        echo "* stand-in run $name"
+        echo ".param vstep=20m $parameters"
+        sed -e 1d -e "s|\$ROOT|$root|g" -e "s|\$DESIGN|$root/build/design|g" tests/cases/fg_measure/standin.sp
+    } > "$folder/deck.sp"
+    spice "$folder" deck.sp
+}
+
+fg_measure_worst_in_both_orders() {
+    local common="drift=2m injection=0.1 w21=0.3 w22=0.3 w31=0.2 w32=0.2 w33=0.2"
+    fg_measure_run high "high_error=0.2m low_error=0.3m $common" || return 1
+    fg_measure_run low "high_error=0.3m low_error=0.2m $common" || return 1
+    local order value
+    for order in high low; do
+        value=$(figure "$scratch/measure_$order/run.log" reset_error_mv) || return 1
+        near "$value" 0.3 1e-3 || { echo "$order order: reset_error_mv $value, not 0.3"; return 1; }
+    done
+}
+
+fg_measure_spread_in_both_orders() {
+    local common="high_error=0 low_error=0 drift=-2m injection=0.1"
+    fg_measure_run rising "$common w21=0.30 w22=0.303 w31=0.20 w32=0.201 w33=0.204" || return 1
+    fg_measure_run falling "$common w21=0.303 w22=0.30 w31=0.204 w32=0.20 w33=0.201" || return 1
+    local order log two three drift injection
+    for order in rising falling; do
+        log="$scratch/measure_$order/run.log"
+        two=$(figure "$log" fg2_spread_pct) || return 1
+        three=$(figure "$log" fg3_spread_pct) || return 1
+        drift=$(figure "$log" fg2_drift_mv_s) || return 1
+        injection=$(figure "$log" fg2_injection_mv) || return 1
+        near "$two" "$(awk 'BEGIN { print 0.003 / 0.3015 * 100 }')" 1e-3 || { echo "$order: fg2_spread_pct $two"; return 1; }
+        near "$three" "$(awk 'BEGIN { print 0.004 / (0.605 / 3) * 100 }')" 1e-3 || { echo "$order: fg3_spread_pct $three"; return 1; }
+        near "$drift" 20 1e-3 || { echo "$order: fg2_drift_mv_s $drift, not 20"; return 1; }
+        near "$injection" 100 1e-3 || { echo "$order: fg2_injection_mv $injection, not 100"; return 1; }
+    done
+}
+
+fg_measure_just_past_limits() {
+    # Put the refresh error just past its 0.36 mV row and the spread just past 0.5 %
+    fg_measure_run past "high_error=0.361m low_error=0 drift=0 injection=0 w21=0.3 w22=0.30152 w31=0.2 w32=0.2 w33=0.2" || return 1
+    local log="$scratch/measure_past/run.log" error spread
+    error=$(figure "$log" reset_error_mv) || return 1
+    spread=$(figure "$log" fg2_spread_pct) || return 1
+    awk -v e="$error" -v s="$spread" 'BEGIN { exit !(e > 0.36 && s > 0.5) }' || { echo "error $error, spread $spread"; return 1; }
+}
+
+fg_measure_missing_gate() {
+    # Drop one stand-in: the measurement must stop, not print a figure
+    local folder="$scratch/measure_missing"
+    mkdir -p "$folder"
+    {
+        echo "* stand-in run with a missing gate"
+        echo ".param vstep=20m high_error=0 low_error=0 drift=0 injection=0 w21=0.3 w22=0.3 w31=0.2 w32=0.2 w33=0.2"
+        sed -e 1d -e "s|\$ROOT|$root|g" -e "s|\$DESIGN|$root/build/design|g" -e '/^xlow /d' tests/cases/fg_measure/standin.sp
+    } > "$folder/deck.sp"
+    expect_failure spice "$folder" deck.sp || return 1
+    grep -q "no such vector as v(xlow.fg)" "$folder/run.log" || return 1
+    ! figure "$folder/run.log" reset_error_mv | grep -q -E "^[0-9.+-]+(e[+-]?[0-9]+)?$"
+}
+
+# One weight against the hand calculation, on the schematic at tt
+
+fg_weight_hand() {
+    local folder="$scratch/weight"
+    mkdir -p "$folder"
+    sed -e "s|\$PDK_ROOT|$PDK_ROOT|g" -e "s|\$ROOT|$root|g" tests/cases/fg_weight/weight.sp > "$folder/deck.sp"
+    spice "$folder" deck.sp || return 1
+    local simulated hand
+    simulated=$(figure "$folder/run.log" w1) || return 1
+
+    # Take C_in = 2 x (1.5 fF/um2 x 2.53^2 + 0.04 fF/um x 4 x 2.53) and 1.57 fF/um2 of gate over 16 um2
+    hand=$(awk 'BEGIN { unit = 1.5 * 2.53 * 2.53 + 0.04 * 4 * 2.53; c = 2 * unit; print c / (2 * c + 1.57 * 16) }')
+    echo "simulated weight $simulated, hand $hand"
+    near "$simulated" "$hand" 0.1
+}
+
+# Reset-switch leakage: the operating point against a transient, at each corner
+
+switch_leakage() {
+    local corner folder predicted drift leak
+    for corner in "tt 1.5 27 mos_tt" "ss_cold 1.425 0 mos_ss" "ff_hot 1.575 70 mos_ff"; do
+        set -- $corner
+        folder="$scratch/leak_$1"
+        mkdir -p "$folder"
+        sed -e "s|\$PDK_ROOT|$PDK_ROOT|g" -e "s|{corner}|$4|" -e "s|{temperature}|$3|" -e "s|{supply}|$2|" \
+            tests/cases/switch_leakage/leak.sp > "$folder/deck.sp"
+        spice "$folder" deck.sp || return 1
+        leak=$(figure "$folder/run.log" leak_fa) || return 1
+        predicted=$(figure "$folder/run.log" predicted_mv_s) || return 1
+        drift=$(figure "$folder/run.log" drift_mv_s) || return 1
+        echo "$1: leakage $leak fA, drift $drift mV/s, from the operating point $predicted mV/s"
+        near "$drift" "$predicted" 0.1 || return 1
+    done
+}
+
+check cli_unknown_kit cli_unknown_kit
+check cli_no_pdk_root cli_no_pdk_root
+check cli_missing_kit_file cli_missing_kit_file
+check cli_garbled_kit_file cli_garbled_kit_file
+check cli_bad_option cli_bad_option
+check lint_cases lint_cases
+check lint_emitted_views lint_emitted_views
+check lint_extracted_views lint_extracted_views
+check fg_measure_worst_in_both_orders fg_measure_worst_in_both_orders
+check fg_measure_spread_in_both_orders fg_measure_spread_in_both_orders
+check fg_measure_just_past_limits fg_measure_just_past_limits
+check fg_measure_missing_gate fg_measure_missing_gate
+check fg_weight_hand fg_weight_hand
+check switch_leakage switch_leakage
+
+echo "scripts: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,29 @@
+* fgmos3: written by elemure build from the same object as its GDS and LEF
+.subckt fgmos3 VDD VSS D R RSTB IN1 IN2 IN3
+XC0 fg IN1 cap_cmim w=2.53u l=2.53u
+XC1 fg IN2 cap_cmim w=2.53u l=2.53u
+XC2 fg IN3 cap_cmim w=2.53u l=2.53u
+XC3 fg IN3 cap_cmim w=2.53u l=2.53u
+XC4 fg IN2 cap_cmim w=2.53u l=2.53u
+XC5 fg IN1 cap_cmim w=2.53u l=2.53u
+XD0 VDD VDD cap_cmim w=2.53u l=2.53u
+XD1 VDD VDD cap_cmim w=2.53u l=2.53u
+XD2 VDD VDD cap_cmim w=2.53u l=2.53u
+XD3 VDD VDD cap_cmim w=2.53u l=2.53u
+XD4 VDD VDD cap_cmim w=2.53u l=2.53u
+XD5 VDD VDD cap_cmim w=2.53u l=2.53u
+XD6 VDD VDD cap_cmim w=2.53u l=2.53u
+XD7 VDD VDD cap_cmim w=2.53u l=2.53u
+XD8 VDD VDD cap_cmim w=2.53u l=2.53u
+XD9 VDD VDD cap_cmim w=2.53u l=2.53u
+XD10 VDD VDD cap_cmim w=2.53u l=2.53u
+XD11 VDD VDD cap_cmim w=2.53u l=2.53u
+XD12 VDD VDD cap_cmim w=2.53u l=2.53u
+XD13 VDD VDD cap_cmim w=2.53u l=2.53u
+XD14 VDD VDD cap_cmim w=2.53u l=2.53u
+XD15 VDD VDD cap_cmim w=2.53u l=2.53u
+XD16 VDD VDD cap_cmim w=2.53u l=2.53u
+XD17 VDD VDD cap_cmim w=2.53u l=2.53u
+XM0 D fg VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+XM1 fg RSTB R VDD sg13_hv_pmos w=0.3u l=10u ng=1
+.ends fgmos3

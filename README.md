@@ -1,0 +1,55 @@
+# Elemure
+
+Elemure is a Rust library of typed IHP SG13G2 primitives. Each primitive is one object that emits
+its SPICE subcircuit, its GDS cell (through gds21) and its LEF macro (through lef21), so the three
+views agree on ports, devices and sizes. The project uses it to build the signal-energy monitor of
+an EMG patch: a current-mode true RMS-to-DC converter (rmsdc) made of sg13_hv floating-gate
+transistors in weak inversion, followed by a low-noise biopotential preamp (preamp) whose
+voltage-to-current output feeds it.
+
+What exists now is the library core and the first floating-gate cells, fgmos2 and fgmos3, laid out
+and signed off. The converter, the preamp and the monitor are open items in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine, from the root of a clone, two commands do the whole set-up:
+
+| Command | What it does |
+|---|---|
+| `make` | Compiles the library and the `elemure` command, writes every view of every cell under `build/`, and runs `signoff run` on each configuration in `signoff/` |
+| `make test` | Runs the unit tests (`cargo test`) and the script tests in `tests/run.sh` |
+
+Both need these tools on PATH, which the machine provides: Rust with cargo, ngspice, Magic, Netgen,
+KLayout, and `signoff`, the project's sign-off command. `signoff` is a tool the project needs and
+does not contain; read `signoff help`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+
+`.ci/run` is what CI runs on a clean clone. It builds, runs `make test`, runs `signoff run` on
+`signoff/rmsdc.toml` and prints `signoff/pending`.
+
+## The elemure command
+
+| Command | Result |
+|---|---|
+| `elemure build [--out build] [--kit ihp-sg13g2]` | Writes `spice/`, `gds/`, `lef/` and `design/` (designed coupling weights for the benches) under the output folder. It checks every emitted netlist for floating gates first, and writes nothing if any cell or view fails. |
+| `elemure lint NETLIST [--top CELL] [--min N]` | Finds every floating gate of a SPICE netlist and fails on any DC path other than its one reset switch, or on fewer than N gates. |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `crates/elemure` | The library: tech, geom, cell, device, compose, emit, lint, netlist, library |
+| `crates/elemure-cli` | The `elemure` command |
+| `benches` | ngspice decks that `signoff` runs on the extracted netlists |
+| `signoff` | Configurations, the locked limits and the pending list |
+| `views` | Committed LEF and SPICE views, which sign-off compares with the rebuilt ones |
+| `tests` | Script tests (`run.sh`), their cases in `tests/cases` |
+| `doc` | The design review table, the cell report and the CI time count |
+
+Run `make update-views` after a change that alters a cell, and commit `views/`.
+
+## Dependencies
+
+The library uses gds21 0.2.0 and lef21 0.2.0 from crates.io. These are the newest releases that
+are not pre-releases; 3.0.0-pre.2 of both is also served, and was not used.
