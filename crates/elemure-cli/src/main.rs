@@ -71,29 +71,35 @@ fn build(arguments: &[String]) -> Result<(), String> {
     let tech = Tech::load(kit).map_err(|error| error.to_string())?;
 
     // Build and check every view in memory before writing any
-    let floating_gates = library::floating_gate_cells(&tech).map_err(|error| error.to_string())?;
-    let mut views = Vec::new();
-    for fg in &floating_gates {
+    let mut cells = Vec::new();
+    for fg in library::floating_gate_cells(&tech).map_err(|error| error.to_string())? {
         let cell = fg.build(&tech).map_err(|error| error.to_string())?;
-        let cell = &cell;
-        let spice = emit::spice(cell);
+        let design = emit::design_parameters(&cell.name, &fg.designed_weights());
+        cells.push((cell, Some(design)));
+    }
+    cells.push((library::device_cell(&tech).map_err(|error| error.to_string())?, None));
+
+    let mut views = Vec::new();
+    for (cell, design) in cells {
+        let spice = emit::spice(&cell);
         let report = lint::check_floating_gates_min(&spice, Some(&cell.name), cell.floating_gates.len())
             .map_err(|error| format!("{}: {error}", cell.name))?;
         if !report.passed() {
             return Err(format!("{} fails the floating-gate check:\n{report}", cell.name));
         }
-        let gds = emit::gds(cell, &tech).map_err(|error| error.to_string())?;
-        let lef = emit::lef(cell).map_err(|error| error.to_string())?;
-        let design = emit::design_parameters(&cell.name, &fg.designed_weights());
+        let gds = emit::gds(&cell, &tech).map_err(|error| error.to_string())?;
+        let lef = emit::lef(&cell).map_err(|error| error.to_string())?;
         views.push((cell.name.clone(), spice, gds, lef, design));
     }
 
     for (name, spice, gds, lef, design) in &views {
-        write(&out.join("design").join(format!("{name}.sp")), design.as_bytes())?;
+        if let Some(design) = design {
+            write(&out.join("design").join(format!("{name}.sp")), design.as_bytes())?;
+        }
         write(&out.join("spice").join(format!("{name}.spice")), spice.as_bytes())?;
         write(&out.join("lef").join(format!("{name}.lef")), lef.as_bytes())?;
         emit::write_gds(&out.join("gds").join(format!("{name}.gds")), gds).map_err(|error| error.to_string())?;
-        println!("elemure: wrote {name} (spice, gds, lef, design) under {}", out.display());
+        println!("elemure: wrote {name} under {}", out.display());
     }
     Ok(())
 }

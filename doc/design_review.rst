@@ -1,0 +1,207 @@
+Design review table
+===================
+
+This table lists every failing case that a review of the converter has found,
+with its severity, the change made for it and the test or run that shows whether
+it is mended. Rows R1 to R8 are the findings of "Design review of the converter
+plan", which changed the plan before any design work. Rows S1 to S4 are the four
+cases of the second review in issue 5, with severities given here.
+Rows F1 to F3 were found while the floating-gate cells fgmos2 and fgmos3 were
+built. Where the covering test comes with a later part of the work, the row
+names that part. A case that is still open keeps a row in the sign-off's pending
+list, and the table gives the name of that row.
+
+The fg bench named below runs under the sign-off configuration of rmsdc on the
+extracted netlists of both cells, at tt, ss_cold and ff_hot. A row marked
+printed only is measured and reported at every corner but does not fail the
+sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The first plan's signal-path mirrors of 1000 um2 put a pole near
+       1.6 kHz at 1 nA. The converter then passed only 12.6 % of the RMS of a
+       1 nA rms input.
+     - HIGH
+     - Every signal-path node is held to about 80 fF, so that its pole lies at
+       50 kHz or more at the least current of a 1 nA rms cycle. Matching moves
+       to the DC path, and the offset-storing reset cancels the threshold
+       mismatch of the small devices.
+     - Not built yet. It comes with the signal-path study (issue 3) and then
+       with the row ``rms_error``, which stays pending.
+   * - R2
+     - A minimum 0.3/0.4 um reset switch leaks up to 7.3 pA at ff_hot. Its
+       threshold spread makes the gates drift apart and moves I_out by 11 % to
+       25 % within one bench.
+     - HIGH
+     - The reset switch is 0.3/10 um in both cells. With both terminals at
+       VDD - 0.5 V it leaks 5.6 fA at ff_hot, 0.06 fA at tt and 0.002 fA at
+       ss_cold (test switch_leakage), which drifts a 75 fF gate by 74 mV/s
+       at ff_hot.
+     - The test switch_leakage simulates the switch's DC leakage at the three
+       corners, turns it into gate drift, and compares that with a transient
+       of the same switch on a fixed capacitor. The fg bench prints the drift
+       rows ``fg2_drift`` and ``fg3_drift`` (see F2). The 40-sample run at
+       ff_hot to the refresh interval is not built yet. It comes with the
+       crossing runs, under the pending row ``unbuilt:run:crossings``.
+   * - R3
+     - With the zero-charge reset, the loop filter discharges while RSTB is low.
+       The step is 1.65 % at 20 nA, and at 10 nA rms it lifts the ripple to
+       about 2.15 % against the 2 % row.
+     - MEDIUM
+     - The loop filter capacitor is held during the reset and its recovery.
+     - Not built yet. It comes with the whole converter, whose rms bench
+       applies a second RSTB pulse and measures after it.
+   * - R4
+     - At a one-sigma error of 2 %, one of the 40 fixed-seed samples passes the
+       6 % row with a chance of 10 % to 39 % per input, and the miss is
+       permanent.
+     - MEDIUM
+     - The row is budgeted so that the typical-corner error plus 3.3 sigma
+       stays within 6 %, which holds sigma to 1.2 %. The sizing module sums
+       every listed source of mismatch.
+     - Not built yet. It comes with the sizing module's mismatch sum, whose
+       unit test fails above 1.2 %, and with the converter's Monte Carlo run
+       under the row ``mismatch_error``.
+   * - R5
+     - The first plan's 116 transient runs of 40 ms would take 56 to 61 minutes
+       of CI against a limit of 60.
+     - HIGH
+     - The loop filter shrinks to about 80 pF over two stages, each rms run
+       stops once the output has settled, and the plan counts the runs.
+     - The CI time count records the first full CI run, which signs off the
+       two floating-gate cells. The converter's runs are not counted yet. They
+       come with the whole converter and its benches, when the count is
+       renewed from report.json.
+   * - R6
+     - 1 mV of offset in the preamp puts 20 nA of DC into IIN, which the
+       converter counts as signal. A 2 nA rms input then reads 20.1 nA.
+     - MEDIUM
+     - The V-to-I stage gets a DC servo with its corner below 20 Hz, a project
+       row limits the DC current of the preamp's output, and the
+       transconductance is characterised over the range of the IIN pin at
+       each corner.
+     - Not built yet. It comes with the preamp and the monitor, as the
+       preamp's output-current row and a chain case with a 1 mV offset source.
+   * - R7
+     - On a diode-connected FG-MOS, the drain-to-gate coupling adds to the
+       weight sum. I_out moves by -1.3 % at tt and -1.7 % at ss_cold.
+     - LOW
+     - The coupling-weight report counts C_gd and the extracted drain-to-gate
+       coupling as an input, and the input capacitors are trimmed to equal
+       sums. The cell layout was changed for the same reason. In the first
+       layout, the wiring of one input coupled 0.47 fF to the gate and that of
+       the other 1.41 fF, a weight mismatch of 4.5 %, and a later layout still
+       left 0.8 %. The input lines now run in a channel under the row, shielded
+       by the Metal5 of the dummy ring, and the gate plate reaches half a gap
+       past the end units. The extracted difference is now 0.012 fF in fgmos2
+       and 0.031 fF in fgmos3.
+     - The fg bench's rows ``fg2_weight_spread`` and ``fg3_weight_spread``
+       (at most 0.5 %), and the rows ``fg2_w1_error`` to ``fg3_w3_error``,
+       which hold each weight within 12 % of its design value at tt. The test
+       fg_weight_hand simulates one input's weight on the schematic and
+       compares it with C_in / (sum of C_in + 1.57 fF/um2 x W x L). The lint
+       case in which a drain coupling of 0.2 % must be flagged as unequal sums
+       is not built yet. It comes with the coupling-weight report.
+   * - R8
+     - Halving an input capacitor of a splitter FG-MOS mostly shifts k, which
+       the loop absorbs, so the planted fault could pass ``rms_error``.
+     - LOW
+     - The fault halves one named input of the squarer's input FG-MOS, whose
+       weight enters T directly. The design review records that capacitor and
+       a worked estimate of its error.
+     - Not built yet. It comes with the whole converter as the fault
+       ``fg_cap_halved``, under the pending row
+       ``unbuilt:fault:fg_cap_halved``.
+   * - S1
+     - With RSTB at 0 V, the reset switch cannot turn on at ss_cold, so a
+       refresh does not restore the gate.
+     - HIGH
+     - The case holds. A refresh of a gate disturbed by about 100 mV leaves
+       41 mV of gate error at ss_cold with RSTB at 0 V, against 0.35 mV at tt
+       and 0.12 mV at ff_hot. The switch alone at ss_cold, with R held at
+       0.68 V, conducts 1.57 pS at 0 V of gate drive and 185 nS at -0.5 V.
+       RSTB is therefore driven to -1.0 V during reset, which leaves 0.14 mV
+       at ss_cold, 0.04 mV at tt and 0.035 mV at ff_hot. A drive of -0.5 V
+       still left 12 mV at ss_cold in the cell bench. The fg bench now starts
+       each refresh from a disturbed gate, because a refresh from the
+       operating point is what hid the case.
+     - The row ``fg_refresh_error`` (at most 0.36 mV, RSTB at -1.0 V), and
+       ``fg_refresh_error_0v``, printed only, with RSTB at 0 V. The
+       bootstrapped driver that makes -1.0 V is not built yet. It comes with
+       the reset circuits of the converter, under the pending row
+       ``unbuilt:reset_driver``.
+   * - S2
+     - A refresh while the input is live stores the signal on the gates.
+     - HIGH
+     - Not built yet. The rule is in "RMS-to-DC converter, Rules for the parts
+       not built yet", rule 2.
+     - Not built yet. It comes with the dc and rms benches of the whole
+       converter, under the pending row ``unbuilt:refresh_live_input``.
+   * - S3
+     - A reset reference that is enabled only while RSTB is low cannot start
+       within the 10 us pulse.
+     - HIGH
+     - Not built yet. The rule is in "RMS-to-DC converter, Rules for the parts
+       not built yet", rule 3.
+     - Not built yet. It comes with the reset reference and its copies in the
+       whole converter, under the pending row
+       ``unbuilt:reset_reference_start``.
+   * - S4
+     - The rms bench measures before an error left by the refresh has reached
+       the output.
+     - MEDIUM
+     - Not built yet. The rule is in "RMS-to-DC converter, Rules for the parts
+       not built yet", rule 4.
+     - Not built yet. It comes with the rms bench of the whole converter,
+       under the pending row ``unbuilt:rms_bench_settling``.
+   * - F1
+     - When the switch turns off, RSTB swings from -1.0 V to VDD and steps the
+       gate by 114 mV at ss_cold, 144 mV at tt and 125 mV at ff_hot. That
+       moves the device current by a factor of about 20 to 50.
+     - HIGH
+     - No fix yet. Every gate with the same switch and capacitance takes about
+       the same step, which a translinear loop with equal device counts
+       cancels, but the operating point still moves. The signal-path study
+       must size the remedy, which may be a half-size dummy switch on the
+       complementary phase, slower RSTB edges or more gate capacitance.
+     - The fg bench prints the step as ``fg_injection``, printed only. A
+       pending row ``rmsdc:spec:fg_injection`` would not apply to a row that
+       is printed only, so the open fix is listed as
+       ``unbuilt:fg_injection_fix``.
+   * - F2
+     - The gate drift from the transient cannot be relied on. fgmos2 and
+       fgmos3 have the same switch, yet read 0.13 and 86 mV/s at ff_hot and
+       3.7 and 136 mV/s at tt, and the figures move with the integration
+       settings.
+     - MEDIUM
+     - The DC leakage of the switch stands in for the transient figure, and
+       the drift rows stay printed only.
+     - The test switch_leakage. The case is listed as
+       ``miss:fg_drift_transient``.
+   * - F3
+     - ngspice stops with a time step too small when an ideal source drives
+       the MIM model's 55 mOhm series resistor at tight tolerances. A 1 uF
+       node at the operating point sends it into a pseudo-transient start that
+       leaves the node near 0 V.
+     - LOW
+     - The fg bench drives every input through 1 kOhm, uses a current
+       tolerance of 1e-14 and a junction gmin of 1e-18, and switches its hold
+       capacitor in after the reset through a smooth conductance.
+     - The fg bench, which runs to its end at all three corners with these
+       settings.
+   * - F4
+     - The kit's KLayout LVS drops the VSS port of fgmos2, whose net ties only
+       the substrate and holds no device, and then reports that the netlists
+       do not match.
+     - LOW
+     - No fix yet. Magic and Netgen in the sign-off match both cells. The
+       kit's run is the project's own and is not part of CI yet.
+     - None yet. The pending row ``unbuilt:kit_lvs`` holds it.
