@@ -31,7 +31,7 @@ update-views: views
 
 # Write the FG bench's figure table from the last sign-off run
 figures:
-	python3 doc/figures.py build/signoff/rmsdc/spec/values.csv > doc/fgmos_figures.rst
+	python3 doc/figures.py build/signoff/rmsdc/spec/values.csv $$(git rev-parse --short HEAD) > doc/fgmos_figures.rst
 
 clean:
 	rm -rf build

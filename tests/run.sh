@@ -14,6 +14,7 @@ check() {
     shift
     echo "test $name ..."
     if "$@" > "$scratch/$name.out" 2>&1; then
+        grep -E "^(simulated|tt|ss_cold|ff_hot):? " "$scratch/$name.out" | sed 's/^/    /'
         echo "test $name ... ok"
         passed=$((passed + 1))
     else
