@@ -1,0 +1,68 @@
+CI time count
+=============
+
+This page records what a whole CI run costs, so that each change that adds runs can be weighed
+against the 60 minutes that CI may take. Renew it from ``build/signoff/rmsdc/report.json`` when
+a change adds benches, corners or cells.
+
+First full run
+--------------
+
+The first full run of ``.ci/run`` was made on a clean clone of commit 11672c4 (the two
+floating-gate cells and the fg bench) with an empty HOME, on this machine's 8 cores. It took 21 s
+from start to the printed pending list. The run below, on a clean clone of commit 328a132, adds
+the test cell hvdevices and took 23 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time (s)
+   * - Install (nothing was missing)
+     - 0
+   * - Build: cargo downloads and compiles the crates, then ``elemure build``
+     - 11
+   * - ``make test``: unit tests and the 14 script tests
+     - 4
+   * - ``signoff run signoff/rmsdc.toml``
+     - 8
+
+The sign-off steps, from the ``seconds`` of each check in report.json of that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Time (s)
+     - What it ran
+   * - drc
+     - 6.8
+     - The kit's KLayout deck on fgmos2, fgmos3 and hvdevices
+   * - lvs
+     - 0.6
+     - Magic extraction and Netgen on the three cells
+   * - pex
+     - 0.6
+     - Capacitance extraction of the three cells
+   * - lef
+     - 0.1
+     - The three LEF abstracts
+   * - spec
+     - 5.2
+     - Three runs of the fg bench, one per corner, on the extracted netlists
+   * - rebuilt
+     - 0.1
+     - Committed views against the rebuilt ones
+   * - lock, goals, faults
+     - 0
+     - Nothing to judge in that clone (no shared lock beside it, no goals, no faults yet)
+
+``elemure build`` itself, which writes every view of the three cells, took 10 to 20 ms in three
+runs of the debug build, measured with ``/usr/bin/time``.
+
+Planned runs
+------------
+
+The converter adds the runs that "Elemure architecture, CI time" counts: 15 rms runs, 18 dc runs,
+80 Monte Carlo runs and 15 runs under the halved-capacitor fault for rmsdc, and 6 chain runs for
+emgmon. None of them exists yet, so this count holds only the fg bench's three runs.
