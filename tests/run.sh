@@ -58,6 +58,21 @@ near() {
     }'
 }
 
+# Run a case that is known to fail; it is listed in signoff/pending and does not fail the run
+listed=0
+check_miss() {
+    local name=$1 row=$2
+    shift 2
+    grep -q "^$row " signoff/pending || { echo "test $name ... FAILED (no row $row in signoff/pending)"; failed=$((failed + 1)); return; }
+    if "$@" > "$scratch/$name.out" 2>&1; then
+        echo "test $name ... passes now; take the row $row off signoff/pending"
+        failed=$((failed + 1))
+    else
+        echo "test $name ... listed miss ($row)"
+        listed=$((listed + 1))
+    fi
+}
+
 expect_failure() {
     ! "$@"
 }
@@ -78,20 +93,26 @@ cli_no_pdk_root() {
     [ ! -e "$out" ]
 }
 
-cli_missing_kit_file() {
-    local kit="$scratch/kit/ihp-sg13g2/libs.tech/klayout/tech" out="$scratch/missing"
+# Copy the kit's layer table into a scratch kit, with a rule table written by the caller
+scratch_kit() {
+    local kit="$scratch/$1/ihp-sg13g2/libs.tech/klayout/tech"
     mkdir -p "$kit/drc/rule_decks"
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp" "$kit/"
-    ! PDK_ROOT="$scratch/kit" "$elemure" build --out "$out" 2> "$scratch/missing.err" || return 1
+    echo "$kit/drc/rule_decks/sg13g2_tech_default.json"
+}
+
+cli_missing_kit_file() {
+    local out="$scratch/missing_out"
+    scratch_kit missing > /dev/null
+    ! PDK_ROOT="$scratch/missing" "$elemure" build --out "$out" 2> "$scratch/missing.err" || return 1
     grep -q "kit file missing: .*sg13g2_tech_default.json" "$scratch/missing.err" || return 1
     [ ! -e "$out" ]
 }
 
 cli_garbled_kit_file() {
-    local kit="$scratch/garbled/ihp-sg13g2/libs.tech/klayout/tech" out="$scratch/garbledout"
-    mkdir -p "$kit/drc/rule_decks"
-    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp" "$kit/"
-    echo '{"drc_rules": {"Cnt_a": 0.16,' > "$kit/drc/rule_decks/sg13g2_tech_default.json"
+    local out="$scratch/garbled_out" rules
+    rules=$(scratch_kit garbled)
+    echo '{"drc_rules": {"Cnt_a": 0.16,' > "$rules"
     ! PDK_ROOT="$scratch/garbled" "$elemure" build --out "$out" 2> "$scratch/garbled.err" || return 1
     grep -q "garbled: not JSON" "$scratch/garbled.err" || return 1
     [ ! -e "$out" ]
@@ -114,6 +135,11 @@ lint_extracted_views() {
     for cell in fgmos2 fgmos3; do
         "$elemure" lint "build/extracted/$cell.spice" --min 1 || return 1
     done
+}
+
+# A floating gate whose net is not named fg and that has a resistor is not found
+lint_unnamed_gate() {
+    expect_failure "$elemure" lint tests/cases/lint/unnamed_gate_with_resistor.sp
 }
 
 lint_cases() {
@@ -233,6 +259,7 @@ check cli_bad_option cli_bad_option
 check lint_cases lint_cases
 check lint_emitted_views lint_emitted_views
 check lint_extracted_views lint_extracted_views
+check_miss lint_unnamed_gate miss:lint_unnamed_gate lint_unnamed_gate
 check fg_measure_worst_in_both_orders fg_measure_worst_in_both_orders
 check fg_measure_spread_in_both_orders fg_measure_spread_in_both_orders
 check fg_measure_just_past_limits fg_measure_just_past_limits
@@ -240,5 +267,6 @@ check fg_measure_missing_gate fg_measure_missing_gate
 check fg_weight_hand fg_weight_hand
 check switch_leakage switch_leakage
 
+echo "listed misses: $listed"
 echo "scripts: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]
