@@ -33,8 +33,11 @@ fn main() -> ExitCode {
     }
 }
 
+/// File names and `--name value` pairs of one command line.
+type Arguments = (Vec<String>, Vec<(String, String)>);
+
 /// Read `--name value` options; anything else is an error.
-fn options(arguments: &[String], names: &[&str]) -> Result<(Vec<String>, Vec<(String, String)>), String> {
+fn options(arguments: &[String], names: &[&str]) -> Result<Arguments, String> {
     let mut positional = Vec::new();
     let mut pairs = Vec::new();
     let mut index = 0;

@@ -18,15 +18,6 @@ const INPUT_PITCH: Nm = 600;
 /// Gate capacitance of an hv pMOS in weak inversion at tt (Elemure architecture, Signal path speed).
 pub const WEAK_INVERSION_GATE_FF_PER_UM2: f64 = 1.57;
 
-/// How a parent ties the reset switch's far terminal.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum ResetStyle {
-    /// R on the device's drain: the gate stores the charge that carries the reset current.
-    OffsetStoring,
-    /// R on VDD: the gate charge is zero.
-    ZeroCharge,
-}
-
 /// A pMOS floating-gate transistor with N cap_cmim inputs and a reset switch.
 ///
 /// Source and n-well sit on VDD. Each input is built from `units_per_input` unit capacitors.
@@ -63,7 +54,7 @@ impl FgMos {
                 range: format!("1 to {MAX_INPUTS}"),
             });
         }
-        if units_per_input == 0 || units_per_input % 2 != 0 || units_per_input > 16 {
+        if units_per_input == 0 || !units_per_input.is_multiple_of(2) || units_per_input > 16 {
             return Err(DeviceError::OutOfRange {
                 parameter: "units per input",
                 value: units_per_input.to_string(),

@@ -148,13 +148,13 @@ fn pad_size(rules: &Rules, metal: usize, low: usize, high: usize) -> Nm {
 pub fn via_stack(cell: &mut Cell, rules: &Rules, at: Point, from: &str, to: &str) {
     let (a, b) = (metal_index(from), metal_index(to));
     let (low, high) = (a.min(b), a.max(b));
-    for level in low..high {
-        let via = if VIAS[level] == "TopVia1" { rules.top_via } else { rules.via };
-        cell.draw(&format!("{}.drawing", VIAS[level]), Rect::centred(at, via, via));
+    for via_layer in &VIAS[low..high] {
+        let via = if *via_layer == "TopVia1" { rules.top_via } else { rules.via };
+        cell.draw(&format!("{via_layer}.drawing"), Rect::centred(at, via, via));
     }
-    for metal in low..=high {
+    for (metal, name) in METALS.iter().enumerate().take(high + 1).skip(low) {
         let pad = pad_size(rules, metal, low, high);
-        cell.draw(&format!("{}.drawing", METALS[metal]), Rect::centred(at, pad, pad));
+        cell.draw(&format!("{name}.drawing"), Rect::centred(at, pad, pad));
     }
 }
 
