@@ -198,10 +198,14 @@ sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
      - The fg bench, which runs to its end at all three corners with these
        settings.
    * - F4
-     - The kit's KLayout LVS drops the VSS port of fgmos2, whose net ties only
-       the substrate and holds no device, and then reports that the netlists
-       do not match.
+     - The kit's KLayout LVS failed on every cell. Its reader takes
+       transistors and capacitors only as M and C elements, not as the
+       subcircuit calls of the SPICE view, and it keeps the schematic's
+       shorted dummy capacitors while its extraction leaves them out.
      - LOW
-     - No fix yet. Magic and Netgen in the sign-off match both cells. The
-       kit's run is the project's own and is not part of CI yet.
-     - None yet. The pending row ``unbuilt:kit_lvs`` holds it.
+     - ``elemure build`` also writes a netlist for the kit's LVS, with M and C
+       elements and without capacitors whose plates share one net. All three
+       cells now match.
+     - The script tests kit_lvs, which runs the kit's LVS on fgmos2, fgmos3
+       and hvdevices, and kit_lvs_catches_a_moved_unit, in which one unit of
+       IN2 moved onto IN1 must fail.

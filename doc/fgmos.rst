@@ -35,7 +35,8 @@ R. A test cell, hvdevices, holds a two-finger hv nMOS and a two-finger hv pMOS w
 
 The areas are the sign-off's figures. The couplings are the wiring capacitors of
 ``signoff extract signoff/rmsdc.toml fgmos2 fgmos3`` on the same commit as the table below. All
-three cells pass the kit's KLayout DRC, and Magic and Netgen LVS, in the same run.
+three cells pass the kit's KLayout DRC, and Magic and Netgen LVS, in the same run, and the kit's
+KLayout LVS in ``make test``.
 
 The FG bench
 ------------

@@ -14,7 +14,7 @@ check() {
     shift
     echo "test $name ..."
     if "$@" > "$scratch/$name.out" 2>&1; then
-        grep -E "^(simulated|tt|ss_cold|ff_hot):? " "$scratch/$name.out" | sed 's/^/    /'
+        grep -E "^(simulated|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices):? " "$scratch/$name.out" | sed 's/^/    /'
         echo "test $name ... ok"
         passed=$((passed + 1))
     else
@@ -151,6 +151,31 @@ lint_cases() {
     expect_failure "$elemure" lint tests/cases/lint/clean_two_input.sp --min 2
 }
 
+# The kit's KLayout LVS, the project's own run beside the sign-off's Magic and Netgen
+
+kit_lvs_run() {
+    local cell=$1 netlist=$2 folder=$3
+    python3 "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py" --layout="build/gds/$cell.gds" \
+        --netlist="$netlist" --run_dir="$folder" --topcell="$cell" --run_mode=deep > "$folder.log" 2>&1
+    grep -q "Comparison mode: PASS (netlists match)" "$folder.log"
+}
+
+kit_lvs() {
+    local cell
+    for cell in fgmos2 fgmos3 hvdevices; do
+        kit_lvs_run "$cell" "build/cdl/$cell.cdl" "$scratch/kit_lvs_$cell" || { echo "$cell does not match"; return 1; }
+        echo "$cell: netlists match"
+    done
+}
+
+kit_lvs_catches_a_moved_unit() {
+    # Move one unit of IN2 onto IN1: the sizes no longer match
+    local netlist="$scratch/moved.cdl"
+    sed '0,/^CC1 fg IN2 /s//CC1 fg IN1 /' build/cdl/fgmos2.cdl > "$netlist"
+    ! cmp -s "$netlist" build/cdl/fgmos2.cdl || return 1
+    expect_failure kit_lvs_run fgmos2 "$netlist" "$scratch/kit_lvs_moved"
+}
+
 # FG bench figures on stand-in gates
 
 fg_measure_run() {
@@ -259,6 +284,8 @@ check cli_bad_option cli_bad_option
 check lint_cases lint_cases
 check lint_emitted_views lint_emitted_views
 check lint_extracted_views lint_extracted_views
+check kit_lvs kit_lvs
+check kit_lvs_catches_a_moved_unit kit_lvs_catches_a_moved_unit
 check_miss lint_unnamed_gate miss:lint_unnamed_gate lint_unnamed_gate
 check fg_measure_worst_in_both_orders fg_measure_worst_in_both_orders
 check fg_measure_spread_in_both_orders fg_measure_spread_in_both_orders

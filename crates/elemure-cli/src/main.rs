@@ -92,10 +92,12 @@ fn build(arguments: &[String]) -> Result<(), String> {
         }
         let gds = emit::gds(&cell, &tech).map_err(|error| error.to_string())?;
         let lef = emit::lef(&cell).map_err(|error| error.to_string())?;
-        views.push((cell.name.clone(), spice, gds, lef, design));
+        let cdl = emit::cdl(&cell);
+        views.push((cell.name.clone(), spice, gds, lef, cdl, design));
     }
 
-    for (name, spice, gds, lef, design) in &views {
+    for (name, spice, gds, lef, cdl, design) in &views {
+        write(&out.join("cdl").join(format!("{name}.cdl")), cdl.as_bytes())?;
         if let Some(design) = design {
             write(&out.join("design").join(format!("{name}.sp")), design.as_bytes())?;
         }

@@ -58,6 +58,42 @@ pub fn spice(cell: &Cell) -> String {
     text
 }
 
+/// The netlist that the kit's KLayout LVS reads: transistors as M and capacitors as C elements.
+///
+/// A capacitor with both plates on one net is left out, as the kit's extraction leaves out the
+/// shorted dummy units of a capacitor array.
+pub fn cdl(cell: &Cell) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "* {}: netlist for the kit's KLayout LVS, written by elemure build", cell.name);
+    let _ = writeln!(text, ".SUBCKT {} {}", cell.name, cell.port_names().join(" "));
+    for device in &cell.devices {
+        match device {
+            Device::Mos { name, flavour, drain, gate, source, bulk, width, length, fingers } => {
+                let _ = writeln!(
+                    text,
+                    "M{name} {drain} {gate} {source} {bulk} {} W={} L={} ng={fingers}",
+                    flavour.model(),
+                    metres(width.as_nm()),
+                    metres(length.as_nm()),
+                );
+            }
+            Device::Mim { name, top, bottom, width, length } => {
+                if top == bottom {
+                    continue;
+                }
+                let _ = writeln!(
+                    text,
+                    "C{name} {top} {bottom} cap_cmim w={} l={}",
+                    metres(width.as_nm()),
+                    metres(length.as_nm()),
+                );
+            }
+        }
+    }
+    let _ = writeln!(text, ".ENDS {}", cell.name);
+    text
+}
+
 /// Parameters that the benches read: the designed weight of each floating-gate input.
 pub fn design_parameters(name: &str, weights: &[f64]) -> String {
     let mut text = format!("* {name}: designed coupling weights, written by elemure build\n");

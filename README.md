@@ -17,7 +17,7 @@ On a fresh machine, from the root of a clone, two commands do the whole set-up:
 | Command | What it does |
 |---|---|
 | `make` | Compiles the library and the `elemure` command, writes every view of every cell under `build/`, and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | Runs the unit tests (`cargo test`) and the script tests in `tests/run.sh` |
+| `make test` | Runs the unit tests (`cargo test`) and the script tests in `tests/run.sh`, among them the kit's KLayout LVS on every cell |
 
 Both need these tools on PATH, which the machine provides: Rust with cargo, ngspice, Magic, Netgen,
 KLayout, and `signoff`, the project's sign-off command. `signoff` is a tool the project needs and
@@ -32,7 +32,7 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
 | Command | Result |
 |---|---|
-| `elemure build [--out build] [--kit ihp-sg13g2]` | Writes `spice/`, `gds/`, `lef/` and `design/` (designed coupling weights for the benches) under the output folder. It checks every emitted netlist for floating gates first, and writes nothing if any cell or view fails. |
+| `elemure build [--out build] [--kit ihp-sg13g2]` | Writes `spice/`, `gds/`, `lef/`, `cdl/` (the netlist for the kit's KLayout LVS) and `design/` (designed coupling weights for the benches) under the output folder. It checks every emitted netlist for floating gates first, and writes nothing if any cell or view fails. |
 | `elemure lint NETLIST [--top CELL] [--min N]` | Finds every floating gate of a SPICE netlist and fails on any DC path other than its one reset switch, or on fewer than N gates. |
 
 ## Layout of the repository
