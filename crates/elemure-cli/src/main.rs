@@ -61,7 +61,11 @@ fn options(arguments: &[String], names: &[&str]) -> Result<Arguments, String> {
 }
 
 fn option<'a>(pairs: &'a [(String, String)], name: &str) -> Option<&'a str> {
-    pairs.iter().rev().find(|(key, _)| key == name).map(|(_, value)| value.as_str())
+    pairs
+        .iter()
+        .rev()
+        .find(|(key, _)| key == name)
+        .map(|(_, value)| value.as_str())
 }
 
 fn build(arguments: &[String]) -> Result<(), String> {
@@ -80,15 +84,22 @@ fn build(arguments: &[String]) -> Result<(), String> {
         let design = emit::design_parameters(&cell.name, &fg.designed_weights());
         cells.push((cell, Some(design)));
     }
-    cells.push((library::device_cell(&tech).map_err(|error| error.to_string())?, None));
+    cells.push((
+        library::device_cell(&tech).map_err(|error| error.to_string())?,
+        None,
+    ));
 
     let mut views = Vec::new();
     for (cell, design) in cells {
         let spice = emit::spice(&cell);
-        let report = lint::check_floating_gates_min(&spice, Some(&cell.name), cell.floating_gates.len())
-            .map_err(|error| format!("{}: {error}", cell.name))?;
+        let report =
+            lint::check_floating_gates_min(&spice, Some(&cell.name), cell.floating_gates.len())
+                .map_err(|error| format!("{}: {error}", cell.name))?;
         if !report.passed() {
-            return Err(format!("{} fails the floating-gate check:\n{report}", cell.name));
+            return Err(format!(
+                "{} fails the floating-gate check:\n{report}",
+                cell.name
+            ));
         }
         let gds = emit::gds(&cell, &tech).map_err(|error| error.to_string())?;
         let lef = emit::lef(&cell).map_err(|error| error.to_string())?;
@@ -99,11 +110,18 @@ fn build(arguments: &[String]) -> Result<(), String> {
     for (name, spice, gds, lef, cdl, design) in &views {
         write(&out.join("cdl").join(format!("{name}.cdl")), cdl.as_bytes())?;
         if let Some(design) = design {
-            write(&out.join("design").join(format!("{name}.sp")), design.as_bytes())?;
+            write(
+                &out.join("design").join(format!("{name}.sp")),
+                design.as_bytes(),
+            )?;
         }
-        write(&out.join("spice").join(format!("{name}.spice")), spice.as_bytes())?;
+        write(
+            &out.join("spice").join(format!("{name}.spice")),
+            spice.as_bytes(),
+        )?;
         write(&out.join("lef").join(format!("{name}.lef")), lef.as_bytes())?;
-        emit::write_gds(&out.join("gds").join(format!("{name}.gds")), gds).map_err(|error| error.to_string())?;
+        emit::write_gds(&out.join("gds").join(format!("{name}.gds")), gds)
+            .map_err(|error| error.to_string())?;
         println!("elemure: wrote {name} under {}", out.display());
     }
     Ok(())
@@ -119,10 +137,13 @@ fn lint_netlist(arguments: &[String]) -> Result<(), String> {
         return Err(format!("lint takes one netlist\n{USAGE}"));
     };
     let minimum = match option(&pairs, "min") {
-        Some(text) => text.parse::<usize>().map_err(|_| format!("--min needs a count, not '{text}'"))?,
+        Some(text) => text
+            .parse::<usize>()
+            .map_err(|_| format!("--min needs a count, not '{text}'"))?,
         None => 0,
     };
-    let text = std::fs::read_to_string(path).map_err(|error| format!("cannot read netlist {path}: {error}"))?;
+    let text = std::fs::read_to_string(path)
+        .map_err(|error| format!("cannot read netlist {path}: {error}"))?;
     let report = lint::check_floating_gates_min(&text, option(&pairs, "top"), minimum)
         .map_err(|error| format!("{path}: {error}"))?;
     println!("{report}");

@@ -87,7 +87,8 @@ impl FgMos {
     /// Wiring, drain and switch capacitance are left to extraction, which the FG bench measures.
     pub fn designed_weights(&self) -> Vec<f64> {
         let input = self.input_capacitance_ff();
-        let gate = WEAK_INVERSION_GATE_FF_PER_UM2 * self.device.width.as_um() * self.device.length.as_um();
+        let gate =
+            WEAK_INVERSION_GATE_FF_PER_UM2 * self.device.width.as_um() * self.device.length.as_um();
         let total = input * self.inputs as f64 + gate;
         vec![input / total; self.inputs]
     }
@@ -138,14 +139,33 @@ impl FgMos {
         let stub_top = -(enclosure - rules.via_pad / 2);
         for (index, (&x, &input)) in positions.iter().zip(&order).enumerate() {
             self.unit.draw(&mut cell, &rules, Point::new(x, 0));
-            cell.add_device(self.unit.device(&format!("C{index}"), "fg", &format!("IN{}", input + 1)));
+            cell.add_device(self.unit.device(
+                &format!("C{index}"),
+                "fg",
+                &format!("IN{}", input + 1),
+            ));
 
             // Drop each bottom plate on Metal3 to its input's line, which crosses no gap
             let line = self.input_line_centre(input);
             let centre = x + side / 2;
-            via_stack(&mut cell, &rules, Point::new(centre, stub_top), "Metal3", "Metal5");
-            via_stack(&mut cell, &rules, Point::new(centre, line), "Metal3", "Metal4");
-            cell.draw("Metal3.drawing", Rect::new(centre - 150, line, centre + 150, stub_top));
+            via_stack(
+                &mut cell,
+                &rules,
+                Point::new(centre, stub_top),
+                "Metal3",
+                "Metal5",
+            );
+            via_stack(
+                &mut cell,
+                &rules,
+                Point::new(centre, line),
+                "Metal3",
+                "Metal4",
+            );
+            cell.draw(
+                "Metal3.drawing",
+                Rect::new(centre - 150, line, centre + 150, stub_top),
+            );
         }
 
         // Run one Metal4 line per input in the shielded channel, out to the left edge
@@ -179,7 +199,10 @@ impl FgMos {
         // Join the top plates and the strip into one TopMetal1 plate: the floating gate
         let centre_x = (positions[0] + positions[positions.len() - 1] + side) / 2;
         let contact = Point::new(centre_x, strip.centre().y);
-        cell.draw("TopVia1.drawing", Rect::centred(contact, rules.top_via, rules.top_via));
+        cell.draw(
+            "TopVia1.drawing",
+            Rect::centred(contact, rules.top_via, rules.top_via),
+        );
         let plate_top = contact.y + rules.top_via / 2 + rules.top_metal1_top_via;
         // Reach past the end units by half a gap, as the plate crosses every inner gap
         let overhang = enclosure + (UNIT_GAP - 2 * enclosure) / 2;
@@ -198,7 +221,10 @@ impl FgMos {
 
         // Ring the row with dummy units, both plates on VDD
         let mut dummies = Vec::new();
-        for &x in std::iter::once(&left_column).chain(positions.iter()).chain(std::iter::once(&right_column)) {
+        for &x in std::iter::once(&left_column)
+            .chain(positions.iter())
+            .chain(std::iter::once(&right_column))
+        {
             dummies.push(Point::new(x, top_row));
             dummies.push(Point::new(x, bottom_row));
         }
@@ -210,9 +236,19 @@ impl FgMos {
         }
         let bands = [
             Rect::new(left_column, top_row, right_column + side, top_row + side),
-            Rect::new(left_column, band_bottom + enclosure, right_column + side, CHANNEL_TOP - enclosure),
+            Rect::new(
+                left_column,
+                band_bottom + enclosure,
+                right_column + side,
+                CHANNEL_TOP - enclosure,
+            ),
             Rect::new(left_column, bottom_row, left_column + side, top_row + side),
-            Rect::new(right_column, bottom_row, right_column + side, top_row + side),
+            Rect::new(
+                right_column,
+                bottom_row,
+                right_column + side,
+                top_row + side,
+            ),
         ];
 
         // Cover the bands and the channel on Metal5, and join the dummies' top plates
@@ -221,7 +257,12 @@ impl FgMos {
         }
         let plates = [
             Rect::new(left_column, top_row, right_column + side, top_row + side),
-            Rect::new(left_column, bottom_row, right_column + side, bottom_row + side),
+            Rect::new(
+                left_column,
+                bottom_row,
+                right_column + side,
+                bottom_row + side,
+            ),
             bands[2],
             bands[3],
         ];
@@ -229,7 +270,10 @@ impl FgMos {
             cell.draw("TopMetal1.drawing", plate.grow(-inset));
         }
         let tie = Point::new(left_column + side / 2, bottom_row + side + UNIT_GAP / 2);
-        cell.draw("TopVia1.drawing", Rect::centred(tie, rules.top_via, rules.top_via));
+        cell.draw(
+            "TopVia1.drawing",
+            Rect::centred(tie, rules.top_via, rules.top_via),
+        );
 
         // Drop the gate to Metal3 and run it up under the ring
         via_stack(&mut cell, &rules, contact, "Metal3", "Metal5");
@@ -239,10 +283,14 @@ impl FgMos {
         // Place the floating-gate device and the reset switch above the ring
         let gate_offset = 250 + rules.cont / 2;
         let device_y = bus_y + gate_offset;
-        let device = self.device.draw(&mut cell, &rules, Point::new(0, device_y), true);
+        let device = self
+            .device
+            .draw(&mut cell, &rules, Point::new(0, device_y), true);
         let switch_x = device.activ.x1 + 1_000;
         let switch_y = bus_y + 1_000;
-        let switch = self.switch.draw(&mut cell, &rules, Point::new(switch_x, switch_y), false);
+        let switch = self
+            .switch
+            .draw(&mut cell, &rules, Point::new(switch_x, switch_y), false);
         cell.add_device(self.device.device("M0", "D", "fg", "VDD", "VDD"));
         cell.add_device(self.switch.device("M1", "fg", "RSTB", "R", "VDD"));
 
@@ -265,19 +313,31 @@ impl FgMos {
         via_stack(&mut cell, &rules, gate_via, "Metal1", "Metal2");
         let drain = switch.columns[0];
         let drain_via = Point::new(drain.centre().x, bus_y);
-        cell.draw("Metal1.drawing", Rect::new(drain.x0, bus_y, drain.x1, drain.y1));
+        cell.draw(
+            "Metal1.drawing",
+            Rect::new(drain.x0, bus_y, drain.x1, drain.y1),
+        );
         via_stack(&mut cell, &rules, drain_via, "Metal1", "Metal2");
         let drop_via = Point::new(centre_x, bus_y);
         via_stack(&mut cell, &rules, drop_via, "Metal2", "Metal3");
-        cell.draw("Metal3.drawing", Rect::new(centre_x - 150, contact.y, centre_x + 150, bus_y));
+        cell.draw(
+            "Metal3.drawing",
+            Rect::new(centre_x - 150, contact.y, centre_x + 150, bus_y),
+        );
         let bus_low = gate_via.x.min(drain_via.x).min(drop_via.x);
         let bus_high = gate_via.x.max(drain_via.x).max(drop_via.x);
-        cell.draw("Metal2.drawing", Rect::new(bus_low, bus_y - 150, bus_high, bus_y + 150));
+        cell.draw(
+            "Metal2.drawing",
+            Rect::new(bus_low, bus_y - 150, bus_high, bus_y + 150),
+        );
 
         // Bring R down beside the bus
         let source = switch.columns[1];
         let r_low = bus_y - 600;
-        cell.draw("Metal1.drawing", Rect::new(source.x0, r_low, source.x1, source.y1));
+        cell.draw(
+            "Metal1.drawing",
+            Rect::new(source.x0, r_low, source.x1, source.y1),
+        );
         let r_pin = Rect::new(source.x0 - 115, r_low, source.x1 + 115, r_low + 390);
         cell.draw("Metal1.drawing", r_pin);
         cell.add_port("R", Direction::InOut, "Metal1", r_pin);
@@ -291,24 +351,51 @@ impl FgMos {
         let rail = Rect::new(well_tap.x0, rail_low, ring_vdd.x + 300, rail_low + 600);
         cell.draw("Metal1.drawing", rail);
         let source_column = device.columns[0];
-        cell.draw("Metal1.drawing", Rect::new(source_column.x0, source_column.y0, source_column.x1, rail.y0 + 10));
-        cell.draw("Metal1.drawing", Rect::new(well_tap.x0, well_tap.y0, well_tap.x1, rail.y0 + 10));
+        cell.draw(
+            "Metal1.drawing",
+            Rect::new(
+                source_column.x0,
+                source_column.y0,
+                source_column.x1,
+                rail.y0 + 10,
+            ),
+        );
+        cell.draw(
+            "Metal1.drawing",
+            Rect::new(well_tap.x0, well_tap.y0, well_tap.x1, rail.y0 + 10),
+        );
         let rail_via = Point::new(ring_vdd.x, rail.centre().y);
         via_stack(&mut cell, &rules, rail_via, "Metal1", "Metal2");
         via_stack(&mut cell, &rules, ring_vdd, "Metal2", "Metal5");
-        cell.draw("Metal2.drawing", Rect::new(ring_vdd.x - 200, ring_vdd.y, ring_vdd.x + 200, rail_via.y));
+        cell.draw(
+            "Metal2.drawing",
+            Rect::new(ring_vdd.x - 200, ring_vdd.y, ring_vdd.x + 200, rail_via.y),
+        );
         cell.add_port("VDD", Direction::Power, "Metal1", rail);
 
         // Bring the drain up to its pin
         let drain_column = device.columns[1];
-        let d_pin = Rect::new(drain_column.x0 - 115, rail.y0 - 790, drain_column.x1 + 115, rail.y0 - 400);
-        cell.draw("Metal1.drawing", Rect::new(drain_column.x0, drain_column.y0, drain_column.x1, d_pin.y1));
+        let d_pin = Rect::new(
+            drain_column.x0 - 115,
+            rail.y0 - 790,
+            drain_column.x1 + 115,
+            rail.y0 - 400,
+        );
+        cell.draw(
+            "Metal1.drawing",
+            Rect::new(drain_column.x0, drain_column.y0, drain_column.x1, d_pin.y1),
+        );
         cell.draw("Metal1.drawing", d_pin);
         cell.add_port("D", Direction::InOut, "Metal1", d_pin);
 
         // Tie the substrate over the rail
         let substrate = Tap::new(TapKind::Substrate, Length::um(1.0), Length::um(0.5))?;
-        let substrate_metal = substrate.draw(&mut cell, &rules, tech, Point::new(rail.x0, rail.y1 + 1_400))?;
+        let substrate_metal = substrate.draw(
+            &mut cell,
+            &rules,
+            tech,
+            Point::new(rail.x0, rail.y1 + 1_400),
+        )?;
         cell.add_port("VSS", Direction::Ground, "Metal1", substrate_metal);
 
         cell.floating_gates.push("fg".to_string());
@@ -326,7 +413,10 @@ fn port_rank(name: &str) -> (usize, usize) {
         "D" => (2, 0),
         "R" => (3, 0),
         "RSTB" => (4, 0),
-        other => (5, other.trim_start_matches("IN").parse().unwrap_or(usize::MAX)),
+        other => (
+            5,
+            other.trim_start_matches("IN").parse().unwrap_or(usize::MAX),
+        ),
     }
 }
 
@@ -343,7 +433,16 @@ mod tests {
         eprintln!("compose: common centroid");
         let tech = tech();
         for inputs in 1..=3 {
-            let fg = FgMos::new(&tech, "fg", inputs, 2, Length::um(2.53), Length::um(4.0), Length::um(4.0)).unwrap();
+            let fg = FgMos::new(
+                &tech,
+                "fg",
+                inputs,
+                2,
+                Length::um(2.53),
+                Length::um(4.0),
+                Length::um(4.0),
+            )
+            .unwrap();
             let positions = fg.unit_positions();
             let order = fg.row_order();
             let centroid = |input: usize| {
@@ -356,7 +455,10 @@ mod tests {
                 xs.iter().sum::<Nm>() as f64 / xs.len() as f64
             };
             for input in 1..inputs {
-                assert!((centroid(input) - centroid(0)).abs() < 1e-6, "{inputs} inputs");
+                assert!(
+                    (centroid(input) - centroid(0)).abs() < 1e-6,
+                    "{inputs} inputs"
+                );
             }
         }
     }
@@ -380,9 +482,21 @@ mod tests {
     fn schematic_and_layout_agree_on_ports() {
         eprintln!("compose: two-input cell");
         let tech = tech();
-        let fg = FgMos::new(&tech, "fgmos2", 2, 2, Length::um(2.53), Length::um(4.0), Length::um(4.0)).unwrap();
+        let fg = FgMos::new(
+            &tech,
+            "fgmos2",
+            2,
+            2,
+            Length::um(2.53),
+            Length::um(4.0),
+            Length::um(4.0),
+        )
+        .unwrap();
         let cell = fg.build(&tech).unwrap();
-        assert_eq!(cell.port_names(), vec!["VDD", "VSS", "D", "R", "RSTB", "IN1", "IN2"]);
+        assert_eq!(
+            cell.port_names(),
+            vec!["VDD", "VSS", "D", "R", "RSTB", "IN1", "IN2"]
+        );
         let outline = cell.bounding_box().unwrap();
         assert_eq!((outline.x0, outline.y0), (0, 0));
         for (layer, rect) in &cell.shapes {
@@ -399,6 +513,9 @@ mod tests {
         // Compare the designed weight with 20 fF / (2 x 20 fF + 1.57 fF/um2 x 16 um2)
         let hand = 20.0 / (40.0 + 1.57 * 16.0);
         let weight = fg.designed_weights()[0];
-        assert!((weight - hand).abs() / hand < 0.01, "{weight} against {hand}");
+        assert!(
+            (weight - hand).abs() / hand < 0.01,
+            "{weight} against {hand}"
+        );
     }
 }

@@ -13,7 +13,10 @@ pub enum DeviceError {
         range: String,
     },
     #[error("parameter {parameter} = {value} is off the 5 nm grid")]
-    OffGrid { parameter: &'static str, value: Length },
+    OffGrid {
+        parameter: &'static str,
+        value: Length,
+    },
     #[error(transparent)]
     Tech(#[from] TechError),
 }
@@ -121,7 +124,14 @@ impl Rules {
 }
 
 /// Metals from Metal1 to TopMetal1, in stacking order.
-pub const METALS: [&str; 6] = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"];
+pub const METALS: [&str; 6] = [
+    "Metal1",
+    "Metal2",
+    "Metal3",
+    "Metal4",
+    "Metal5",
+    "TopMetal1",
+];
 const VIAS: [&str; 5] = ["Via1", "Via2", "Via3", "Via4", "TopVia1"];
 
 pub fn metal_index(name: &str) -> usize {
@@ -149,7 +159,11 @@ pub fn via_stack(cell: &mut Cell, rules: &Rules, at: Point, from: &str, to: &str
     let (a, b) = (metal_index(from), metal_index(to));
     let (low, high) = (a.min(b), a.max(b));
     for via_layer in &VIAS[low..high] {
-        let via = if *via_layer == "TopVia1" { rules.top_via } else { rules.via };
+        let via = if *via_layer == "TopVia1" {
+            rules.top_via
+        } else {
+            rules.via
+        };
         cell.draw(&format!("{via_layer}.drawing"), Rect::centred(at, via, via));
     }
     for (metal, name) in METALS.iter().enumerate().take(high + 1).skip(low) {
@@ -183,7 +197,12 @@ pub struct MosTerminals {
 
 impl Mos {
     /// A transistor with W per finger, L and a finger count, checked against the model ranges.
-    pub fn new(flavour: MosFlavour, width: Length, length: Length, fingers: u32) -> Result<Mos, DeviceError> {
+    pub fn new(
+        flavour: MosFlavour,
+        width: Length,
+        length: Length,
+        fingers: u32,
+    ) -> Result<Mos, DeviceError> {
         check_range("W", width, WIDTH_RANGE.0, WIDTH_RANGE.1)?;
         let (least, most) = match flavour {
             MosFlavour::HvNmos => NMOS_LENGTH_RANGE,
@@ -197,11 +216,22 @@ impl Mos {
                 range: format!("1 to {MAX_FINGERS}"),
             });
         }
-        Ok(Mos { flavour, width, length, fingers })
+        Ok(Mos {
+            flavour,
+            width,
+            length,
+            fingers,
+        })
     }
 
     /// Draw with the lower left of the diffusion at `origin`; gate contacts above, or below if `gate_below`.
-    pub fn draw(&self, cell: &mut Cell, rules: &Rules, origin: Point, gate_below: bool) -> MosTerminals {
+    pub fn draw(
+        &self,
+        cell: &mut Cell,
+        rules: &Rules,
+        origin: Point,
+        gate_below: bool,
+    ) -> MosTerminals {
         let width = self.width.as_nm();
         let length = self.length.as_nm();
         let fingers = self.fingers as Nm;
@@ -243,12 +273,18 @@ impl Mos {
         let (contact_low, contact_high) = if gate_below {
             (origin.y - gate_offset - rules.cont, origin.y - gate_offset)
         } else {
-            (origin.y + width + gate_offset, origin.y + width + gate_offset + rules.cont)
+            (
+                origin.y + width + gate_offset,
+                origin.y + width + gate_offset + rules.cont,
+            )
         };
         for finger in 0..fingers {
             let x0 = first_gate + finger * (length + middle);
             let (y0, y1) = if gate_below {
-                (contact_low - rules.poly_cont, origin.y + width + rules.endcap)
+                (
+                    contact_low - rules.poly_cont,
+                    origin.y + width + rules.endcap,
+                )
             } else {
                 (origin.y - rules.endcap, contact_high + rules.poly_cont)
             };
@@ -263,9 +299,17 @@ impl Mos {
         cell.draw("GatPoly.drawing", bar);
         let poly = Rect::new(
             first_gate,
-            if gate_below { bar.y0 } else { origin.y - rules.endcap },
+            if gate_below {
+                bar.y0
+            } else {
+                origin.y - rules.endcap
+            },
             last_gate,
-            if gate_below { origin.y + width + rules.endcap } else { bar.y1 },
+            if gate_below {
+                origin.y + width + rules.endcap
+            } else {
+                bar.y1
+            },
         );
 
         // Contact the gate bar along its length
@@ -285,7 +329,9 @@ impl Mos {
         cell.draw("Metal1.drawing", gate);
 
         // Add implant, well and thick oxide
-        let oxide = activ.grow(rules.well_enclosure).union(&poly.grow(rules.oxide_gate));
+        let oxide = activ
+            .grow(rules.well_enclosure)
+            .union(&poly.grow(rules.oxide_gate));
         cell.draw("ThickGateOx.drawing", oxide);
         if self.flavour == MosFlavour::HvPmos {
             let implant = activ
@@ -295,7 +341,13 @@ impl Mos {
             cell.draw("NWell.drawing", oxide);
         }
 
-        MosTerminals { columns, gate, activ, poly, outline: oxide }
+        MosTerminals {
+            columns,
+            gate,
+            activ,
+            poly,
+            outline: oxide,
+        }
     }
 
     /// The schematic device, with the kit's instance parameters.
@@ -358,7 +410,8 @@ impl MimCap {
 
     /// Draw with the lower left of the MIM layer at `origin`.
     pub fn draw(&self, cell: &mut Cell, rules: &Rules, origin: Point) -> MimTerminals {
-        let mim = Rect::new(0, 0, self.width.as_nm(), self.length.as_nm()).translate(origin.x, origin.y);
+        let mim =
+            Rect::new(0, 0, self.width.as_nm(), self.length.as_nm()).translate(origin.x, origin.y);
         let bottom = mim.grow(rules.mim_metal5);
         let top = mim.grow(-rules.mim_top_inset);
         cell.draw("MIM.drawing", mim);
@@ -379,7 +432,10 @@ impl MimCap {
                     centre.x - span_x / 2 + index_x * pitch,
                     centre.y - span_y / 2 + index_y * pitch,
                 );
-                cell.draw("Vmim.drawing", Rect::centred(snap(at), rules.top_via, rules.top_via));
+                cell.draw(
+                    "Vmim.drawing",
+                    Rect::centred(snap(at), rules.top_via, rules.top_via),
+                );
             }
         }
         MimTerminals { mim, bottom, top }
@@ -421,18 +477,32 @@ impl Tap {
         let least = Length::nm(300);
         check_range("tap W", width, least, Length::nm(1_000_000))?;
         check_range("tap L", length, least, Length::nm(1_000_000))?;
-        Ok(Tap { kind, width, length })
+        Ok(Tap {
+            kind,
+            width,
+            length,
+        })
     }
 
     /// Draw with the lower left of the diffusion at `origin`; returns the Metal1 over it.
-    pub fn draw(&self, cell: &mut Cell, rules: &Rules, tech: &Tech, origin: Point) -> Result<Rect, TechError> {
-        let activ = Rect::new(0, 0, self.width.as_nm(), self.length.as_nm()).translate(origin.x, origin.y);
+    pub fn draw(
+        &self,
+        cell: &mut Cell,
+        rules: &Rules,
+        tech: &Tech,
+        origin: Point,
+    ) -> Result<Rect, TechError> {
+        let activ =
+            Rect::new(0, 0, self.width.as_nm(), self.length.as_nm()).translate(origin.x, origin.y);
         cell.draw("Activ.drawing", activ);
         let columns = rules.contact_row(activ.x0, activ.x1, rules.activ_cont);
         let rows = rules.contact_row(activ.y0, activ.y1, rules.activ_cont);
         for &x in &columns {
             for &y in &rows {
-                cell.draw("Cont.drawing", Rect::centred(Point::new(x, y), rules.cont, rules.cont));
+                cell.draw(
+                    "Cont.drawing",
+                    Rect::centred(Point::new(x, y), rules.cont, rules.cont),
+                );
             }
         }
         let metal = Rect::new(
@@ -526,7 +596,11 @@ mod tests {
                 assert!(terminals.activ.grow(-70).contains(rect), "{rect:?}");
             }
         }
-        let oxide = cell.shapes.iter().filter(|(layer, _)| layer == "ThickGateOx.drawing").count();
+        let oxide = cell
+            .shapes
+            .iter()
+            .filter(|(layer, _)| layer == "ThickGateOx.drawing")
+            .count();
         assert_eq!(oxide, 1);
     }
 }

@@ -31,11 +31,30 @@ fn metres(value: Nm) -> String {
 /// The schematic subcircuit of a cell.
 pub fn spice(cell: &Cell) -> String {
     let mut text = String::new();
-    let _ = writeln!(text, "* {}: written by elemure build from the same object as its GDS and LEF", cell.name);
-    let _ = writeln!(text, ".subckt {} {}", cell.name, cell.port_names().join(" "));
+    let _ = writeln!(
+        text,
+        "* {}: written by elemure build from the same object as its GDS and LEF",
+        cell.name
+    );
+    let _ = writeln!(
+        text,
+        ".subckt {} {}",
+        cell.name,
+        cell.port_names().join(" ")
+    );
     for device in &cell.devices {
         match device {
-            Device::Mos { name, flavour, drain, gate, source, bulk, width, length, fingers } => {
+            Device::Mos {
+                name,
+                flavour,
+                drain,
+                gate,
+                source,
+                bulk,
+                width,
+                length,
+                fingers,
+            } => {
                 let _ = writeln!(
                     text,
                     "X{name} {drain} {gate} {source} {bulk} {} w={} l={} ng={fingers}",
@@ -44,7 +63,13 @@ pub fn spice(cell: &Cell) -> String {
                     metres(length.as_nm()),
                 );
             }
-            Device::Mim { name, top, bottom, width, length } => {
+            Device::Mim {
+                name,
+                top,
+                bottom,
+                width,
+                length,
+            } => {
                 let _ = writeln!(
                     text,
                     "X{name} {top} {bottom} cap_cmim w={} l={}",
@@ -64,11 +89,30 @@ pub fn spice(cell: &Cell) -> String {
 /// shorted dummy units of a capacitor array.
 pub fn cdl(cell: &Cell) -> String {
     let mut text = String::new();
-    let _ = writeln!(text, "* {}: netlist for the kit's KLayout LVS, written by elemure build", cell.name);
-    let _ = writeln!(text, ".SUBCKT {} {}", cell.name, cell.port_names().join(" "));
+    let _ = writeln!(
+        text,
+        "* {}: netlist for the kit's KLayout LVS, written by elemure build",
+        cell.name
+    );
+    let _ = writeln!(
+        text,
+        ".SUBCKT {} {}",
+        cell.name,
+        cell.port_names().join(" ")
+    );
     for device in &cell.devices {
         match device {
-            Device::Mos { name, flavour, drain, gate, source, bulk, width, length, fingers } => {
+            Device::Mos {
+                name,
+                flavour,
+                drain,
+                gate,
+                source,
+                bulk,
+                width,
+                length,
+                fingers,
+            } => {
                 let _ = writeln!(
                     text,
                     "M{name} {drain} {gate} {source} {bulk} {} W={} L={} ng={fingers}",
@@ -77,7 +121,13 @@ pub fn cdl(cell: &Cell) -> String {
                     metres(length.as_nm()),
                 );
             }
-            Device::Mim { name, top, bottom, width, length } => {
+            Device::Mim {
+                name,
+                top,
+                bottom,
+                width,
+                length,
+            } => {
                 if top == bottom {
                     continue;
                 }
@@ -160,7 +210,10 @@ fn fixed_dates() -> gds21::GdsDateTimes {
     let epoch = chrono::NaiveDate::from_ymd_opt(2000, 1, 1)
         .and_then(|date| date.and_hms_opt(0, 0, 0))
         .expect("valid date");
-    gds21::GdsDateTimes { modified: epoch, accessed: epoch }
+    gds21::GdsDateTimes {
+        modified: epoch,
+        accessed: epoch,
+    }
 }
 
 fn decimal(value: Nm) -> LefDecimal {
@@ -212,14 +265,20 @@ pub fn lef(cell: &Cell) -> Result<String, EmitError> {
         }
         let (direction, use_) = match port.direction {
             Direction::Input => (LefPinDirection::Input, LefPinUse::Analog),
-            Direction::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Analog),
+            Direction::Output => (
+                LefPinDirection::Output { tristate: false },
+                LefPinUse::Analog,
+            ),
             Direction::InOut => (LefPinDirection::Inout, LefPinUse::Analog),
             Direction::Power => (LefPinDirection::Inout, LefPinUse::Power),
             Direction::Ground => (LefPinDirection::Inout, LefPinUse::Ground),
         };
         abstract_view.pins.push(LefPin {
             name: port.name.clone(),
-            ports: vec![LefPort { class: None, layers }],
+            ports: vec![LefPort {
+                class: None,
+                layers,
+            }],
             direction: Some(direction),
             use_: Some(use_),
             ..Default::default()
@@ -230,7 +289,9 @@ pub fn lef(cell: &Cell) -> Result<String, EmitError> {
     let mut metals: Vec<String> = Vec::new();
     for (layer, _) in &cell.shapes {
         if let Some(metal) = layer.strip_suffix(".drawing") {
-            if (metal.starts_with("Metal") || metal.starts_with("TopMetal")) && !metals.iter().any(|m| m == metal) {
+            if (metal.starts_with("Metal") || metal.starts_with("TopMetal"))
+                && !metals.iter().any(|m| m == metal)
+            {
                 metals.push(metal.to_string());
             }
         }
@@ -284,4 +345,81 @@ pub fn write_gds(path: &Path, library: &GdsLibrary) -> Result<(), EmitError> {
         path: path.to_path_buf(),
         detail: error.to_string(),
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::MosFlavour;
+    use crate::geom::Length;
+
+    fn small_cell() -> Cell {
+        let mut cell = Cell::new("pair");
+        cell.add_port("A", Direction::Input, "Metal1", Rect::new(0, 0, 400, 400));
+        cell.add_port(
+            "VDD",
+            Direction::Power,
+            "Metal1",
+            Rect::new(600, 0, 1000, 400),
+        );
+        cell.draw("Metal1.drawing", Rect::new(0, 0, 1000, 400));
+        cell.add_device(Device::Mos {
+            name: "M0".into(),
+            flavour: MosFlavour::HvPmos,
+            drain: "A".into(),
+            gate: "A".into(),
+            source: "VDD".into(),
+            bulk: "VDD".into(),
+            width: Length::um(2.0),
+            length: Length::um(0.5),
+            fingers: 2,
+        });
+        cell.add_device(Device::Mim {
+            name: "C0".into(),
+            top: "A".into(),
+            bottom: "VDD".into(),
+            width: Length::um(2.53),
+            length: Length::um(2.53),
+        });
+        cell.add_device(Device::Mim {
+            name: "D0".into(),
+            top: "VDD".into(),
+            bottom: "VDD".into(),
+            width: Length::um(2.53),
+            length: Length::um(2.53),
+        });
+        cell
+    }
+
+    #[test]
+    fn spice_keeps_every_device_as_a_subcircuit_call() {
+        eprintln!("emit: SPICE view");
+        let text = spice(&small_cell());
+        assert!(text.contains(".subckt pair A VDD"));
+        assert!(text.contains("XM0 A A VDD VDD sg13_hv_pmos w=2u l=0.5u ng=2"));
+        assert!(text.contains("XC0 A VDD cap_cmim w=2.53u l=2.53u"));
+        assert!(text.contains("XD0 VDD VDD cap_cmim"));
+    }
+
+    #[test]
+    fn cdl_uses_elements_and_drops_shorted_capacitors() {
+        eprintln!("emit: netlist for the kit's LVS");
+        let text = cdl(&small_cell());
+        assert!(text.contains("MM0 A A VDD VDD sg13_hv_pmos W=2u L=0.5u ng=2"));
+        assert!(text.contains("CC0 A VDD cap_cmim w=2.53u l=2.53u"));
+        assert!(!text.contains("D0"));
+    }
+
+    #[test]
+    fn lef_needs_an_outline_at_the_origin() {
+        eprintln!("emit: LEF view");
+        let cell = small_cell();
+        let text = lef(&cell).unwrap();
+        assert!(text.contains("MACRO pair"));
+        assert!(text.contains("PIN VDD"));
+        let mut moved = small_cell();
+        moved.shapes[0].1 = Rect::new(100, 100, 1000, 400);
+        moved.ports.clear();
+        assert!(lef(&moved).unwrap_err().to_string().contains("origin"));
+    }
 }

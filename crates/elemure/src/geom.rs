@@ -200,6 +200,9 @@ mod tests {
         let other = Rect::new(30, 30, 40, 40);
         assert!(!rect.overlaps(&other));
         assert_eq!(rect.union(&other), Rect::new(0, 0, 40, 40));
-        assert_eq!(bounding_box([rect, other].iter()), Some(Rect::new(0, 0, 40, 40)));
+        assert_eq!(
+            bounding_box([rect, other].iter()),
+            Some(Rect::new(0, 0, 40, 40))
+        );
     }
 }

@@ -29,7 +29,8 @@ pub fn device_cell(tech: &Tech) -> Result<Cell, DeviceError> {
     let (n_source, n_drain) = strap_fingers(&mut cell, &rules, &n);
     cell.add_device(nmos.device("MN", "ND", "NG", "NS", "VSS"));
     let substrate = Tap::new(TapKind::Substrate, um(0.5), um(1.0))?;
-    let substrate_metal = substrate.draw(&mut cell, &rules, tech, Point::new(n.activ.x0 - 1_500, 0))?;
+    let substrate_metal =
+        substrate.draw(&mut cell, &rules, tech, Point::new(n.activ.x0 - 1_500, 0))?;
     cell.add_port("NS", Direction::InOut, "Metal1", n_source);
     cell.add_port("ND", Direction::InOut, "Metal1", n_drain);
     cell.add_port("NG", Direction::Input, "Metal1", n.gate);
@@ -62,7 +63,10 @@ fn strap_fingers(cell: &mut Cell, rules: &Rules, terminals: &MosTerminals) -> (R
     let sources: Vec<&Rect> = terminals.columns.iter().step_by(2).collect();
     let drains: Vec<&Rect> = terminals.columns.iter().skip(1).step_by(2).collect();
     for column in &sources {
-        cell.draw("Metal1.drawing", Rect::new(column.x0, low, column.x1, column.y1));
+        cell.draw(
+            "Metal1.drawing",
+            Rect::new(column.x0, low, column.x1, column.y1),
+        );
     }
     let source = Rect::new(sources[0].x0, low - 300, sources[sources.len() - 1].x1, low);
     cell.draw("Metal1.drawing", source);
@@ -71,9 +75,20 @@ fn strap_fingers(cell: &mut Cell, rules: &Rules, terminals: &MosTerminals) -> (R
     } else {
         let high = terminals.activ.centre().y;
         for column in &drains {
-            via_stack(cell, rules, Point::new(column.centre().x, high), "Metal1", "Metal2");
+            via_stack(
+                cell,
+                rules,
+                Point::new(column.centre().x, high),
+                "Metal1",
+                "Metal2",
+            );
         }
-        let strap = Rect::new(drains[0].x0, high - 150, drains[drains.len() - 1].x1, high + 150);
+        let strap = Rect::new(
+            drains[0].x0,
+            high - 150,
+            drains[drains.len() - 1].x1,
+            high + 150,
+        );
         cell.draw("Metal2.drawing", strap);
         strap
     };

@@ -134,7 +134,12 @@ fn parse_layer_table(text: &str) -> Result<BTreeMap<String, LayerNumber>, String
         let (name, source) = match (name, source) {
             (Some(name), Some(source)) => (name, source),
             (None, None) => continue,
-            _ => return Err(format!("layer entry {} has a name or a source but not both", index + 1)),
+            _ => {
+                return Err(format!(
+                    "layer entry {} has a name or a source but not both",
+                    index + 1
+                ))
+            }
         };
         let number = parse_source(&source)
             .ok_or_else(|| format!("layer '{name}' has an unreadable source '{source}'"))?;
@@ -257,7 +262,9 @@ mod tests {
         ];
         for (name, layers, rules, expected) in cases {
             let (layer_file, rule_file) = write_kit(name, layers, rules);
-            let error = Tech::from_files(&layer_file, &rule_file).unwrap_err().to_string();
+            let error = Tech::from_files(&layer_file, &rule_file)
+                .unwrap_err()
+                .to_string();
             assert!(error.contains(expected), "{name}: {error}");
         }
     }
