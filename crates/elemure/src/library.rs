@@ -58,8 +58,8 @@ pub fn device_cell(tech: &Tech) -> Result<Cell, DeviceError> {
 
 /// Join the even columns of a drawn transistor on Metal1 under it, and the odd ones on Metal2 over it.
 fn strap_fingers(cell: &mut Cell, rules: &Rules, terminals: &MosTerminals) -> (Rect, Rect) {
-    let rules_gap = 400;
-    let low = terminals.activ.y0 - rules_gap;
+    let strap_gap = 400;
+    let low = terminals.activ.y0 - strap_gap;
     let sources: Vec<&Rect> = terminals.columns.iter().step_by(2).collect();
     let drains: Vec<&Rect> = terminals.columns.iter().skip(1).step_by(2).collect();
     for column in &sources {
