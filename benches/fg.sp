@@ -51,30 +51,37 @@ i3 d3 0 {ireset}
 bhold3 d3 h3 i='(v(d3)-v(h3))*(1e-9+1e-3*(1+tanh(10*(v(rstb)-0.5)))/2)'
 c3 h3 0 1u
 
+* Reset-current copies for the refresh instances: hv nMOS sinks mirrored from 2 nA, so that a
+* drive node that the gate has let go stops near 0 V as on the chip, not at an ideal sink's -6 V
+iref vdd nref {ireset}
+xnref nref nref vss vss sg13_hv_nmos w=2u l=10u ng=1
+
 * Refresh instances
 xhigh vdd vss dh dh rstb up up fgmos2
-ih dh 0 {ireset}
+xih dh nref vss vss sg13_hv_nmos w=2u l=10u ng=1
 ch dh 0 100f
 xlow vdd vss dl dl rstb down down fgmos2
-il dl 0 {ireset}
+xil dl nref vss vss sg13_hv_nmos w=2u l=10u ng=1
 cl dl 0 100f
 xgood vdd vss dg dg rstb fix fix fgmos2
-ig dg 0 {ireset}
+xig dg nref vss vss sg13_hv_nmos w=2u l=10u ng=1
 cg dg 0 100f
 xhigh0 vdd vss eh eh rstb0 up up fgmos2
-ieh eh 0 {ireset}
+xieh eh nref vss vss sg13_hv_nmos w=2u l=10u ng=1
 ceh eh 0 100f
 xlow0 vdd vss el el rstb0 down down fgmos2
-iel el 0 {ireset}
+xiel el nref vss vss sg13_hv_nmos w=2u l=10u ng=1
 cel el 0 100f
 xgood0 vdd vss eg eg rstb0 fix fix fgmos2
-ieg eg 0 {ireset}
+xieg eg nref vss vss sg13_hv_nmos w=2u l=10u ng=1
 ceg eg 0 100f
 
 * Every source drives through 1 kOhm, and the current tolerance is 1e-14: an ideal source on the
 * MIM model's 55 mOhm series resistor, or a tighter tolerance, stalls the time step on fast edges.
 * Junction gmin 1e-18: the default 1e-12 S alone discharges a 75 fF gate at several V/s.
-.options reltol=1e-6 abstol=1e-14 vntol=1e-9 gmin=1e-18 method=gear trtol=1
+* More operating-point iterations and gmin steps: without them ngspice falls back to a
+* pseudo-transient start at ff_hot, which leaves the 1 uF hold nodes wrong.
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9 gmin=1e-18 method=gear trtol=1 itl1=1000 gminsteps=20
 .tran 10u 104.05m 0 100u
 
 .include $ROOT/benches/fg_measure.inc

@@ -1,6 +1,12 @@
 * FG bench figures, from the gate voltages of the bench instances
 * The FG bench and its test deck share these lines.
 
+* Hold node against the drain before the hold is switched in; a start that ngspice found by
+* pseudo-transient leaves them apart
+.meas tran hold_start find v(h2) at=9u
+.meas tran drain_start find v(d2) at=9u
+.meas tran hold_start_error_mv param='1000*abs(hold_start-drain_start)'
+
 * Gate recovery at the end of the refresh pulse
 .meas tran vgood find v(xgood.fg) at=39.9u
 .meas tran vhigh find v(xhigh.fg) at=39.9u

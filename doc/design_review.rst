@@ -6,8 +6,12 @@ with its severity, the change made for it and the test or run that shows whether
 it is mended. Rows R1 to R8 are the findings of "Design review of the converter
 plan", which changed the plan before any design work. Rows S1 to S4 are the four
 cases of the second review in issue 5, with severities given here.
-Rows F1 to F3 were found while the floating-gate cells fgmos2 and fgmos3 were
-built. Where the covering test comes with a later part of the work, the row
+Rows F1 to F4 were found while the floating-gate cells fgmos2 and fgmos3 were
+built. Rows N1 to N14 are a second review of the changes that this work made to
+the plan (the reset drive, the rules for the reset circuits, the cell layout and
+the injection finding), made by a reviewer who had not worked on them. It ran
+schematic-level simulations of the extracted cells with the kit's models, and the
+figures in those rows come from those runs. Where the covering test comes with a later part of the work, the row
 names that part. A case that is still open keeps a row in the sign-off's pending
 list, and the table gives the name of that row.
 
@@ -209,3 +213,144 @@ sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
      - The script tests kit_lvs, which runs the kit's LVS on fgmos2, fgmos3
        and hvdevices, and kit_lvs_catches_a_moved_unit, in which one unit of
        IN2 moved onto IN1 must fail.
+   * - N1
+     - A common gate step cancels only if every switch splits its channel
+       charge the same way. On a drive diode R is soft, on an output device it
+       is a held drain. Two identical cells carry 0.54, 0.31 and 2.81 times
+       each other's current at tt, ss_cold and ff_hot with a 1 us RSTB edge
+       (0.997 with a switch that holds no channel charge). A 100 us edge still
+       leaves 3 to 6 %.
+     - HIGH
+     - Open. The injection must be made small in itself, not left to cancel,
+       the hold after the pulse needs a length, and fg_injection becomes a row
+       measured on a diode-driven pair. The signal-path study sizes it.
+     - Not built yet. It comes with the signal-path study (issue 3), under the
+       pending row ``unbuilt:fg_injection_fix``.
+   * - N2
+     - The injection has a random part. In 40 Monte Carlo samples of fgmos2 its
+       sigma is 0.96 mV at tt and ss_cold and 0.71 mV at ff_hot, 1.5 % to 2.6 %
+       of device current, mostly from the switch's width mismatch. Each device
+       alone exceeds the 1.2 % sigma budget of R4, which does not list the
+       term.
+     - HIGH
+     - Open. A shorter switch with its leakage held off another way (two
+       switches in series, the middle node held at the gate's potential), or a
+       drive level that tracks R, and the term added to the sizing sum. A dummy
+       switch does not remove it.
+     - Not built yet. It comes with the signal-path study and the sizing
+       module, under ``unbuilt:fg_injection_fix``.
+   * - N3
+     - The step grows with the drive level. With a 1 us edge it is 15, 85, 144
+       and 207 mV at tt for RSTB at 0, -0.5, -1.0 and -1.5 V.
+     - MEDIUM
+     - The drive is a window, -1.0 V to -1.1 V, not a lower bound ("RMS-to-DC
+       converter, Rules for the parts not built yet", rule 1).
+     - The fg bench's ``fg_injection`` figure at -1.0 V. The driver's own test
+       comes with the driver, under ``unbuilt:reset_driver``.
+   * - N4
+     - Any n+ diffusion on the negative RSTB net clamps it. A minimum hv nMOS
+       drain at -1.0 V forward-conducts 18 to 28 uA, and 1 nA already flows at
+       -0.20 V to -0.41 V. The kit's dantenna clamps near -0.5 V, which undoes
+       the S1 fix.
+     - HIGH
+     - Rule for the driver: no n+ diffusion on any node that goes negative
+       (pMOS in n-well, or nMOS inside an isolation box), antenna protection
+       through dpantenna, and no pad on RSTB.
+     - Not built yet. It comes with the driver as a DC sweep of its negative
+       node, under ``unbuilt:reset_driver``.
+   * - N5
+     - The order of release matters. Opening the reset-current copies 1 us
+       before RSTB rises stores 12 to 16 mV of gate error, and returning a live
+       10 nA input 100 ns before stores -16 to -27 mV.
+     - MEDIUM
+     - Rule: non-overlapping phases. The gate switches go fully off first, and
+       at least 1 us later IIN and the copies return and the copy drains open.
+     - Not built yet. It comes with the converter's reset circuits and the dc
+       bench's refresh case, under ``unbuilt:refresh_live_input``.
+   * - N6
+     - Diverting the drive nodes leaves the drains of output devices. An nMOS
+       mirror on an output drain sinks 1.6 to 23 uA at the reset voltage
+       against 2 nA of I_R, and the drain's weight in these cells is 0.50 % to
+       0.55 %, so a drain 77 mV away from its reset voltage costs 1 % of
+       current.
+     - MEDIUM
+     - Rule: every output drain is isolated during reset and held within 77 mV
+       of its reset voltage afterwards.
+     - Not built yet. It comes with the converter, under
+       ``unbuilt:refresh_live_input``.
+   * - N7
+     - The refresh error grows with the drive node. At ss_cold it is 0.14 mV on
+       the bench's 100 fF node, 0.61 mV on 150 fF and 1.48 mV on 200 fF, and a
+       switched 1000 um2 reset copy roughly doubles it.
+     - MEDIUM
+     - Rule: the pulse length, or a larger I_R in reset, follows from the
+       largest reset-phase node of the converter. The cell row holds for 100
+       fF.
+     - The row ``fg_refresh_error`` for the cell. The converter's figure comes
+       with its benches, under ``unbuilt:refresh_live_input``.
+   * - N8
+     - At power-up the biased reference of rule 3 starts from 0 V. With eight
+       1000 um2 copies it needs 2.6 ms at tt and 3.0 ms at ss_cold to reach 99
+       %, so a 10 us power-up reset stores I_R of about zero. The benches start
+       from a settled reference and never see it.
+     - MEDIUM
+     - Rule: the power-up reset is held until the copies' gate line settles,
+       about 3 ms for eight copies, scaling with copies times area over the
+       reference current.
+     - Not built yet. It comes with the converter as a transient from a VDD
+       ramp, under ``unbuilt:reset_reference_start``.
+   * - N9
+     - Rule 4 makes the rms bench longer than the refresh interval. At 1 nA, 6
+       (tau_1 + tau_2) is 12.5 ms at tt and 14.4 ms at ff_hot, while a 75 fF
+       gate drifts 1 % in 4.9 ms at ff_hot, so the bench measures a state the
+       chip never has. It also nearly doubles the 1 nA runs' CI time.
+     - MEDIUM
+     - Rule: the rms bench refreshes at the datasheet's interval, and its
+       window includes a refresh at its worst phase. The CI time count is
+       renewed.
+     - Not built yet. It comes with the rms bench, under
+       ``unbuilt:rms_bench_settling``.
+   * - N10
+     - After release a floating-gate diode node sits 107 to 252 mV below its
+       reset voltage, which takes the IIN pin outside the 0.68 V to 1.10 V over
+       which the V-to-I stage is characterised. The dummy load of rule 2 must
+       also take up to 28 nA of either sign.
+     - MEDIUM
+     - Rule: a dummy load that takes both signs, held at the pin's post-release
+       voltage, and the V-to-I stage characterised over the shifted range.
+     - Not built yet. It comes with the converter's dc bench (pin voltage
+       before, during and after a refresh at +-20 nA), under
+       ``unbuilt:refresh_live_input``.
+   * - N11
+     - The LEF abstracts blocked metals only up to TopMetal1, which carries the
+       floating gate. A 2 um TopMetal2 wire across 10 um of gate would add
+       about 1.1 fF, 1.5 % of weight, to a foreign net (estimated from Magic's
+       extraction values).
+     - LOW
+     - Fixed. A cell that draws TopMetal1 also blocks TopMetal2 over its
+       outline.
+     - The sign-off's lef and rebuilt checks on the committed abstracts.
+   * - N12
+     - Neighbouring inputs couple to each other: 4.1 fF between IN1 and IN2 of
+       fgmos2, up to 5.5 fF in fgmos3. Each input adds 28 to 35 fF to its drive
+       node.
+     - LOW
+     - Rule: the 80 fF node rule counts these, so a drive node feeds at most
+       two inputs, and the loop is checked for crosstalk.
+     - Not built yet. It comes with the signal-path study.
+   * - N13
+     - A 4/4 um device leaves weak inversion towards the peak currents: n U_T
+       rises from 40 to 55 mV at tt between 2 and 60 nA, which makes T 1.7 %
+       low at the 20 nA rms peak.
+     - LOW
+     - For the signal-path study, which sizes the devices.
+     - Not built yet. It comes with the signal-path study.
+   * - N14
+     - The fg bench's ideal 2 nA sinks drove the refresh instances' drive nodes
+       to -5 to -6 V between pulses, which no chip node does.
+     - LOW
+     - Fixed. The bench draws the reset current through hv nMOS copies of a 2
+       nA reference, and checks that its hold node starts on the drain (row
+       ``fg_bench_start``), which catches the pseudo-transient start of F3.
+     - The fg bench at all three corners, and the script test
+       fg_measure_just_past_limits for the new figure.

@@ -73,7 +73,7 @@ RSTB is low.
    * - R
      - Far terminal of the reset switch.
    * - RSTB
-     - Gate of the reset switch, active low. It is driven to -1.0 V in reset.
+     - Gate of the reset switch, active low. It is driven to between -1.0 V and -1.1 V in reset.
    * - IN1 to INn
      - Inputs, the bottom plates of the input capacitors. n is 2 in fgmos2 and
        3 in fgmos3.
@@ -85,39 +85,58 @@ Rules for the parts not built yet
 ---------------------------------
 
 The second review (issue 5) found four cases that the parts still to come must
-handle, and building the cells found a fifth. Each rule below answers one of
-them, and the row of the same number in "Design review table" (S1 to S4, then
-F1) names its pending row.
+handle, building the cells found a fifth, and a review of those changes found
+more. Each rule below names the rows of "Design review table" that it answers,
+and those rows name the pending rows.
 
-1. **Reset drive.** At 0 V on RSTB the switch cannot turn on at ss_cold, where
-   R sits near 0.68 V, and a refresh leaves the gate where it was. Your reset
-   driver must take RSTB to the level in the port table, or lower, for the
-   whole pulse. The chip has no negative supply, so the driver is bootstrapped.
+1. **Reset drive (S1, N3, N4).** At 0 V on RSTB the switch cannot turn on at
+   ss_cold, where R sits near 0.68 V, and a refresh leaves the gate where it
+   was. Your reset driver takes RSTB to the window in the port table for the
+   whole pulse. Lower levels enlarge the turn-off step. The chip has no negative
+   supply, so the driver is bootstrapped, and no n+ diffusion may sit on a node
+   that goes negative, because it clamps the node near -0.2 V to -0.5 V. Protect
+   RSTB's gates with dpantenna, not dantenna, and keep RSTB off the pads.
 
-2. **Refresh with a live input.** A refresh stores whatever current flows
-   through each device at that moment, so a live input would be stored as an
-   offset. During a refresh you divert IIN and the held copies of I_out into a
-   dummy load, so that every drive node carries I_R alone. The dc bench gets a
-   refresh with its input present, and the rms bench gets one at the sine's
-   peak, where a stored signal shows most.
+2. **Refresh with a live input (S2, N5, N6, N7, N10).** A refresh stores
+   whatever current flows through each device at that moment, so a live input
+   would be stored as an offset. During a refresh you divert IIN and the held
+   copies of I_out into a dummy load that takes either sign at the pin's
+   voltage, so that every drive node carries I_R alone, and you isolate every
+   output drain, which afterwards stays within 77 mV of its reset voltage. The
+   phases do not overlap: the gate switches turn fully off first, and at least
+   1 us later IIN and the copies return and the copy drains open. The pulse
+   length, or I_R during reset, follows from the largest reset-phase node. The
+   dc bench gets a refresh with its input present, and the rms bench gets one at
+   the sine's peak, where a stored signal shows most.
 
-3. **Reset reference start-up.** A reference that is enabled only while RSTB
-   is low cannot start within the pulse. The reset reference
+3. **Reset reference start-up (S3, N8).** A reference that is enabled only
+   while RSTB is low cannot start within the pulse. The reset reference
    and the gate line of its copies therefore stay biased in operation, and only
    the copies' drains are switched during reset. Their bias must fit within the
    current that the supply budget leaves under the supply_current row. This
-   replaces the plan's reference that draws nothing in operation.
+   replaces the plan's reference that draws nothing in operation. At power-up
+   the reset is held until the copies' gate line settles, about 3 ms for eight
+   1000 um2 copies.
 
-4. **Settling after a refresh.** An error left by the second refresh reaches
-   IOUT only through both filters. The rms bench therefore leaves another
-   6 (tau_1 + tau_2) between the end of the second pulse's hold and its
-   measuring window, with the time constants of Elemure architecture, Settling
-   and bench length. The longer runs cost CI time, so you renew the CI time
-   count when you change the bench.
+4. **Settling after a refresh (S4, N9).** An error left by a refresh reaches
+   IOUT only through both filters, and the gates drift between refreshes. The
+   rms bench therefore refreshes at the datasheet's interval, leaves 6 (tau_1 +
+   tau_2) after a refresh before it measures, and measures over a window that
+   holds a refresh at its worst phase, with the time constants of Elemure
+   architecture, Settling and bench length. The longer runs cost CI time, so you
+   renew the CI time count when you change the bench.
 
-5. **Charge injection.** When RSTB rises, the switch steps every gate by more
-   than 100 mV, which moves the device current by a factor of 20 or more.
-   Equal steps cancel in a translinear loop with equal device counts, but the
-   operating point still moves. The signal-path study settles the remedy and
-   its size. A half-size dummy switch on the complementary phase, slower RSTB
-   edges and more gate capacitance are the candidates.
+5. **Charge injection (F1, N1, N2).** When RSTB rises, the switch steps every
+   gate by more than 100 mV, which moves the device current by a factor of 20
+   or more. The steps do not cancel in a loop, because a drive diode and an
+   output device with a held drain split the switch's charge differently, and
+   the step has a random part of about 1 mV that exceeds the mismatch budget on
+   its own. The injection must therefore be made small in itself. The
+   signal-path study settles the remedy and its size. A shorter switch with
+   its leakage held off by a second switch in series, a drive that tracks R,
+   and more gate capacitance are the candidates, and the random part enters
+   the sizing module's mismatch sum.
+
+6. **Node capacitance (N12).** The 80 fF rule of a drive node counts the
+   coupling to neighbouring inputs, which is 4 to 5.5 fF per pair in these
+   cells, so a drive node feeds at most two 20 fF inputs.

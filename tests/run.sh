@@ -183,7 +183,7 @@ fg_measure_run() {
     mkdir -p "$folder"
     {
         echo "* stand-in run $name"
-        echo ".param vstep=20m $parameters"
+        echo ".param vstep=20m hold_offset=0 $parameters"
         sed -e 1d -e "s|\$ROOT|$root|g" -e "s|\$DESIGN|$root/build/design|g" tests/cases/fg_measure/standin.sp
     } > "$folder/deck.sp"
     spice "$folder" deck.sp
@@ -219,12 +219,13 @@ fg_measure_spread_in_both_orders() {
 }
 
 fg_measure_just_past_limits() {
-    # Put the refresh error just past its 0.36 mV row and the spread just past 0.5 %
-    fg_measure_run past "high_error=0.361m low_error=0 drift=0 injection=0 w21=0.3 w22=0.30152 w31=0.2 w32=0.2 w33=0.2" || return 1
-    local log="$scratch/measure_past/run.log" error spread
+    # Put the refresh error, the spread and the hold start each just past its row
+    fg_measure_run past "high_error=0.361m low_error=0 drift=0 injection=0 hold_offset=1.001m w21=0.3 w22=0.30152 w31=0.2 w32=0.2 w33=0.2" || return 1
+    local log="$scratch/measure_past/run.log" error spread hold
     error=$(figure "$log" reset_error_mv) || return 1
     spread=$(figure "$log" fg2_spread_pct) || return 1
-    awk -v e="$error" -v s="$spread" 'BEGIN { exit !(e > 0.36 && s > 0.5) }' || { echo "error $error, spread $spread"; return 1; }
+    hold=$(figure "$log" hold_start_error_mv) || return 1
+    awk -v e="$error" -v s="$spread" -v h="$hold" 'BEGIN { exit !(e > 0.36 && s > 0.5 && h > 1) }' || { echo "error $error, spread $spread, hold $hold"; return 1; }
 }
 
 fg_measure_missing_gate() {
@@ -233,7 +234,7 @@ fg_measure_missing_gate() {
     mkdir -p "$folder"
     {
         echo "* stand-in run with a missing gate"
-        echo ".param vstep=20m high_error=0 low_error=0 drift=0 injection=0 w21=0.3 w22=0.3 w31=0.2 w32=0.2 w33=0.2"
+        echo ".param vstep=20m hold_offset=0 high_error=0 low_error=0 drift=0 injection=0 w21=0.3 w22=0.3 w31=0.2 w32=0.2 w33=0.2"
         sed -e 1d -e "s|\$ROOT|$root|g" -e "s|\$DESIGN|$root/build/design|g" -e '/^xlow /d' tests/cases/fg_measure/standin.sp
     } > "$folder/deck.sp"
     expect_failure spice "$folder" deck.sp || return 1

@@ -73,6 +73,8 @@ MACRO fgmos2 ;
             RECT 0.000 0.000 25.880 23.410 ; 
         LAYER TopMetal1 ;
             RECT 0.000 0.000 25.880 23.410 ; 
+        LAYER TopMetal2 ;
+            RECT 0.000 0.000 25.880 23.410 ; 
     END 
 END fgmos2 
 END LIBRARY 

@@ -81,6 +81,8 @@ MACRO fgmos3 ;
             RECT 0.000 0.000 33.940 23.410 ; 
         LAYER TopMetal1 ;
             RECT 0.000 0.000 33.940 23.410 ; 
+        LAYER TopMetal2 ;
+            RECT 0.000 0.000 33.940 23.410 ; 
     END 
 END fgmos3 
 END LIBRARY 

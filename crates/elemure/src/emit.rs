@@ -296,6 +296,10 @@ pub fn lef(cell: &Cell) -> Result<String, EmitError> {
             }
         }
     }
+    // Block TopMetal2 too over a cell that draws TopMetal1, so that no wire couples to a gate plate
+    if metals.iter().any(|metal| metal == "TopMetal1") {
+        metals.push("TopMetal2".to_string());
+    }
     metals.sort();
     for metal in metals {
         abstract_view.obs.push(LefLayerGeometries {

@@ -21,6 +21,7 @@ xlow0 0 standin level={good-low_error}
 xref2 0 standin level={good} drifted={good+drift} first={w21*vstep} second={w22*vstep}
 xref3 0 standin level={good} drifted={good+drift} first={w31*vstep} second={w32*vstep} third={w33*vstep}
 vdrain d2 0 {good-injection}
+vhold h2 0 {good-injection+hold_offset}
 
 .tran 10u 104.05m 0 100u
 .include $ROOT/benches/fg_measure.inc
