@@ -129,10 +129,10 @@ sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
        refresh does not restore the gate.
      - HIGH
      - The case holds. A refresh of a gate disturbed by about 100 mV leaves
-       41 mV of gate error at ss_cold with RSTB at 0 V, against 0.35 mV at tt
+       41 mV of gate error at ss_cold with RSTB at 0 V, against 0.32 mV at tt
        and 0.12 mV at ff_hot. The switch alone at ss_cold, with R held at
        0.68 V, conducts 1.57 pS at 0 V of gate drive and 185 nS at -0.5 V.
-       RSTB is therefore driven to -1.0 V during reset, which leaves 0.14 mV
+       RSTB is therefore driven to -1.0 V during reset, which leaves 0.16 mV
        at ss_cold, 0.04 mV at tt and 0.035 mV at ff_hot. A drive of -0.5 V
        still left 12 mV at ss_cold in the cell bench. The fg bench now starts
        each refresh from a disturbed gate, because a refresh from the
@@ -182,8 +182,8 @@ sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
        ``unbuilt:fg_injection_fix``.
    * - F2
      - The gate drift from the transient cannot be relied on. fgmos2 and
-       fgmos3 have the same switch, yet read 0.13 and 86 mV/s at ff_hot and
-       3.7 and 136 mV/s at tt, and the figures move with the integration
+       fgmos3 have the same switch, yet read 3.4 and 126 mV/s at tt and
+       88 and 35 mV/s at ff_hot, and the figures move with the integration
        settings.
      - MEDIUM
      - The DC leakage of the switch stands in for the transient figure, and

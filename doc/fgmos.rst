@@ -43,7 +43,8 @@ The FG bench
 
 The bench (``benches/fg.sp``) runs on the extracted netlists at tt, ss_cold and ff_hot. Each cell
 is reset offset-storing, with R on D and 2 nA drawn from D, while RSTB is low at -1.0 V for
-10 us. The bench then measures these figures.
+10 us. The cells that measure the refresh draw their 2 nA through hv nMOS copies of a reference,
+so that their drive nodes stay near or above 0 V as on the chip. The bench then measures these figures.
 
 .. list-table::
    :header-rows: 1
@@ -64,6 +65,9 @@ is reset offset-storing, with R on D and 2 nA drawn from D, while RSTB is low at
      - Gate against drain 1 ms after RSTB rises
    * - Drift
      - Gate change from 1 ms to 101 ms with the switch off
+   * - Bench start
+     - Hold node against the drain before the hold is switched in, which shows whether ngspice
+       found the operating point or fell back to a pseudo-transient start
 
 .. include:: fgmos_figures.rst
 
@@ -76,8 +80,8 @@ Open figures
 
 The refresh error with RSTB at 0 V is 41 mV at ss_cold, which is why the reset drive is
 -1.0 V. The injection step of 114 to 144 mV and the drift figures are printed only. The two cells
-share one switch, yet their transient drifts differ by up to a factor of 600, so the drift rows
-are not used. The script test ``switch_leakage`` gives the leakage of the switch from its
+share one switch, yet their transient drifts differ by a factor of 37 at tt and swap order at
+ff_hot, so the drift rows are not used. The script test ``switch_leakage`` gives the leakage of the switch from its
 operating point at each corner instead, and checks it against a transient of the same switch on
 75 fF.
 
