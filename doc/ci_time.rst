@@ -10,8 +10,9 @@ First full run
 
 The first full run of ``.ci/run`` was made on a clean clone of commit 11672c4 (the two
 floating-gate cells and the fg bench) with an empty HOME, on this machine's 8 cores. It took 21 s
-from start to the printed pending list. The run below, on a clean clone of commit 328a132, adds
-the test cell hvdevices and took 23 s.
+from start to the printed pending list. The run below, on a clean clone of commit d51fc05 made
+beside the shared lock, adds the test cell hvdevices and the kit's KLayout LVS in the script
+tests, and took 34 s.
 
 .. list-table::
    :header-rows: 1
@@ -22,10 +23,10 @@ the test cell hvdevices and took 23 s.
      - 0
    * - Build: cargo downloads and compiles the crates, then ``elemure build``
      - 11
-   * - ``make test``: unit tests and the 14 script tests
-     - 4
+   * - ``make test``: 49 unit tests and 16 script tests, with the kit's KLayout LVS on three cells
+     - 17
    * - ``signoff run signoff/rmsdc.toml``
-     - 8
+     - 6
 
 The sign-off steps, from the ``seconds`` of each check in report.json of that run:
 
@@ -35,27 +36,30 @@ The sign-off steps, from the ``seconds`` of each check in report.json of that ru
    * - Check
      - Time (s)
      - What it ran
+   * - lock
+     - 0.1
+     - The project's copies of the locked files against the shared lock
    * - drc
-     - 6.8
+     - 5.1
      - The kit's KLayout deck on fgmos2, fgmos3 and hvdevices
    * - lvs
-     - 0.6
+     - 0.4
      - Magic extraction and Netgen on the three cells
    * - pex
-     - 0.6
+     - 0.4
      - Capacitance extraction of the three cells
    * - lef
      - 0.1
      - The three LEF abstracts
    * - spec
-     - 5.2
+     - 3.3
      - Three runs of the fg bench, one per corner, on the extracted netlists
    * - rebuilt
      - 0.1
      - Committed views against the rebuilt ones
-   * - lock, goals, faults
+   * - goals, faults
      - 0
-     - Nothing to judge in that clone (no shared lock beside it, no goals, no faults yet)
+     - Nothing to judge yet (no goals, no faults)
 
 ``elemure build`` itself, which writes every view of the three cells, took 10 to 20 ms in three
 runs of the debug build, measured with ``/usr/bin/time``.
