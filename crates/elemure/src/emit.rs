@@ -28,59 +28,18 @@ fn metres(value: Nm) -> String {
     format!("{}u", format_um(value))
 }
 
+/// How a netlist writes its devices.
+#[derive(Clone, Copy, PartialEq, Eq)]
+enum Dialect {
+    /// Subcircuit calls of the kit's models, for ngspice, Magic and Netgen.
+    Spice,
+    /// M and C elements for the kit's KLayout LVS, without shorted capacitors.
+    Cdl,
+}
+
 /// The schematic subcircuit of a cell.
 pub fn spice(cell: &Cell) -> String {
-    let mut text = String::new();
-    let _ = writeln!(
-        text,
-        "* {}: written by elemure build from the same object as its GDS and LEF",
-        cell.name
-    );
-    let _ = writeln!(
-        text,
-        ".subckt {} {}",
-        cell.name,
-        cell.port_names().join(" ")
-    );
-    for device in &cell.devices {
-        match device {
-            Device::Mos {
-                name,
-                flavour,
-                drain,
-                gate,
-                source,
-                bulk,
-                width,
-                length,
-                fingers,
-            } => {
-                let _ = writeln!(
-                    text,
-                    "X{name} {drain} {gate} {source} {bulk} {} w={} l={} ng={fingers}",
-                    flavour.model(),
-                    metres(width.as_nm()),
-                    metres(length.as_nm()),
-                );
-            }
-            Device::Mim {
-                name,
-                top,
-                bottom,
-                width,
-                length,
-            } => {
-                let _ = writeln!(
-                    text,
-                    "X{name} {top} {bottom} cap_cmim w={} l={}",
-                    metres(width.as_nm()),
-                    metres(length.as_nm()),
-                );
-            }
-        }
-    }
-    let _ = writeln!(text, ".ends {}", cell.name);
-    text
+    netlist(cell, Dialect::Spice)
 }
 
 /// The netlist that the kit's KLayout LVS reads: transistors as M and capacitors as C elements.
@@ -88,15 +47,33 @@ pub fn spice(cell: &Cell) -> String {
 /// A capacitor with both plates on one net is left out, as the kit's extraction leaves out the
 /// shorted dummy units of a capacitor array.
 pub fn cdl(cell: &Cell) -> String {
+    netlist(cell, Dialect::Cdl)
+}
+
+fn netlist(cell: &Cell, dialect: Dialect) -> String {
+    let (purpose, subckt, ends, mos, mim, size) = match dialect {
+        Dialect::Spice => (
+            "from the same object as its GDS and LEF",
+            ".subckt",
+            ".ends",
+            "X",
+            "X",
+            ("w", "l"),
+        ),
+        Dialect::Cdl => (
+            "for the kit's KLayout LVS",
+            ".SUBCKT",
+            ".ENDS",
+            "M",
+            "C",
+            ("W", "L"),
+        ),
+    };
     let mut text = String::new();
+    let _ = writeln!(text, "* {}: written by elemure build {purpose}", cell.name);
     let _ = writeln!(
         text,
-        "* {}: netlist for the kit's KLayout LVS, written by elemure build",
-        cell.name
-    );
-    let _ = writeln!(
-        text,
-        ".SUBCKT {} {}",
+        "{subckt} {} {}",
         cell.name,
         cell.port_names().join(" ")
     );
@@ -115,9 +92,11 @@ pub fn cdl(cell: &Cell) -> String {
             } => {
                 let _ = writeln!(
                     text,
-                    "M{name} {drain} {gate} {source} {bulk} {} W={} L={} ng={fingers}",
+                    "{mos}{name} {drain} {gate} {source} {bulk} {} {}={} {}={} ng={fingers}",
                     flavour.model(),
+                    size.0,
                     metres(width.as_nm()),
+                    size.1,
                     metres(length.as_nm()),
                 );
             }
@@ -128,19 +107,19 @@ pub fn cdl(cell: &Cell) -> String {
                 width,
                 length,
             } => {
-                if top == bottom {
+                if dialect == Dialect::Cdl && top == bottom {
                     continue;
                 }
                 let _ = writeln!(
                     text,
-                    "C{name} {top} {bottom} cap_cmim w={} l={}",
+                    "{mim}{name} {top} {bottom} cap_cmim w={} l={}",
                     metres(width.as_nm()),
                     metres(length.as_nm()),
                 );
             }
         }
     }
-    let _ = writeln!(text, ".ENDS {}", cell.name);
+    let _ = writeln!(text, "{ends} {}", cell.name);
     text
 }
 
