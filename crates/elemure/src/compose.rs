@@ -9,8 +9,6 @@ use crate::tech::Tech;
 const UNIT_GAP: Nm = 1_500;
 /// Gap between the end units of the row and the dummy columns.
 const END_GAP: Nm = 2_500;
-/// Top of the channel under the active row: one Metal5 space below the units' bottom plates.
-const CHANNEL_TOP: Nm = -(600 + 240);
 /// Width and pitch of the Metal4 input lines in the channel.
 const INPUT_LINE: Nm = 300;
 const INPUT_PITCH: Nm = 600;
@@ -107,9 +105,14 @@ impl FgMos {
         self.unit.width.as_nm()
     }
 
+    /// Top of the channel under the active row: one wide-metal space below the bottom plates.
+    fn channel_top(rules: &Rules) -> Nm {
+        -(rules.mim_metal5 + rules.wide_metal_space)
+    }
+
     /// Centre of an input's Metal4 line in the shielded channel under the row.
-    fn input_line_centre(&self, input: usize) -> Nm {
-        CHANNEL_TOP - 360 - input as Nm * INPUT_PITCH
+    fn input_line_centre(rules: &Rules, input: usize) -> Nm {
+        Self::channel_top(rules) - 360 - input as Nm * INPUT_PITCH
     }
 
     /// Left edges of the active units.
@@ -131,8 +134,9 @@ impl FgMos {
         let inset = rules.mim_top_inset;
         let left_column = -(side + END_GAP);
         let right_column = positions[positions.len() - 1] + side + END_GAP;
-        let bottom_row = CHANNEL_TOP - enclosure - side;
-        let lowest_line = self.input_line_centre(self.inputs - 1) - INPUT_LINE / 2;
+        let channel_top = Self::channel_top(&rules);
+        let bottom_row = channel_top - enclosure - side;
+        let lowest_line = Self::input_line_centre(&rules, self.inputs - 1) - INPUT_LINE / 2;
         let band_bottom = (bottom_row - enclosure).min(lowest_line - 300);
 
         // Place the active units, bottom plate on the input and top plate on the gate
@@ -146,7 +150,7 @@ impl FgMos {
             ));
 
             // Drop each bottom plate on Metal3 to its input's line, which crosses no gap
-            let line = self.input_line_centre(input);
+            let line = Self::input_line_centre(&rules, input);
             let centre = x + side / 2;
             via_stack(
                 &mut cell,
@@ -171,7 +175,7 @@ impl FgMos {
         // Run one Metal4 line per input in the shielded channel, out to the left edge
         let edge = left_column - enclosure;
         for input in 0..self.inputs {
-            let line = self.input_line_centre(input);
+            let line = Self::input_line_centre(&rules, input);
             let last = positions
                 .iter()
                 .zip(&order)
@@ -186,7 +190,7 @@ impl FgMos {
         }
 
         // Run a Metal5 gate strip above the row, the same distance from every unit
-        let strip_low = side + enclosure + rules.via_pad.max(240);
+        let strip_low = side + enclosure + rules.via_pad.max(rules.wide_metal_space);
         let strip_height = rules.top_via + 2 * rules.top_via_metal5;
         let strip = Rect::new(
             left_column + side + enclosure + 400,
@@ -216,7 +220,7 @@ impl FgMos {
 
         // Keep the dummy ring's top plate a TopMetal1 space above the gate plate
         let top_row = plate_top + rules.top_metal1_width - inset;
-        let top_row = top_row.max(strip.y1 + 240 + enclosure);
+        let top_row = top_row.max(strip.y1 + rules.wide_metal_space + enclosure);
         let top_row = top_row + (5 - top_row.rem_euclid(5)) % 5;
 
         // Ring the row with dummy units, both plates on VDD
@@ -240,7 +244,7 @@ impl FgMos {
                 left_column,
                 band_bottom + enclosure,
                 right_column + side,
-                CHANNEL_TOP - enclosure,
+                channel_top - enclosure,
             ),
             Rect::new(left_column, bottom_row, left_column + side, top_row + side),
             Rect::new(
@@ -256,7 +260,7 @@ impl FgMos {
             cell.draw("Metal5.drawing", band.grow(enclosure));
         }
         let plates = [
-            Rect::new(left_column, top_row, right_column + side, top_row + side),
+            bands[0],
             Rect::new(
                 left_column,
                 bottom_row,

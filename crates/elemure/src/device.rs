@@ -70,6 +70,7 @@ pub struct Rules {
     pub mim_metal5: Nm,
     pub mim_top_inset: Nm,
     pub mim_min: Nm,
+    pub wide_metal_space: Nm,
 }
 
 impl Rules {
@@ -106,6 +107,7 @@ impl Rules {
             mim_metal5: tech.rule_nm("Mim_c")?,
             mim_top_inset: tech.rule_nm("Mim_d")?,
             mim_min: tech.rule_nm("Mim_a")?,
+            wide_metal_space: tech.rule_nm("Mn_e")?,
         })
     }
 
