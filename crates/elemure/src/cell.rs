@@ -47,7 +47,7 @@ pub enum Device {
         gate: String,
         source: String,
         bulk: String,
-        width: Length,
+        total_width: Length,
         length: Length,
         fingers: u32,
     },

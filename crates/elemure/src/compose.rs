@@ -85,8 +85,7 @@ impl FgMos {
     /// Wiring, drain and switch capacitance are left to extraction, which the FG bench measures.
     pub fn designed_weights(&self) -> Vec<f64> {
         let input = self.input_capacitance_ff();
-        let gate =
-            WEAK_INVERSION_GATE_FF_PER_UM2 * self.device.width.as_um() * self.device.length.as_um();
+        let gate = WEAK_INVERSION_GATE_FF_PER_UM2 * self.device.gate_area_um2();
         let total = input * self.inputs as f64 + gate;
         vec![input / total; self.inputs]
     }
@@ -300,7 +299,7 @@ impl FgMos {
 
         // Tap the well beside the device
         let tap_width = Length::um(0.5);
-        let tap = Tap::new(TapKind::Well, tap_width, self.device.width)?;
+        let tap = Tap::new(TapKind::Well, tap_width, self.device.finger_width)?;
         let tap_x = device.activ.x0 - 500 - tap_width.as_nm();
         let well_tap = tap.draw(&mut cell, &rules, tech, Point::new(tap_x, device.activ.y0))?;
 
@@ -480,6 +479,35 @@ mod tests {
         assert!(crowded.to_string().contains("parameter inputs"));
         let short = FgMos::new(&tech, "fg", 2, 2, um(2.53), um(4.0), um(0.395)).unwrap_err();
         assert!(short.to_string().contains("parameter L"));
+    }
+
+    #[test]
+    fn designed_weights_count_every_finger() {
+        eprintln!("compose: designed weight of a two-finger device");
+        let tech = tech();
+        let um = Length::um;
+        let single = FgMos::new(&tech, "fg", 2, 2, um(2.53), um(4.0), um(4.0)).unwrap();
+        let mut split = single.clone();
+        split.device = Mos::new(MosFlavour::HvPmos, um(2.0), um(4.0), 2).unwrap();
+
+        // Compare both with 20 fF / (2 x 20 fF + 1.57 fF/um2 x 16 um2)
+        let hand = 20.0 / (40.0 + 1.57 * 16.0);
+        for fg in [&single, &split] {
+            let weight = fg.designed_weights()[0];
+            assert!(
+                (weight - hand).abs() / hand < 0.01,
+                "{weight} against {hand}"
+            );
+        }
+
+        // Halve the second device's fingers: its gate shrinks and the weight grows
+        split.device = Mos::new(MosFlavour::HvPmos, um(2.0), um(4.0), 1).unwrap();
+        let smaller = 20.0 / (40.0 + 1.57 * 8.0);
+        let weight = split.designed_weights()[0];
+        assert!(
+            (weight - smaller).abs() / smaller < 0.01,
+            "{weight} against {smaller}"
+        );
     }
 
     #[test]

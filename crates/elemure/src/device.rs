@@ -178,7 +178,7 @@ pub fn via_stack(cell: &mut Cell, rules: &Rules, at: Point, from: &str, to: &str
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Mos {
     pub flavour: MosFlavour,
-    pub width: Length,
+    pub finger_width: Length,
     pub length: Length,
     pub fingers: u32,
 }
@@ -220,7 +220,7 @@ impl Mos {
         }
         Ok(Mos {
             flavour,
-            width,
+            finger_width: width,
             length,
             fingers,
         })
@@ -234,7 +234,7 @@ impl Mos {
         origin: Point,
         gate_below: bool,
     ) -> MosTerminals {
-        let width = self.width.as_nm();
+        let width = self.finger_width.as_nm();
         let length = self.length.as_nm();
         let fingers = self.fingers as Nm;
         let end = rules.activ_cont + rules.cont + rules.cont_gate;
@@ -361,10 +361,20 @@ impl Mos {
             gate: gate.to_string(),
             source: source.to_string(),
             bulk: bulk.to_string(),
-            width: Length::nm(self.width.as_nm() * self.fingers as Nm),
+            total_width: self.total_width(),
             length: self.length,
             fingers: self.fingers,
         }
+    }
+
+    /// Width of all fingers together.
+    pub fn total_width(&self) -> Length {
+        Length::nm(self.finger_width.as_nm() * self.fingers as Nm)
+    }
+
+    /// Gate area of all fingers, in um2.
+    pub fn gate_area_um2(&self) -> f64 {
+        self.total_width().as_um() * self.length.as_um()
     }
 }
 

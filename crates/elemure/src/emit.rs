@@ -86,7 +86,7 @@ fn netlist(cell: &Cell, dialect: Dialect) -> String {
                 gate,
                 source,
                 bulk,
-                width,
+                total_width,
                 length,
                 fingers,
             } => {
@@ -95,7 +95,7 @@ fn netlist(cell: &Cell, dialect: Dialect) -> String {
                     "{mos}{name} {drain} {gate} {source} {bulk} {} {}={} {}={} ng={fingers}",
                     flavour.model(),
                     size.0,
-                    metres(width.as_nm()),
+                    metres(total_width.as_nm()),
                     size.1,
                     metres(length.as_nm()),
                 );
@@ -353,7 +353,7 @@ mod tests {
             gate: "A".into(),
             source: "VDD".into(),
             bulk: "VDD".into(),
-            width: Length::um(2.0),
+            total_width: Length::um(2.0),
             length: Length::um(0.5),
             fingers: 2,
         });
