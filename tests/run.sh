@@ -14,7 +14,7 @@ check() {
     shift
     echo "test $name ..."
     if "$@" > "$scratch/$name.out" 2>&1; then
-        grep -E "^(simulated|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices):? " "$scratch/$name.out" | sed 's/^/    /'
+        grep -E "^(simulated|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices|  every|  worst|  fgmos|  missing):? " "$scratch/$name.out" | sed 's/^/    /'
         echo "test $name ... ok"
         passed=$((passed + 1))
     else
@@ -176,70 +176,14 @@ kit_lvs_catches_a_moved_unit() {
     expect_failure kit_lvs_run fgmos2 "$netlist" "$scratch/kit_lvs_moved"
 }
 
-# FG bench figures on stand-in gates
+# FG bench figures on stand-in gates, and second measurements of the drift
 
-fg_measure_run() {
-    local name=$1 parameters=$2 folder="$scratch/measure_$1"
-    mkdir -p "$folder"
-    {
-        echo "* stand-in run $name"
-        echo ".param vstep=20m hold_offset=0 $parameters"
-        sed -e 1d -e "s|\$ROOT|$root|g" -e "s|\$DESIGN|$root/build/design|g" tests/cases/fg_measure/standin.sp
-    } > "$folder/deck.sp"
-    spice "$folder" deck.sp
+fg_measure() {
+    python3 tests/fg_measure_test.py
 }
 
-fg_measure_worst_in_both_orders() {
-    local common="drift=2m injection=0.1 w21=0.3 w22=0.3 w31=0.2 w32=0.2 w33=0.2"
-    fg_measure_run high "high_error=0.2m low_error=0.3m $common" || return 1
-    fg_measure_run low "high_error=0.3m low_error=0.2m $common" || return 1
-    local order value
-    for order in high low; do
-        value=$(figure "$scratch/measure_$order/run.log" reset_error_mv) || return 1
-        near "$value" 0.3 1e-3 || { echo "$order order: reset_error_mv $value, not 0.3"; return 1; }
-    done
-}
-
-fg_measure_spread_in_both_orders() {
-    local common="high_error=0 low_error=0 drift=-2m injection=0.1"
-    fg_measure_run rising "$common w21=0.30 w22=0.303 w31=0.20 w32=0.201 w33=0.204" || return 1
-    fg_measure_run falling "$common w21=0.303 w22=0.30 w31=0.204 w32=0.20 w33=0.201" || return 1
-    local order log two three drift injection
-    for order in rising falling; do
-        log="$scratch/measure_$order/run.log"
-        two=$(figure "$log" fg2_spread_pct) || return 1
-        three=$(figure "$log" fg3_spread_pct) || return 1
-        drift=$(figure "$log" fg2_drift_mv_s) || return 1
-        injection=$(figure "$log" fg2_injection_mv) || return 1
-        near "$two" "$(awk 'BEGIN { print 0.003 / 0.3015 * 100 }')" 1e-3 || { echo "$order: fg2_spread_pct $two"; return 1; }
-        near "$three" "$(awk 'BEGIN { print 0.004 / (0.605 / 3) * 100 }')" 1e-3 || { echo "$order: fg3_spread_pct $three"; return 1; }
-        near "$drift" 20 1e-3 || { echo "$order: fg2_drift_mv_s $drift, not 20"; return 1; }
-        near "$injection" 100 1e-3 || { echo "$order: fg2_injection_mv $injection, not 100"; return 1; }
-    done
-}
-
-fg_measure_just_past_limits() {
-    # Put the refresh error, the spread and the hold start each just past its row
-    fg_measure_run past "high_error=0.361m low_error=0 drift=0 injection=0 hold_offset=1.001m w21=0.3 w22=0.30152 w31=0.2 w32=0.2 w33=0.2" || return 1
-    local log="$scratch/measure_past/run.log" error spread hold
-    error=$(figure "$log" reset_error_mv) || return 1
-    spread=$(figure "$log" fg2_spread_pct) || return 1
-    hold=$(figure "$log" hold_start_error_mv) || return 1
-    awk -v e="$error" -v s="$spread" -v h="$hold" 'BEGIN { exit !(e > 0.36 && s > 0.5 && h > 1) }' || { echo "error $error, spread $spread, hold $hold"; return 1; }
-}
-
-fg_measure_missing_gate() {
-    # Drop one stand-in: the measurement must stop, not print a figure
-    local folder="$scratch/measure_missing"
-    mkdir -p "$folder"
-    {
-        echo "* stand-in run with a missing gate"
-        echo ".param vstep=20m hold_offset=0 high_error=0 low_error=0 drift=0 injection=0 w21=0.3 w22=0.3 w31=0.2 w32=0.2 w33=0.2"
-        sed -e 1d -e "s|\$ROOT|$root|g" -e "s|\$DESIGN|$root/build/design|g" -e '/^xlow /d' tests/cases/fg_measure/standin.sp
-    } > "$folder/deck.sp"
-    expect_failure spice "$folder" deck.sp || return 1
-    grep -q "no such vector as v(xlow.fg)" "$folder/run.log" || return 1
-    ! figure "$folder/run.log" reset_error_mv | grep -q -E "^[0-9.+-]+(e[+-]?[0-9]+)?$"
+fg_drift() {
+    python3 tests/fg_drift_test.py
 }
 
 # One weight against the hand calculation, on the schematic at tt
@@ -258,25 +202,6 @@ fg_weight_hand() {
     near "$simulated" "$hand" 0.1
 }
 
-# Reset-switch leakage: the operating point against a transient, at each corner
-
-switch_leakage() {
-    local corner folder predicted drift leak
-    for corner in "tt 1.5 27 mos_tt" "ss_cold 1.425 0 mos_ss" "ff_hot 1.575 70 mos_ff"; do
-        set -- $corner
-        folder="$scratch/leak_$1"
-        mkdir -p "$folder"
-        sed -e "s|\$PDK_ROOT|$PDK_ROOT|g" -e "s|{corner}|$4|" -e "s|{temperature}|$3|" -e "s|{supply}|$2|" \
-            tests/cases/switch_leakage/leak.sp > "$folder/deck.sp"
-        spice "$folder" deck.sp || return 1
-        leak=$(figure "$folder/run.log" leak_fa) || return 1
-        predicted=$(figure "$folder/run.log" predicted_mv_s) || return 1
-        drift=$(figure "$folder/run.log" drift_mv_s) || return 1
-        echo "$1: leakage $leak fA, drift $drift mV/s, from the operating point $predicted mV/s"
-        near "$drift" "$predicted" 0.1 || return 1
-    done
-}
-
 check cli_unknown_kit cli_unknown_kit
 check cli_no_pdk_root cli_no_pdk_root
 check cli_missing_kit_file cli_missing_kit_file
@@ -288,12 +213,9 @@ check lint_extracted_views lint_extracted_views
 check kit_lvs kit_lvs
 check kit_lvs_catches_a_moved_unit kit_lvs_catches_a_moved_unit
 check_miss lint_unnamed_gate miss:lint_unnamed_gate lint_unnamed_gate
-check fg_measure_worst_in_both_orders fg_measure_worst_in_both_orders
-check fg_measure_spread_in_both_orders fg_measure_spread_in_both_orders
-check fg_measure_just_past_limits fg_measure_just_past_limits
-check fg_measure_missing_gate fg_measure_missing_gate
+check fg_measure fg_measure
+check fg_drift fg_drift
 check fg_weight_hand fg_weight_hand
-check switch_leakage switch_leakage
 
 echo "listed misses: $listed"
 echo "scripts: $passed passed, $failed failed"
