@@ -12,11 +12,26 @@ views:
 	cargo build --locked
 	$(ELEMURE) build --out build
 
-# Run the project's sign-off on each configuration
+# Run the project's sign-off on each configuration, and record the commit of each run beside its
+# folder, which signoff empties on every run. A failed run gets a record too, since the figure
+# table reads its failed corners. The old report goes first, so that a run that writes none
+# leaves no record.
 signoff: views
 	@for config in $(CONFIGS); do \
-		echo "make: signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		name=$$(basename $$config .toml); \
+		record=build/signoff/$$name.run.json; \
+		report=build/signoff/$$name/report.json; \
+		commit=$$(git rev-parse HEAD); \
+		describe=$$(git describe --always --dirty); \
+		rm -f $$record $$report; \
+		echo "make: signoff run $$config on $$describe"; \
+		signoff run $$config; status=$$?; \
+		if [ -f $$report ]; then \
+			printf '{"config": "%s", "commit": "%s", "describe": "%s", "report_sha256": "%s"}\n' \
+				$$config $$commit $$describe $$(sha256sum $$report | cut -d' ' -f1) > $$record; \
+			echo "make: wrote $$record"; \
+		fi; \
+		[ $$status -eq 0 ] || exit 1; \
 	done
 
 # Unit tests, then the script tests, which read the built views
@@ -29,9 +44,10 @@ update-views: views
 	cp build/lef/*.lef views/lef/
 	cp build/spice/*.spice views/spice/
 
-# Write the FG bench's figure table from the last sign-off run
+# Write the FG bench's figure table from the last sign-off run, on the commit that its record names
 figures:
-	python3 doc/figures.py build/signoff/rmsdc/spec/values.csv $$(git rev-parse --short HEAD) > doc/fgmos_figures.rst
+	python3 doc/figures.py build/signoff/rmsdc > doc/fgmos_figures.rst.partial
+	mv doc/fgmos_figures.rst.partial doc/fgmos_figures.rst
 
 clean:
 	rm -rf build

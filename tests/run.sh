@@ -14,7 +14,7 @@ check() {
     shift
     echo "test $name ..."
     if "$@" > "$scratch/$name.out" 2>&1; then
-        grep -E "^(simulated|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices):? " "$scratch/$name.out" | sed 's/^/    /'
+        grep -E "^(simulated|table|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices):? " "$scratch/$name.out" | sed 's/^/    /'
         echo "test $name ... ok"
         passed=$((passed + 1))
     else
@@ -242,6 +242,62 @@ fg_measure_missing_gate() {
     ! figure "$folder/run.log" reset_error_mv | grep -q -E "^[0-9.+-]+(e[+-]?[0-9]+)?$"
 }
 
+# FG figure table from a run's report, values and record
+
+figures_run() {
+    python3 doc/figures.py "tests/cases/figures/$1/rmsdc" > "$scratch/figures_$1.out" 2>&1
+}
+
+# Print a row's limit and corner cells of a written table, joined by bars
+figures_cells() {
+    awk -v row="$1" '
+        /^   \* - / { inside = ($3 == row); next }
+        inside && /^     - / { sub(/^     - /, ""); cells = cells (cells == "" ? "" : "|") $0 }
+        END { print cells }
+    ' "$2"
+}
+
+# Run a case that must fail, and look for its message
+figures_refused() {
+    local name=$1 message=$2
+    ! figures_run "$name" || { echo "$name was accepted"; return 1; }
+    grep -q "$message" "$scratch/figures_$name.out" || { cat "$scratch/figures_$name.out"; return 1; }
+}
+
+figures_missing_report() {
+    figures_refused missing_report "no report in"
+}
+
+figures_garbled_report() {
+    figures_refused garbled_report "report.json is not JSON" || return 1
+    figures_refused garbled_values "values.csv line 3: value '0.15o675' is not a number"
+}
+
+figures_mismatched_record() {
+    figures_refused mismatched_record "is not the report that .*rmsdc.run.json records"
+}
+
+figures_failed_corner() {
+    figures_run failed_corner || { cat "$scratch/figures_failed_corner.out"; return 1; }
+    local out="$scratch/figures_failed_corner.out" row expected cells
+    for row in "fg_refresh_error|at most 0.36 mV|no value|failed|no value" \
+        "fg2_w1_error|at most 12 %|9.128|not run|not run" \
+        "fg_injection|at most 36 mV (printed only)|no value|failed|no value"; do
+        expected=${row#*|}
+        cells=$(figures_cells "${row%%|*}" "$out")
+        echo "table ${row%%|*}: $cells"
+        [ "$cells" = "$expected" ] || { echo "expected $expected"; return 1; }
+    done
+}
+
+figures_good_run() {
+    figures_run good || { cat "$scratch/figures_good.out"; return 1; }
+    local out="$scratch/figures_good.out"
+    grep -q "(signoff 1.6c) on commit 1111111," "$out" || { head -4 "$out"; return 1; }
+    ! grep -q "rms_error" "$out" || { echo "a row of another bench is in the table"; return 1; }
+    [ "$(figures_cells fg_refresh_error "$out")" = "at most 0.36 mV|0.04145|0.1567|0.03541" ]
+}
+
 # One weight against the hand calculation, on the schematic at tt
 
 fg_weight_hand() {
@@ -292,6 +348,11 @@ check fg_measure_worst_in_both_orders fg_measure_worst_in_both_orders
 check fg_measure_spread_in_both_orders fg_measure_spread_in_both_orders
 check fg_measure_just_past_limits fg_measure_just_past_limits
 check fg_measure_missing_gate fg_measure_missing_gate
+check figures_missing_report figures_missing_report
+check figures_garbled_report figures_garbled_report
+check figures_mismatched_record figures_mismatched_record
+check figures_failed_corner figures_failed_corner
+check figures_good_run figures_good_run
 check fg_weight_hand fg_weight_hand
 check switch_leakage switch_leakage
 

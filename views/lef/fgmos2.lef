@@ -62,13 +62,31 @@ MACRO fgmos2 ;
     END IN2 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 25.880 23.410 ; 
+            RECT 5.860 14.620 10.080 15.240 ; 
+            RECT 7.600 14.560 8.340 15.300 ; 
+            RECT 11.200 14.750 11.720 16.390 ; 
+            RECT 11.090 14.560 11.830 15.300 ; 
+            RECT 21.760 14.720 21.920 16.210 ; 
+            RECT 5.700 15.330 5.860 20.880 ; 
+            RECT 4.750 15.330 5.010 20.880 ; 
+            RECT 10.080 15.330 10.240 20.090 ; 
         LAYER Metal2 ;
             RECT 0.000 0.000 25.880 23.410 ; 
         LAYER Metal3 ;
             RECT 0.000 0.000 25.880 23.410 ; 
         LAYER Metal4 ;
-            RECT 0.000 0.000 25.880 23.410 ; 
+            RECT 6.495 3.760 7.295 4.560 ; 
+            RECT 6.705 3.180 7.085 3.560 ; 
+            RECT 10.525 3.760 11.325 4.560 ; 
+            RECT 10.735 2.580 11.115 2.960 ; 
+            RECT 14.555 3.760 15.355 4.560 ; 
+            RECT 14.765 2.580 15.145 2.960 ; 
+            RECT 18.585 3.760 19.385 4.560 ; 
+            RECT 18.795 3.180 19.175 3.560 ; 
+            RECT 0.400 3.220 19.175 3.520 ; 
+            RECT 0.400 2.620 15.145 2.920 ; 
+            RECT 12.540 7.990 13.340 8.790 ; 
+            RECT 23.615 11.165 24.415 11.965 ; 
         LAYER Metal5 ;
             RECT 0.000 0.000 25.880 23.410 ; 
         LAYER TopMetal1 ;

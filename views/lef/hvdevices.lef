@@ -70,7 +70,10 @@ MACRO hvdevices ;
     END VDD 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 10.890 2.520 ; 
+            RECT 1.600 0.300 1.760 1.510 ; 
+            RECT 3.260 0.300 3.420 1.510 ; 
+            RECT 7.180 0.300 7.340 1.510 ; 
+            RECT 8.740 0.300 8.900 1.510 ; 
     END 
 END hvdevices 
 END LIBRARY 

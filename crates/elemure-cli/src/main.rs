@@ -102,7 +102,7 @@ fn build(arguments: &[String]) -> Result<(), String> {
             ));
         }
         let gds = emit::gds(&cell, &tech).map_err(|error| error.to_string())?;
-        let lef = emit::lef(&cell).map_err(|error| error.to_string())?;
+        let lef = emit::lef(&cell, &tech).map_err(|error| error.to_string())?;
         let cdl = emit::cdl(&cell);
         views.push((cell.name.clone(), spice, gds, lef, cdl, design));
     }

@@ -207,7 +207,7 @@ fn lef_rect(rect: &Rect) -> LefGeometry {
 }
 
 /// The LEF abstract of a cell whose outline starts at the origin.
-pub fn lef(cell: &Cell) -> Result<String, EmitError> {
+pub fn lef(cell: &Cell, tech: &Tech) -> Result<String, EmitError> {
     let outline = cell.bounding_box().ok_or_else(|| EmitError::Cell {
         cell: cell.name.clone(),
         detail: "nothing is drawn".into(),
@@ -264,7 +264,35 @@ pub fn lef(cell: &Cell) -> Result<String, EmitError> {
         });
     }
 
-    // Block every metal that the cell draws over its whole outline
+    for (metal, rects) in obstructions(cell, tech, &outline)? {
+        abstract_view.obs.push(LefLayerGeometries {
+            layer_name: metal,
+            geometries: rects.iter().map(lef_rect).collect(),
+            ..Default::default()
+        });
+    }
+
+    let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::new(58, 1));
+    library.macros.push(abstract_view);
+    library.to_string().map_err(|error| EmitError::Cell {
+        cell: cell.name.clone(),
+        detail: format!("LEF writer: {error:?}"),
+    })
+}
+
+/// The abstract's obstructions, by metal.
+///
+/// A metal that carries a pin is obstructed where the cell draws it and nowhere else, so that a
+/// router reaches each pin on its own layer. Metal of the pin's own net is written as drawn.
+/// Metal of other nets is grown by the layer's least spacing, so that a router that keeps only
+/// its own wire's width clear of an obstruction still leaves the kit's space. Pin shapes are
+/// cut out of both. A metal that carries no pin is blocked over the whole outline.
+fn obstructions(
+    cell: &Cell,
+    tech: &Tech,
+    outline: &Rect,
+) -> Result<Vec<(String, Vec<Rect>)>, EmitError> {
     let mut metals: Vec<String> = Vec::new();
     for (layer, _) in &cell.shapes {
         if let Some(metal) = layer.strip_suffix(".drawing") {
@@ -280,21 +308,104 @@ pub fn lef(cell: &Cell) -> Result<String, EmitError> {
         metals.push("TopMetal2".to_string());
     }
     metals.sort();
+
+    let mut layers = Vec::new();
     for metal in metals {
-        abstract_view.obs.push(LefLayerGeometries {
-            layer_name: metal,
-            geometries: vec![lef_rect(&outline)],
-            ..Default::default()
-        });
+        let pins: Vec<Rect> = cell
+            .ports
+            .iter()
+            .flat_map(|port| &port.pins)
+            .filter(|(layer, _)| *layer == metal)
+            .map(|(_, rect)| *rect)
+            .collect();
+        if pins.is_empty() {
+            layers.push((metal, vec![*outline]));
+            continue;
+        }
+        let (_, space) = tech.metal_rules(&metal)?;
+        let drawn: Vec<Rect> = cell
+            .shapes
+            .iter()
+            .filter(|(layer, _)| layer.strip_suffix(".drawing") == Some(metal.as_str()))
+            .map(|(_, rect)| *rect)
+            .collect();
+
+        // Find which pieces of metal hold a pin
+        let groups = touching_groups(&drawn);
+        let group_count = groups.iter().max().map_or(0, |last| last + 1);
+        let mut pinned = vec![false; group_count];
+        for (rect, &group) in drawn.iter().zip(&groups) {
+            if pins.iter().any(|pin| pin.overlaps(rect)) {
+                pinned[group] = true;
+            }
+        }
+
+        // Cover the drawn metal, grown where it is another net's, and cut the pins out
+        let mut rects: Vec<Rect> = Vec::new();
+        for (rect, &group) in drawn.iter().zip(&groups) {
+            let cover = if pinned[group] {
+                Some(*rect)
+            } else {
+                rect.grow(space).intersection(outline)
+            };
+            let mut pieces: Vec<Rect> = cover.into_iter().collect();
+            for pin in &pins {
+                pieces = pieces
+                    .iter()
+                    .flat_map(|piece| piece.subtract(pin))
+                    .collect();
+            }
+            rects.extend(pieces);
+        }
+
+        // Drop pieces that another piece holds, keeping the first of equal ones
+        let mut kept: Vec<Rect> = Vec::new();
+        for (index, rect) in rects.iter().enumerate() {
+            let held = rects.iter().enumerate().any(|(other, cover)| {
+                other != index && cover.contains(rect) && (cover != rect || other < index)
+            });
+            if !held {
+                kept.push(*rect);
+            }
+        }
+        layers.push((metal, kept));
+    }
+    Ok(layers)
+}
+
+/// Number the groups of rectangles that touch one another, directly or through others.
+fn touching_groups(rects: &[Rect]) -> Vec<usize> {
+    fn root(parent: &mut [usize], mut index: usize) -> usize {
+        while parent[index] != index {
+            parent[index] = parent[parent[index]];
+            index = parent[index];
+        }
+        index
     }
 
-    let mut library = LefLibrary::new();
-    library.version = Some(LefDecimal::new(58, 1));
-    library.macros.push(abstract_view);
-    library.to_string().map_err(|error| EmitError::Cell {
-        cell: cell.name.clone(),
-        detail: format!("LEF writer: {error:?}"),
-    })
+    // Join each touching pair under the lower index
+    let mut parent: Vec<usize> = (0..rects.len()).collect();
+    for first in 0..rects.len() {
+        for second in first + 1..rects.len() {
+            if rects[first].touches(&rects[second]) {
+                let (a, b) = (root(&mut parent, first), root(&mut parent, second));
+                parent[a.max(b)] = a.min(b);
+            }
+        }
+    }
+
+    // Renumber the roots from zero in order of first use
+    let mut numbers: Vec<Option<usize>> = vec![None; rects.len()];
+    let mut next = 0;
+    (0..rects.len())
+        .map(|index| {
+            let top = root(&mut parent, index);
+            *numbers[top].get_or_insert_with(|| {
+                next += 1;
+                next - 1
+            })
+        })
+        .collect()
 }
 
 /// Write a file through a temporary name, so that a failed run leaves no half-written view.
@@ -335,6 +446,11 @@ mod tests {
     use super::*;
     use crate::cell::MosFlavour;
     use crate::geom::Length;
+    use crate::library;
+
+    fn tech() -> Tech {
+        Tech::load("ihp-sg13g2").expect("kit under $PDK_ROOT")
+    }
 
     fn small_cell() -> Cell {
         let mut cell = Cell::new("pair");
@@ -396,13 +512,218 @@ mod tests {
     #[test]
     fn lef_needs_an_outline_at_the_origin() {
         eprintln!("emit: LEF view");
+        let tech = tech();
         let cell = small_cell();
-        let text = lef(&cell).unwrap();
+        let text = lef(&cell, &tech).unwrap();
         assert!(text.contains("MACRO pair"));
         assert!(text.contains("PIN VDD"));
         let mut moved = small_cell();
         moved.shapes[0].1 = Rect::new(100, 100, 1000, 400);
         moved.ports.clear();
-        assert!(lef(&moved).unwrap_err().to_string().contains("origin"));
+        assert!(lef(&moved, &tech)
+            .unwrap_err()
+            .to_string()
+            .contains("origin"));
+    }
+
+    /// Outline, pins by name and obstructions of a written LEF.
+    struct Abstract {
+        outline: Rect,
+        pins: Vec<(String, String, Rect)>,
+        obstructions: Vec<(String, Rect)>,
+    }
+
+    fn nm(word: &str) -> Nm {
+        (word.parse::<f64>().expect("a number") * 1000.0).round() as Nm
+    }
+
+    /// Read back the SIZE, PIN and OBS statements that `lef` writes.
+    ///
+    /// The test reads the text itself because lef21 0.2.0 does not read back the `MACRO name ;`
+    /// line that its own writer puts out.
+    fn read_back(text: &str) -> Abstract {
+        let mut outline = None;
+        let mut pins = Vec::new();
+        let mut obstructions = Vec::new();
+        let mut pin: Option<String> = None;
+        let mut layer = String::new();
+        for line in text.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match words.as_slice() {
+                ["SIZE", width, "BY", height, ..] => {
+                    outline = Some(Rect::new(0, 0, nm(width), nm(height)))
+                }
+                ["PIN", name, ..] => pin = Some(name.to_string()),
+                ["END", name, ..] if pin.as_deref() == Some(*name) => pin = None,
+                ["OBS", ..] => pin = None,
+                ["LAYER", name, ..] => layer = name.to_string(),
+                ["RECT", x0, y0, x1, y1, ..] => {
+                    let rect = Rect::new(nm(x0), nm(y0), nm(x1), nm(y1));
+                    match &pin {
+                        Some(name) => pins.push((name.clone(), layer.clone(), rect)),
+                        None => obstructions.push((layer.clone(), rect)),
+                    }
+                }
+                _ => {}
+            }
+        }
+        Abstract {
+            outline: outline.expect("SIZE"),
+            pins,
+            obstructions,
+        }
+    }
+
+    /// Whether a wire of the given width runs from the pin to the edge of the outline.
+    ///
+    /// The flood moves the wire's centre line over a grid made of the obstacles' edges, with
+    /// each obstacle grown by half the width. A gap of exactly the width closes to nothing on
+    /// that grid, so the flood errs on the side of a miss.
+    fn reaches_outline(outline: Rect, pin: Rect, obstacles: &[Rect], width: Nm) -> bool {
+        let grown: Vec<Rect> = obstacles.iter().map(|rect| rect.grow(width / 2)).collect();
+
+        // Build the grid from every edge inside the outline
+        let mut xs = vec![outline.x0, outline.x1, pin.x0, pin.x1];
+        let mut ys = vec![outline.y0, outline.y1, pin.y0, pin.y1];
+        for rect in &grown {
+            xs.extend([rect.x0, rect.x1]);
+            ys.extend([rect.y0, rect.y1]);
+        }
+        xs.retain(|x| (outline.x0..=outline.x1).contains(x));
+        ys.retain(|y| (outline.y0..=outline.y1).contains(y));
+        for values in [&mut xs, &mut ys] {
+            values.sort();
+            values.dedup();
+        }
+        let (columns, rows) = (xs.len() - 1, ys.len() - 1);
+        let tile =
+            |column: usize, row: usize| Rect::new(xs[column], ys[row], xs[column + 1], ys[row + 1]);
+        let free: Vec<bool> = (0..columns * rows)
+            .map(|index| {
+                let piece = tile(index % columns, index / columns);
+                !grown.iter().any(|rect| rect.overlaps(&piece))
+            })
+            .collect();
+
+        // Start from the free tiles on the pin and spread to free neighbours
+        let mut seen = vec![false; columns * rows];
+        let mut queue: Vec<usize> = (0..columns * rows)
+            .filter(|&index| free[index] && pin.contains(&tile(index % columns, index / columns)))
+            .collect();
+        for &index in &queue {
+            seen[index] = true;
+        }
+        while let Some(index) = queue.pop() {
+            let (column, row) = (index % columns, index / columns);
+            if column == 0 || row == 0 || column == columns - 1 || row == rows - 1 {
+                return true;
+            }
+            for next in [index - 1, index + 1, index - columns, index + columns] {
+                if free[next] && !seen[next] {
+                    seen[next] = true;
+                    queue.push(next);
+                }
+            }
+        }
+        false
+    }
+
+    /// Pins of a cell's LEF that no wire of their layer's least width reaches from the outline.
+    fn buried_pins(cell: &Cell, tech: &Tech) -> Vec<String> {
+        let view = read_back(&lef(cell, tech).unwrap());
+        let mut buried = Vec::new();
+        for (name, layer, pin) in &view.pins {
+            let (width, space) = tech.metal_rules(layer).unwrap();
+
+            // Take the layer's obstructions and the other nets' pins, a space apart
+            let mut obstacles: Vec<Rect> = view
+                .obstructions
+                .iter()
+                .filter(|(metal, _)| metal == layer)
+                .map(|(_, rect)| *rect)
+                .collect();
+            obstacles.extend(
+                view.pins
+                    .iter()
+                    .filter(|(other, metal, _)| other != name && metal == layer)
+                    .map(|(_, _, rect)| rect.grow(space)),
+            );
+            if !reaches_outline(view.outline, *pin, &obstacles, width) {
+                buried.push(format!("{}/{name}", cell.name));
+            }
+        }
+        buried
+    }
+
+    fn built_cells(tech: &Tech) -> Vec<Cell> {
+        let mut cells: Vec<Cell> = library::floating_gate_cells(tech)
+            .unwrap()
+            .iter()
+            .map(|fg| fg.build(tech).unwrap())
+            .collect();
+        cells.push(library::device_cell(tech).unwrap());
+        cells
+    }
+
+    #[test]
+    fn every_pin_reaches_the_outline_on_its_layer() {
+        let tech = tech();
+        for cell in built_cells(&tech) {
+            eprintln!("emit: flood from each pin of {}", cell.name);
+            let buried = buried_pins(&cell, &tech);
+            assert!(buried.is_empty(), "pins walled in: {buried:?}");
+        }
+    }
+
+    /// A pin in the middle of a Metal1 ring of another net, with the ring's right side left out
+    /// when `open` is set.
+    fn ringed_cell(open: bool) -> Cell {
+        let mut cell = Cell::new("ringed");
+        cell.draw("Activ.drawing", Rect::new(0, 0, 4000, 4000));
+        cell.draw("Metal1.drawing", Rect::new(1800, 1800, 2200, 2200));
+        cell.add_port(
+            "A",
+            Direction::Input,
+            "Metal1",
+            Rect::new(1800, 1800, 2200, 2200),
+        );
+        let mut ring = vec![
+            Rect::new(1000, 1000, 3000, 1200),
+            Rect::new(1000, 2800, 3000, 3000),
+            Rect::new(1000, 1000, 1200, 3000),
+        ];
+        if !open {
+            ring.push(Rect::new(2800, 1000, 3000, 3000));
+        }
+        for rect in ring {
+            cell.draw("Metal1.drawing", rect);
+        }
+        cell
+    }
+
+    #[test]
+    fn a_walled_in_pin_fails_the_flood() {
+        eprintln!("emit: flood from a pin inside a closed ring");
+        let tech = tech();
+        assert_eq!(buried_pins(&ringed_cell(true), &tech), Vec::<String>::new());
+        assert_eq!(buried_pins(&ringed_cell(false), &tech), vec!["ringed/A"]);
+    }
+
+    #[test]
+    fn obstructions_follow_the_drawn_metal() {
+        eprintln!("emit: obstructions of the ringed cell");
+        let tech = tech();
+        let view = read_back(&lef(&ringed_cell(false), &tech).unwrap());
+        let metal1: Vec<Rect> = view
+            .obstructions
+            .iter()
+            .filter(|(layer, _)| layer == "Metal1")
+            .map(|(_, rect)| *rect)
+            .collect();
+
+        // Grow the ring by the Metal1 space, and leave the pin and the middle open
+        assert!(metal1.contains(&Rect::new(820, 820, 3180, 1380)));
+        let pin = Rect::new(1800, 1800, 2200, 2200);
+        assert!(metal1.iter().all(|rect| !rect.overlaps(&pin.grow(400))));
     }
 }

@@ -149,6 +149,38 @@ impl Rect {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
+    /// True where the two share an edge or a corner, or overlap.
+    pub fn touches(&self, other: &Rect) -> bool {
+        self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
+    }
+
+    /// The common part of two rectangles, if it has an area.
+    pub fn intersection(&self, other: &Rect) -> Option<Rect> {
+        let x0 = self.x0.max(other.x0);
+        let y0 = self.y0.max(other.y0);
+        let x1 = self.x1.min(other.x1);
+        let y1 = self.y1.min(other.y1);
+        (x0 < x1 && y0 < y1).then_some(Rect { x0, y0, x1, y1 })
+    }
+
+    /// What is left of this rectangle outside a hole: at most four rectangles, bands below and
+    /// above the hole, then pieces left and right of it.
+    pub fn subtract(&self, hole: &Rect) -> Vec<Rect> {
+        let Some(cut) = self.intersection(hole) else {
+            return vec![*self];
+        };
+        let pieces = [
+            Rect::new(self.x0, self.y0, self.x1, cut.y0),
+            Rect::new(self.x0, cut.y1, self.x1, self.y1),
+            Rect::new(self.x0, cut.y0, cut.x0, cut.y1),
+            Rect::new(cut.x1, cut.y0, self.x1, cut.y1),
+        ];
+        pieces
+            .into_iter()
+            .filter(|piece| piece.width() > 0 && piece.height() > 0)
+            .collect()
+    }
+
     pub fn contains(&self, other: &Rect) -> bool {
         self.x0 <= other.x0 && self.y0 <= other.y0 && self.x1 >= other.x1 && self.y1 >= other.y1
     }
@@ -204,5 +236,30 @@ mod tests {
             bounding_box([rect, other].iter()),
             Some(Rect::new(0, 0, 40, 40))
         );
+    }
+
+    #[test]
+    fn subtraction_leaves_the_rest() {
+        eprintln!("geom: subtraction");
+        let plate = Rect::new(0, 0, 100, 100);
+
+        // Cut a hole in the middle: four pieces whose areas add up
+        let pieces = plate.subtract(&Rect::new(40, 40, 60, 60));
+        assert_eq!(pieces.len(), 4);
+        let area: i128 = pieces.iter().map(Rect::area).sum();
+        assert_eq!(area, 100 * 100 - 20 * 20);
+        assert!(pieces
+            .iter()
+            .all(|piece| !piece.overlaps(&Rect::new(40, 40, 60, 60))));
+
+        // Cut across one edge, then miss, then cover
+        assert_eq!(
+            plate.subtract(&Rect::new(-10, -10, 110, 30)),
+            vec![Rect::new(0, 30, 100, 100)]
+        );
+        assert_eq!(plate.subtract(&Rect::new(100, 0, 120, 10)), vec![plate]);
+        assert!(plate.subtract(&plate.grow(5)).is_empty());
+        assert!(plate.touches(&Rect::new(100, 100, 120, 120)));
+        assert_eq!(plate.intersection(&Rect::new(100, 0, 120, 10)), None);
     }
 }

@@ -29,6 +29,8 @@ pub enum TechError {
     MissingRule(String),
     #[error("rule '{name}' in the kit's rule table is not a number: {value}")]
     RuleNotNumber { name: String, value: String },
+    #[error("'{0}' is not a routing metal of the kit")]
+    NotMetal(String),
 }
 
 /// GDS layer and datatype.
@@ -102,6 +104,18 @@ impl Tech {
     /// A rule value in nanometres, rounded up to the grid.
     pub fn rule_nm(&self, name: &str) -> Result<Nm, TechError> {
         Ok(snap_up((self.rule(name)? * 1000.0).round() as Nm))
+    }
+
+    /// Least width and least spacing of a routing metal ("Metal1" to "TopMetal2"), in nanometres.
+    pub fn metal_rules(&self, metal: &str) -> Result<(Nm, Nm), TechError> {
+        let (width, space) = match metal {
+            "Metal1" => ("M1_a", "M1_b"),
+            "Metal2" | "Metal3" | "Metal4" | "Metal5" => ("Mn_a", "Mn_b"),
+            "TopMetal1" => ("TM1_a", "TM1_b"),
+            "TopMetal2" => ("TM2_a", "TM2_b"),
+            other => return Err(TechError::NotMetal(other.to_string())),
+        };
+        Ok((self.rule_nm(width)?, self.rule_nm(space)?))
     }
 
     pub fn layer_names(&self) -> impl Iterator<Item = &String> {
@@ -281,5 +295,9 @@ mod tests {
         assert_eq!(tech.layer("MIM.drawing").unwrap(), (36, 0));
         assert_eq!(tech.rule_nm("Cnt_a").unwrap(), 160);
         assert_eq!(tech.rule_nm("TM1_a").unwrap(), 1640);
+        assert_eq!(tech.metal_rules("Metal1").unwrap(), (160, 180));
+        assert_eq!(tech.metal_rules("Metal4").unwrap(), (200, 210));
+        assert_eq!(tech.metal_rules("TopMetal2").unwrap(), (2000, 2000));
+        assert!(tech.metal_rules("Via1").is_err());
     }
 }

@@ -25,6 +25,32 @@ does not contain; read `signoff help`. Only a run whose last line is `SIGNOFF PA
 A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
+## Sign-off runs and the figure table
+
+`make signoff` runs `signoff run` on each configuration. After each run it writes a record beside
+the run's folder, for example `build/signoff/rmsdc.run.json`, because signoff empties the folder
+itself on every run. The record holds the configuration, the commit (`git rev-parse HEAD`), the
+output of `git describe --always --dirty`, which ends in `-dirty` when the tree had uncommitted
+changes, and the sha256 of the run's `report.json`. A run started with `signoff run` directly
+leaves no record.
+
+`make figures` writes `doc/fgmos_figures.rst`, the FG bench's rows by corner, with
+`doc/figures.py build/signoff/rmsdc`. The table names the commit from the record and the signoff
+version from the report. The script stops with a message when the report is missing or
+unreadable, when a line of `spec/values.csv` does not parse, or when the report's hash differs
+from the record's, which means that a later run left no record. Each cell of the table holds one
+of these entries:
+
+| Entry | Meaning |
+|---|---|
+| A number | The row's value at that corner |
+| failed | The report names the bench's run at that corner as failed, or every run of the row failed |
+| no value | The row has no value there, and the report does not name the run as failed. signoff keeps a row's values only when every corner gives one, and names only the first failed corner |
+| not run | The row does not cover that corner, as with `corners = ["tt"]` |
+
+Regenerate the table only from a run on a committed tree, so that the commit it names holds
+everything that the run read.
+
 `.ci/run` is what CI runs on a clean clone. It builds, runs `make test`, runs `signoff run` on
 `signoff/rmsdc.toml` and prints `signoff/pending`.
 
@@ -48,6 +74,15 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 | `doc` | The design review table, the cell report and the CI time count |
 
 Run `make update-views` after a change that alters a cell, and commit `views/`.
+
+## LEF abstracts
+
+On a metal that carries a pin, the LEF obstruction is the cell's drawn metal, so that a router can
+reach each pin on its own layer. Metal of other nets is grown by the layer's least spacing from the
+kit's rules, metal of the pin's own net is written as drawn, and the pin shapes are cut out of
+both. A metal that carries no pin is obstructed over the whole outline, and so is TopMetal2 over a
+cell that draws TopMetal1. A unit test floods each pin's layer from the pin and fails if no wire of
+the layer's least width reaches the outline.
 
 ## Dependencies
 
