@@ -11,14 +11,19 @@ built. Rows N1 to N14 are a second review of the changes that this work made to
 the plan (the reset drive, the rules for the reset circuits, the cell layout and
 the injection finding), made by a reviewer who had not worked on them. It ran
 schematic-level simulations of the extracted cells with the kit's models, and the
-figures in those rows come from those runs. Where the covering test comes with a later part of the work, the row
+figures in those rows come from those runs. Rows C1 to C8 are the findings of
+"Design review of the converter plan, Review of the first cells", and rows D1 to
+D4 those of its "Review of the changed reset". That review changed the reset
+drive to 0 V and VDD with a slow release, which supersedes the -1.0 V drive of
+S1 and the driver rules of N3 and N4. Where the covering test comes with a later part of the work, the row
 names that part. A case that is still open keeps a row in the sign-off's pending
 list, and the table gives the name of that row.
 
 The fg bench named below runs under the sign-off configuration of rmsdc on the
 extracted netlists of both cells, at tt, ss_cold and ff_hot. A row marked
 printed only is measured and reported at every corner but does not fail the
-sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
+sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
+``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -46,13 +51,12 @@ sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
        25 % within one bench.
      - HIGH
      - The reset switch is 0.3/10 um in both cells. With both terminals at
-       VDD - 0.5 V it leaks 5.6 fA at ff_hot, 0.06 fA at tt and 0.002 fA at
-       ss_cold (test switch_leakage), which drifts a 75 fF gate by 74 mV/s
-       at ff_hot.
-     - The test switch_leakage simulates the switch's DC leakage at the three
-       corners, turns it into gate drift, and compares that with a transient
-       of the same switch on a fixed capacitor. The fg bench prints the drift
-       rows ``fg2_drift`` and ``fg3_drift`` (see F2). The 40-sample run at
+       the gate's reset voltage it leaks 4.6 fA into the gate at ff_hot,
+       0.062 fA at tt and 0.0028 fA at ss_cold, which drifts fgmos2's 75 fF
+       gate by 61 mV/s at ff_hot.
+     - The fg bench gives each gate's leakage at its reset voltage, its
+       capacitance and their drift in the rows ``fg2_drift`` and ``fg3_drift``
+       (see F2 and C2). The 40-sample run at
        ff_hot to the refresh interval is not built yet. It comes with the
        crossing runs, under the pending row ``unbuilt:run:crossings``.
    * - R3
@@ -132,16 +136,14 @@ sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
        41 mV of gate error at ss_cold with RSTB at 0 V, against 0.32 mV at tt
        and 0.12 mV at ff_hot. The switch alone at ss_cold, with R held at
        0.68 V, conducts 1.57 pS at 0 V of gate drive and 185 nS at -0.5 V.
-       RSTB is therefore driven to -1.0 V during reset, which leaves 0.16 mV
-       at ss_cold, 0.04 mV at tt and 0.035 mV at ff_hot. A drive of -0.5 V
-       still left 12 mV at ss_cold in the cell bench. The fg bench now starts
-       each refresh from a disturbed gate, because a refresh from the
-       operating point is what hid the case.
+       A drive of -1.0 V leaves 0.16 mV at ss_cold, 0.04 mV at tt and 0.035 mV
+       at ff_hot. The fg bench starts each refresh from a disturbed gate,
+       because a refresh from the operating point is what hid the case. The
+       plan now keeps RSTB between 0 V and VDD and lengthens the pulse
+       instead (D1), so no negative driver is built.
      - The row ``fg_refresh_error`` (at most 0.36 mV, RSTB at -1.0 V), and
-       ``fg_refresh_error_0v``, printed only, with RSTB at 0 V. The
-       bootstrapped driver that makes -1.0 V is not built yet. It comes with
-       the reset circuits of the converter, under the pending row
-       ``unbuilt:reset_driver``.
+       ``fg_refresh_error_0v``, printed only, with RSTB at 0 V and a 10 us
+       pulse. The pulse at 0 V is chosen in the signal-path study (D1).
    * - S2
      - A refresh while the input is live stores the signal on the gates.
      - HIGH
@@ -176,9 +178,9 @@ sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
        cancels, but the operating point still moves. The signal-path study
        must size the remedy, which may be a half-size dummy switch on the
        complementary phase, slower RSTB edges or more gate capacitance.
-     - The fg bench prints the step as ``fg_injection``, printed only. A
-       pending row ``rmsdc:spec:fg_injection`` would not apply to a row that
-       is printed only, so the open fix is listed as
+     - The fg bench prints the step as ``fg_injection``, printed only, and
+       measures the slow release of C1 in ``fg2_release_step`` and
+       ``fg3_release_step``. What is left for the whole loop is listed as
        ``unbuilt:fg_injection_fix``.
    * - F2
      - The gate drift from the transient cannot be relied on. fgmos2 and
@@ -186,10 +188,9 @@ sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
        88 and 35 mV/s at ff_hot, and the figures move with the integration
        settings.
      - MEDIUM
-     - The DC leakage of the switch stands in for the transient figure, and
-       the drift rows stay printed only.
-     - The test switch_leakage. The case is listed as
-       ``miss:fg_drift_transient``.
+     - Fixed by C2. The drift comes from each gate's DC leakage and
+       capacitance, not from a transient.
+     - The fg bench's drift rows, and the script test fg_drift.
    * - F3
      - ngspice stops with a time step too small when an ideal source drives
        the MIM model's 55 mOhm series resistor at tight tolerances. A 1 uF
@@ -243,21 +244,19 @@ sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
      - The step grows with the drive level. With a 1 us edge it is 15, 85, 144
        and 207 mV at tt for RSTB at 0, -0.5, -1.0 and -1.5 V.
      - MEDIUM
-     - The drive is a window, -1.0 V to -1.1 V, not a lower bound ("RMS-to-DC
-       converter, Rules for the parts not built yet", rule 1).
-     - The fg bench's ``fg_injection`` figure at -1.0 V. The driver's own test
-       comes with the driver, under ``unbuilt:reset_driver``.
+     - Superseded. RSTB swings between 0 V and VDD and is released over about
+       100 us (C1), which leaves 0.32 to 0.49 mV.
+     - The fg bench's ``fg_injection`` figure at -1.0 V, printed only, and the
+       release-step rows.
    * - N4
      - Any n+ diffusion on the negative RSTB net clamps it. A minimum hv nMOS
        drain at -1.0 V forward-conducts 18 to 28 uA, and 1 nA already flows at
        -0.20 V to -0.41 V. The kit's dantenna clamps near -0.5 V, which undoes
        the S1 fix.
      - HIGH
-     - Rule for the driver: no n+ diffusion on any node that goes negative
-       (pMOS in n-well, or nMOS inside an isolation box), antenna protection
-       through dpantenna, and no pad on RSTB.
-     - Not built yet. It comes with the driver as a DC sweep of its negative
-       node, under ``unbuilt:reset_driver``.
+     - Superseded. With RSTB between 0 V and VDD no node goes negative, and
+       no driver is built.
+     - None needed.
    * - N5
      - The order of release matters. Opening the reset-current copies 1 us
        before RSTB rises stores 12 to 16 mV of gate error, and returning a live
@@ -352,5 +351,121 @@ sign-off. The tests fg_weight_hand and switch_leakage run in ``make test``.
      - Fixed. The bench draws the reset current through hv nMOS copies of a 2
        nA reference, and checks that its hold node starts on the drain (row
        ``fg_bench_start``), which catches the pseudo-transient start of F3.
-     - The fg bench at all three corners, and the script test
-       fg_measure_just_past_limits for the new figure.
+     - The fg bench at all three corners, and the script test fg_measure,
+       which puts the figure just inside and just past its row.
+   * - C1
+     - With RSTB driven from -1.0 V and a 1 us edge the gate steps 114 to
+       144 mV, a current factor of 24, and 161 mV at tt with the drain free.
+     - HIGH
+     - RSTB swings between 0 V and VDD and is released over 100 us, each drain
+       on its reset current alone from an hv nMOS copy. The fg bench measures
+       0.32 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3. fgmos3 misses
+       the 0.36 mV row until C5 is mended.
+     - The rows ``fg2_release_step`` and ``fg3_release_step`` (pending row
+       ``rmsdc:spec:fg3_release_step``), and ``fg_injection``, printed only,
+       for the -1.0 V, 1 us release. The whole loop comes with the signal-path
+       study.
+   * - C2
+     - Drift from a transient is numerical. At abstol 10 fA two gates with
+       identical switches read 3.4 and 126 mV/s at tt, and a tighter abstol
+       changed the figures fourfold to twelvefold or stalled ngspice.
+     - HIGH
+     - The fg bench holds each gate at its reset voltage on a supply referred
+       to the gate, reads the leakage at the operating point and the
+       capacitance from a 10 mV ramp, and divides. Against node 0 the
+       femtoampere current is not lost in the rounding of the MIM model's
+       55 mOhm series resistor, which gave 1 to 300 pA of noise when the gate
+       sat near 1 V.
+     - The rows ``fg2_drift`` and ``fg3_drift``, printed only, and the script
+       test fg_drift. There 1 pA injected into the free gate moves it at the
+       rate that the bench's capacitance gives, within 0.1 %, and the switch
+       alone leaks what the bench's gate does, at tt and ff_hot.
+   * - C3
+     - The lint passed DC paths. A second MOS with its bulk on the gate, a
+       diode-connected switch, a switch with its gate on a rail, a gate
+       exported as a port with a resistor in the parent, two gates joined only
+       by a switch, a truncated instance card and a stray text line read as a
+       diode all passed, and a clean gate split by wire resistors failed.
+     - HIGH
+     - The lint finds gates by structure, through hierarchy and wire
+       resistors, checks that the reset switch is a switch, and rejects every
+       card that it cannot read ("RMS-to-DC converter, Floating-gate lint").
+       ``elemure build`` compares the gates that it finds with each cell's
+       declared gates.
+     - The lint cases in tests/cases/lint, as unit tests and in the script
+       test lint_cases.
+   * - C4
+     - The end dummies of the MIM row sit on a 5.03 um pitch against the row's
+       4.03 um.
+     - MEDIUM
+     - Not mended yet. The dummies move onto the array's pitch when the cells
+       are rebuilt inside their rings.
+     - Not built yet. It comes with the cells inside their rings (issue 9).
+   * - C5
+     - fgmos3's gate runs 0.63 um under the RSTB poly, and its extracted
+       coupling to RSTB is 0.092 fF against 0.046 fF in fgmos2, so the two
+       cells of one loop step unequally at release.
+     - MEDIUM
+     - Not mended yet. The release step shows it, 0.46 to 0.49 mV in fgmos3
+       against 0.32 to 0.34 mV in fgmos2.
+     - The row ``fg3_release_step``, pending as
+       ``rmsdc:spec:fg3_release_step`` until the cells are rebuilt inside their
+       rings (issue 9).
+   * - C6
+     - The FG cells have one small substrate tap and an n-well tie on one side
+       only.
+     - MEDIUM
+     - Not mended yet. An n+ ring in the well and a p+ ring around it.
+     - Not built yet. It comes with the GuardRing primitive and the fault
+       ``guard_ring_deleted`` (issue 9), under
+       ``unbuilt:fault:guard_ring_deleted``.
+   * - C7
+     - The kit's wide-metal rules in their shielded form do not flag two wide
+       lines 0.20 um apart.
+     - LOW
+     - The project's own script measures without shielding.
+     - Not built yet. It comes with the rule scripts (issue 9), under
+       ``unbuilt:rule:wide_metal_space``.
+   * - C8
+     - Designed weights used the width of one finger, which undercounts the
+       gate once an FG device has fingers.
+     - LOW
+     - Fixed. ``FgMos::designed_weights`` takes the gate area of all fingers,
+       and the Mos fields are named ``finger_width`` and ``total_width``.
+     - The unit test designed_weights_count_every_finger, with a two-finger
+       device.
+   * - D1
+     - A 1 ms pulse at 0 V has no margin at ss_cold, where a gate's time
+       constant is about 140 us or longer.
+     - HIGH
+     - Rule: the pulse holds ten time constants of the slowest gate, each
+       computed at ss_cold ("RMS-to-DC converter, Rules for the parts not built
+       yet", rule 1). The fg bench's release instances hold RSTB at 0 V for
+       2 ms before their release.
+     - Not built yet. It comes with the signal-path study's case from wrong
+       charge at ss_cold.
+   * - D2
+     - The power-up pulse is shorter than the reset reference's start-up of
+       about 3 ms at ss_cold.
+     - HIGH
+     - "RMS-to-DC converter, Rules for the parts not built yet", rule 3: the
+       power-up reset is held until the copies' gate line has
+       settled, and the loop filter starts from VDD.
+     - Not built yet. It comes with the signal-path study's power-up bench,
+       under ``unbuilt:reset_reference_start``.
+   * - D3
+     - Diverting every copy of I_out empties the output stage's 11 pF during a
+       refresh.
+     - MEDIUM
+     - "RMS-to-DC converter, Rules for the parts not built yet", rule 2: only
+       the copies that feed drive nodes are diverted, and the ripple window
+       holds a refresh.
+     - Not built yet. It comes with the rms bench, under
+       ``unbuilt:refresh_live_input``.
+   * - D4
+     - The CI count assumed 20 points per period, where one cell took 90.
+     - MEDIUM
+     - The benches' tolerances are set by a convergence check, and one
+       converter run is timed before the count.
+     - Not built yet. It comes with the converter's benches and the CI time
+       count.

@@ -40,7 +40,8 @@ reset switch joins its floating gate to the device's drain, and a reset current
 I_R flows through the device. The gate then stores the charge that makes the
 device carry I_R with its inputs at their reset voltages, which cancels the
 threshold of every device in a loop (Elemure architecture, Floating-gate charge
-and reset). RSTB is low for 10 us at power-up and at each refresh. Leakage
+and reset). RSTB swings between 0 V and VDD. It is held low for the pulse T_R at
+each refresh and longer at power-up, and released over about 100 us. Leakage
 through the switches sets how often a refresh is needed.
 
 Floating-gate cells
@@ -73,7 +74,7 @@ RSTB is low.
    * - R
      - Far terminal of the reset switch.
    * - RSTB
-     - Gate of the reset switch, active low. It is driven to between -1.0 V and -1.1 V in reset.
+     - Gate of the reset switch, active low, between 0 V and VDD. It is released over about 100 us.
    * - IN1 to INn
      - Inputs, the bottom plates of the input capacitors. n is 2 in fgmos2 and
        3 in fgmos3.
@@ -89,19 +90,23 @@ handle, building the cells found a fifth, and a review of those changes found
 more. Each rule below names the rows of "Design review table" that it answers,
 and those rows name the pending rows.
 
-1. **Reset drive (S1, N3, N4).** At 0 V on RSTB the switch cannot turn on at
-   ss_cold, where R sits near 0.68 V, and a refresh leaves the gate where it
-   was. Your reset driver takes RSTB to the window in the port table for the
-   whole pulse. Lower levels enlarge the turn-off step. The chip has no negative
-   supply, so the driver is bootstrapped, and no n+ diffusion may sit on a node
-   that goes negative, because it clamps the node near -0.2 V to -0.5 V. Protect
-   RSTB's gates with dpantenna, not dantenna, and keep RSTB off the pads.
+1. **Reset drive and pulse (S1, N3, N4, D1).** RSTB swings between 0 V and
+   VDD, so the chip needs no negative supply and no bootstrapped driver. At 0 V
+   the switch is weak at ss_cold. A 10 us pulse leaves a disturbed fgmos2 gate
+   41 mV off, and its time constant is about 140 us with the reset node at
+   0.81 V. Your pulse T_R therefore holds at least ten time constants of the
+   slowest gate, each computed at ss_cold from the gate's own reset voltage,
+   switch and total capacitance. Where that passes a few milliseconds, raise
+   the reset node or give the switch a well of its own. The signal-path study
+   chooses.
 
 2. **Refresh with a live input (S2, N5, N6, N7, N10).** A refresh stores
    whatever current flows through each device at that moment, so a live input
-   would be stored as an offset. During a refresh you divert IIN and the held
-   copies of I_out into a dummy load that takes either sign at the pin's
-   voltage, so that every drive node carries I_R alone, and you isolate every
+   would be stored as an offset. During a refresh you divert IIN and the
+   copies of I_out that feed drive nodes into a dummy load that takes either
+   sign at the pin's voltage, so that every drive node carries I_R alone. The
+   copy that feeds the output stage stays, because its 11 pF would lose 58 %
+   to 96 % of its charge in a 1.1 ms refresh (D3). You also isolate every
    output drain, which afterwards stays within 77 mV of its reset voltage. The
    phases do not overlap: the gate switches turn fully off first, and at least
    1 us later IIN and the copies return and the copy drains open. The pulse
@@ -116,7 +121,8 @@ and those rows name the pending rows.
    current that the supply budget leaves under the supply_current row. This
    replaces the plan's reference that draws nothing in operation. At power-up
    the reset is held until the copies' gate line settles, about 3 ms for eight
-   1000 um2 copies.
+   1000 um2 copies at ss_cold, and the loop filter capacitor starts from VDD
+   (D2).
 
 4. **Settling after a refresh (S4, N9).** An error left by a refresh reaches
    IOUT only through both filters, and the gates drift between refreshes. The
@@ -126,16 +132,16 @@ and those rows name the pending rows.
    architecture, Settling and bench length. The longer runs cost CI time, so you
    renew the CI time count when you change the bench.
 
-5. **Charge injection (F1, N1, N2).** When RSTB rises, the switch steps every
-   gate by more than 100 mV, which moves the device current by a factor of 20
-   or more. The steps do not cancel in a loop, because a drive diode and an
-   output device with a held drain split the switch's charge differently, and
-   the step has a random part of about 1 mV that exceeds the mismatch budget on
-   its own. The injection must therefore be made small in itself. The
-   signal-path study settles the remedy and its size. A shorter switch with
-   its leakage held off by a second switch in series, a drive that tracks R,
-   and more gate capacitance are the candidates, and the random part enters
-   the sizing module's mismatch sum.
+5. **Release step (F1, N1, N2, C1).** A release from -1.0 V with a 1 us edge
+   steps a gate by 114 to 144 mV, a current factor of more than 20, and the
+   steps do not cancel between a drive diode and a device with a held drain.
+   You therefore release RSTB from 0 V over about 100 us and hold every drain
+   on its own reset current alone until its switch is off. The fg bench then
+   measures 0.32 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3. The step
+   cancels only where it is equal, so every FG-MOS of a loop has the same
+   switch, gate capacitance, edge, drain load at release and coupling to RSTB.
+   The signal-path study measures the step and its random part in the whole
+   loop, and the random part enters the sizing module's mismatch sum.
 
 6. **Node capacitance (N12).** The 80 fF rule of a drive node counts the
    coupling to neighbouring inputs, which is 4 to 5.5 fF per pair in these
