@@ -1,50 +1,59 @@
 Floating-gate cells
 ===================
 
-This report gives the figures of the two floating-gate cells, fgmos2 and fgmos3, and says how
-they were measured. "RMS-to-DC converter, Floating-gate cells" describes the cells and their
-ports, and "Design review table" lists the cases they answer.
+The library has two floating-gate cells, fgmos2 with two inputs and fgmos3 with three, and a
+test cell, hvdevices. You use the floating-gate cells in the converter's translinear loops. This
+page describes their layout, the bench that measures them and its figures. "RMS-to-DC
+converter, Floating-gate cells" gives their ports, and "Design review table" lists the cases
+that they answer.
 
-Layout
-------
+The cells
+---------
 
-Each cell is drawn by ``FgMos`` in the compose module. The device is an sg13_hv_pmos of
-4/4 um. Each input is two 10 fF cap_cmim units of 2.53 um square, so 20 fF at the typical
-corner. The units lie in one row in mirrored order (IN1 IN2 IN2 IN1 in fgmos2, IN1 IN2 IN3 IN3
-IN2 IN1 in fgmos3), with their top plates joined on TopMetal1 as the floating gate. A ring of
-dummy units with both plates on VDD surrounds the row. The bottom plates drop on Metal3 into a
-channel under the row, where each input has one Metal4 line under the ring's Metal5, so no input
-wire crosses a gap between units. The reset switch is a 0.3/10 um sg13_hv_pmos from the gate to
-R. A test cell, hvdevices, holds a two-finger hv nMOS and a two-finger hv pMOS with their taps.
+``FgMos`` in the compose module draws each cell. The device is an sg13_hv_pmos of 4/4 um with
+its source and n-well on VDD. Each input is two 10 fF cap_cmim units of 2.53 um square, so 20 fF
+at the typical corner. The units lie in one row in mirrored order, IN1 IN2 IN2 IN1 in fgmos2 and
+IN1 IN2 IN3 IN3 IN2 IN1 in fgmos3, with their top plates joined on TopMetal1 as the floating
+gate. A ring of dummy units with both plates on VDD surrounds the row. The bottom plates drop on
+Metal3 into a channel under the row, where each input has one Metal4 line under the ring's
+Metal5, so no input wire crosses a gap between units. The reset switch is a 0.3/10 um
+sg13_hv_pmos from the gate to R. hvdevices holds a two-finger hv nMOS and a two-finger hv pMOS
+with their taps.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Area (um2)
-     - Extracted input-to-gate coupling (fF)
+     - Extracted input-to-gate wiring (fF)
+     - Extracted gate-to-RSTB wiring (fF)
    * - fgmos2
      - 606
      - IN1 1.696, IN2 1.684
+     - 0.046
    * - fgmos3
      - 795
      - IN1 1.712, IN2 1.681, IN3 1.683
+     - 0.092
    * - hvdevices
      - 27
      -
+     -
 
-The areas are the sign-off's figures. The couplings are the wiring capacitors of
-``signoff extract signoff/rmsdc.toml fgmos2 fgmos3`` on the same commit as the table below. All
-three cells pass the kit's KLayout DRC, and Magic and Netgen LVS, in the same run, and the kit's
-KLayout LVS in ``make test``.
+The areas are the figures of the sign-off run that "Figures" names, and the wiring capacitors
+come from the extracted netlists of the same run. All three cells pass the kit's KLayout DRC,
+Magic and Netgen LVS, extraction, the LEF check and the rebuilt check in that run, and the kit's
+KLayout LVS in ``make test``. The LEF of each cell obstructs its drawn metal and leaves every
+pin an open path to the outline on its own layer.
 
 The FG bench
 ------------
 
-The bench (``benches/fg.sp``) runs on the extracted netlists at tt, ss_cold and ff_hot. Each cell
-is reset offset-storing, with R on D and 2 nA drawn from D, while RSTB is low at -1.0 V for
-10 us. The cells that measure the refresh draw their 2 nA through hv nMOS copies of a reference,
-so that their drive nodes stay near or above 0 V as on the chip. The bench then measures these figures.
+The bench ``benches/fg.sp`` runs under ``signoff run signoff/rmsdc.toml`` on the extracted
+netlists at tt, ss_cold and ff_hot. Each cell is reset offset-storing, with R on D and 2 nA drawn
+from D while RSTB is low. Drive nodes draw their 2 nA through hv nMOS copies of a reference, so
+that a node that the gate lets go stays near or above 0 V as on the chip. The bench measures
+these figures.
 
 .. list-table::
    :header-rows: 1
@@ -54,56 +63,73 @@ so that their drive nodes stay near or above 0 V as on the chip. The bench then 
    * - Weight of input i
      - The gate's step over the input's 20 mV step, 20 us after it, with D held on 1 uF
    * - Weight error
-     - Against the designed weight C_in / (sum of C_in + 1.57 fF/um2 x W x L), 0.3072 in fgmos2
-       and 0.2350 in fgmos3
+     - Against the designed weight C_in / (sum of C_in + 1.57 fF/um2 x gate area), 0.3072 in
+       fgmos2 and 0.2350 in fgmos3
    * - Weight spread
      - Greatest minus least weight of a cell, over their mean
+   * - Release step
+     - The gate's change while RSTB rises from 0 V to VDD over 100 us, after 2 ms at 0 V, with
+       the drain on its reset current alone
+   * - Injection
+     - Gate against the held drain after RSTB rises from -1.0 V in 1 us, the first plan's
+       release, kept for comparison
    * - Refresh error
      - Gate error at the end of a second 10 us pulse, after the inputs moved the gate by about
-       100 to 170 mV, against a cell that was not disturbed
-   * - Injection
-     - Gate against drain 1 ms after RSTB rises
-   * - Drift
-     - Gate change from 1 ms to 101 ms with the switch off
+       100 to 170 mV, against a cell that was not disturbed, with RSTB at -1.0 V and at 0 V
+   * - Leakage, capacitance and drift
+     - The gate is held at its reset voltage by a source to node 0, on a supply referred to the
+       gate. The source's current at the operating point is the leakage, a 10 mV ramp on it gives
+       the gate's total capacitance, and the drift is the leakage over the capacitance
    * - Bench start
      - Hold node against the drain before the hold is switched in, which shows whether ngspice
        found the operating point or fell back to a pseudo-transient start
 
+The leakage is measured against node 0 because the MIM model's 55 mOhm series resistor turns
+the rounding of a node near 1 V into picoamperes of false current. A transient of the free gate
+does not serve either. At abstol 10 fA two gates with identical switches drifted 37 times apart.
+
+Figures
+-------
+
 .. include:: fgmos_figures.rst
 
 The weight error at tt is about 9 %, which is the wiring capacitance that the design value does
-not count (about 7 fF to VDD, 1.4 fF to VSS and 1.7 fF to each input). The spread between
-inputs stays within 0.25 % at every corner.
+not count, about 7 fF to VDD, 1.4 fF to VSS and 1.7 fF to each input. The spread between inputs
+stays within 0.3 % at every corner.
 
-Open figures
-------------
+The release step is 0.32 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3, whose gate couples
+twice the RSTB charge of fgmos2's. fgmos3 misses its 0.36 mV row until its gate wiring keeps
+clear of RSTB, and the row is pending. The first plan's release from -1.0 V in 1 us steps the
+gate by 114 to 144 mV.
 
-The refresh error with RSTB at 0 V is 41 mV at ss_cold, which is why the reset drive is
--1.0 V. The injection step of 114 to 144 mV and the drift figures are printed only. The two cells
-share one switch, yet their transient drifts differ by a factor of 37 at tt and swap order at
-ff_hot, so the drift rows are not used. The script test ``switch_leakage`` gives the leakage of the switch from its
-operating point at each corner instead, and checks it against a transient of the same switch on
-75 fF.
+The leakage into either gate is 0.062 fA at tt, 0.0028 fA at ss_cold and 4.6 fA at ff_hot. On
+fgmos2's 75 to 81 fF gate that drifts 0.80, 0.035 and 61 mV/s. At ff_hot the drift reaches
+0.36 mV, or 1 % of the device current, in 5.9 ms. Equal drift on every gate of a loop cancels, so
+the refresh interval comes from the spread of leakage between gates, which the signal-path study
+measures.
+
+Second measurements
+-------------------
+
+``make test`` checks the bench's figures against a hand calculation or a second simulation.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Leakage into the gate (fA)
-     - Drift of 75 fF (mV/s)
-   * - tt
-     - 0.061
-     - 0.81
-   * - ss_cold
-     - 0.0024
-     - 0.032
-   * - ff_hot
-     - 5.6
-     - 74
-
-These are from ``make test`` on the same commit. At ff_hot the drift reaches 0.36 mV, or 1 % of
-the device current, in 4.9 ms, which the signal-path study weighs against the cancellation of
-equal drift in a loop.
-
-The script test ``fg_weight_hand`` simulates the weight of IN1 of fgmos2 on its schematic at tt
-and compares it with the design value. It read 0.3001 against 0.3072.
+   * - Test
+     - What it compares
+     - Result in the run of ``make test`` on RUNCOMMIT
+   * - fg_measure
+     - Every figure that the bench prints, on stand-in gates with known voltages and currents,
+       against its hand value, each own row just inside and just past its limit, and the
+       greatest and least weight on each input
+     - Every figure within 0.1 % of its hand value
+   * - fg_drift
+     - The slope of each free gate with 1 pA injected, against (1 pA + leakage) / capacitance
+       from the bench, and the switch alone against the bench's leakage, at tt and ff_hot
+     - Slope 12.89 V/s against 12.89 V/s on fgmos2 at tt, within 0.1 % on both cells at both
+       corners. The switch alone leaks 0.06209 fA at tt and 4.557 fA at ff_hot, as the bench's
+       gate does
+   * - fg_weight_hand
+     - The weight of IN1 of fgmos2 on its schematic at tt, against the design value
+     - 0.3001 against 0.3072

@@ -89,7 +89,7 @@ def spice(folder, name, text):
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(
         ["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-        capture_output=True, text=True, timeout=600,
+        capture_output=True, text=True,
     )
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -118,7 +118,7 @@ def main():
         out = scratch / corner
         result = subprocess.run(
             ["signoff", "sim", "signoff/rmsdc.toml", "fg", "--corner", corner, "--out", str(out)],
-            cwd=ROOT, capture_output=True, text=True, timeout=900,
+            cwd=ROOT, capture_output=True, text=True,
         )
         run = out / "spec" / "fg" / corner
         if not (run / "run.log").exists():

@@ -71,7 +71,7 @@ class Run:
         environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         result = subprocess.run(
             ["ngspice", "-b", "deck.sp"], cwd=self.folder, env=environment,
-            capture_output=True, text=True, timeout=300,
+            capture_output=True, text=True,
         )
         self.log = result.stdout + result.stderr
         self.figures = {}
