@@ -12,7 +12,7 @@ x2 c a
 r1 a b 1k
 C2 b vss 0.12f
 L1 a b 1n
-D1 a b dantenna
+D1 a b darea
 V1 vdd 0 DC 1.2
 I1 b 0 1u
 E1 a 0 b 0 2

@@ -1,6 +1,7 @@
 * Kit resistor that this file does not define, hung on the floating gate
-.subckt opaque out rstb r vdd vss
+.subckt kitleak out rstb r vdd vss in1
 X0 out fg vdd vdd sg13_hv_pmos w=4u l=4u
+XC1 in1 fg cap_cmim w=2.6u l=2.6u
 X1 fg rstb r vdd sg13_hv_pmos w=0.3u l=10u
-X2 fg vss rppd w=0.5u l=10u
-.ends opaque
+X2 fg vss vss rppd w=0.5u l=10u
+.ends kitleak

@@ -1,0 +1,7 @@
+* Reset "switch" with its gate on its far node R, a diode from R to the gate
+.subckt fgdiode2 in1 in2 r vdd d
+X0 d fg vdd vdd sg13_hv_pmos w=4u l=4u ng=1
+XC1 in1 fg cap_cmim w=2.6u l=2.6u
+XC2 in2 fg cap_cmim w=2.6u l=2.6u
+X1 r r fg vdd sg13_hv_pmos w=0.3u l=10u
+.ends fgdiode2

@@ -1,0 +1,8 @@
+* Clean gate whose reset runs through two switches in series, the second one to R
+.subckt fgseries in1 in2 rstb r vdd d
+X0 d fg vdd vdd sg13_hv_pmos w=4u l=4u ng=1
+XC1 in1 fg cap_cmim w=2.6u l=2.6u
+XC2 in2 fg cap_cmim w=2.6u l=2.6u
+X1 fg rstb mid vdd sg13_hv_pmos w=0.3u l=1u
+X2 mid rstb r vdd sg13_hv_pmos w=0.3u l=1u
+.ends fgseries
