@@ -6,7 +6,7 @@ use std::process::ExitCode;
 
 use elemure::emit;
 use elemure::library;
-use elemure::lint;
+use elemure::lint::{self, LintError};
 use elemure::tech::Tech;
 
 const USAGE: &str = "usage:
@@ -77,7 +77,8 @@ fn build(arguments: &[String]) -> Result<(), String> {
     let kit = option(&pairs, "kit").unwrap_or("ihp-sg13g2");
     let tech = Tech::load(kit).map_err(|error| error.to_string())?;
 
-    // Build and check every view in memory before writing any
+    // Build every view in memory, and lint each SPICE view against the cell's declared gates,
+    // before writing any
     let mut cells = Vec::new();
     for fg in library::floating_gate_cells(&tech).map_err(|error| error.to_string())? {
         let cell = fg.build(&tech).map_err(|error| error.to_string())?;
@@ -92,9 +93,10 @@ fn build(arguments: &[String]) -> Result<(), String> {
     let mut views = Vec::new();
     for (cell, design) in cells {
         let spice = emit::spice(&cell);
-        let report =
-            lint::check_floating_gates_min(&spice, Some(&cell.name), cell.floating_gates.len())
-                .map_err(|error| format!("{}: {error}", cell.name))?;
+        let report = lint::check_cell(&cell).map_err(|error| match error {
+            LintError::Declaration { .. } => error.to_string(),
+            other => format!("{}: {other}", cell.name),
+        })?;
         if !report.passed() {
             return Err(format!(
                 "{} fails the floating-gate check:\n{report}",

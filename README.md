@@ -32,8 +32,8 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
 | Command | Result |
 |---|---|
-| `elemure build [--out build] [--kit ihp-sg13g2]` | Writes `spice/`, `gds/`, `lef/`, `cdl/` (the netlist for the kit's KLayout LVS) and `design/` (designed coupling weights for the benches) under the output folder. It checks every emitted netlist for floating gates first, and writes nothing if any cell or view fails. |
-| `elemure lint NETLIST [--top CELL] [--min N]` | Finds every floating gate of a SPICE netlist and fails on any DC path other than its one reset switch, or on fewer than N gates. |
+| `elemure build [--out build] [--kit ihp-sg13g2]` | Writes `spice/`, `gds/`, `lef/`, `cdl/` (the netlist for the kit's KLayout LVS) and `design/` (designed coupling weights for the benches) under the output folder. It checks every emitted netlist for floating gates first, compares the gates found with those each cell declares, and writes nothing if any cell or view fails. |
+| `elemure lint NETLIST [--top CELL] [--min N]` | Finds every floating gate of a SPICE netlist by its structure and fails on any DC path other than its one reset switch, on a netlist line it cannot read, or on fewer than N gates. The rules are in doc/rmsdc.rst, section Floating-gate lint. |
 
 ## Layout of the repository
 
