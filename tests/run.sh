@@ -14,7 +14,7 @@ check() {
     shift
     echo "test $name ..."
     if "$@" > "$scratch/$name.out" 2>&1; then
-        grep -E "^(simulated|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices):? " "$scratch/$name.out" | sed 's/^/    /'
+        grep -E "^(simulated|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices|case):? " "$scratch/$name.out" | sed 's/^/    /'
         echo "test $name ... ok"
         passed=$((passed + 1))
     else
@@ -137,18 +137,114 @@ lint_extracted_views() {
     done
 }
 
-# A floating gate whose net is not named fg and that has a resistor is not found
+# A floating gate whose net is not named fg, with a resistor to VSS
 lint_unnamed_gate() {
-    expect_failure "$elemure" lint tests/cases/lint/unnamed_gate_with_resistor.sp
+    lint_case fail unnamed_gate_with_resistor "FAIL gate: reset switch X1, 2 capacitors; DC path through R1 to VSS"
+}
+
+# Lint one case; it must pass or fail as told, and its report or error must hold the text
+lint_case() {
+    local expected=$1 case=$2 text=$3
+    shift 3
+    local out="$scratch/lint_$case.out"
+    if "$elemure" lint "tests/cases/lint/$case.sp" "$@" > "$out" 2>&1; then
+        [ "$expected" = pass ] || { echo "$case passed:"; cat "$out"; return 1; }
+    else
+        [ "$expected" = fail ] || { echo "$case failed:"; cat "$out"; return 1; }
+    fi
+    grep -q -F -- "$text" "$out" || { echo "$case: no '$text' in:"; cat "$out"; return 1; }
+    echo "case $case: ${expected}es as it should" | sed 's/failes/fails/'
 }
 
 lint_cases() {
-    "$elemure" lint tests/cases/lint/clean_two_input.sp --min 1 || return 1
-    for case in resistor_on_gate second_switch capacitors_only garbled_element empty subckt_without_ends; do
-        expect_failure "$elemure" lint "tests/cases/lint/$case.sp" || { echo "$case passed"; return 1; }
-    done
-    expect_failure "$elemure" lint tests/cases/lint/no_such_file.sp || return 1
-    expect_failure "$elemure" lint tests/cases/lint/clean_two_input.sp --min 2
+    # Clean cells
+    lint_case pass clean_two_input "ok   fg: reset switch X1, 2 capacitors" --min 1 || return 1
+    lint_case pass hierarchy_two_cells "PASS fgpair: 2 floating gates, 0 failures" || return 1
+    lint_case pass magic_extracted "PASS fgpair_flat: 2 floating gates, 0 failures" || return 1
+    lint_case pass rc_extracted_gate "ok   fg: reset switch X1, 9 capacitors, 4 wire resistors" || return 1
+    lint_case pass resistor_to_itself "ok   FG: reset switch X1, 2 capacitors" || return 1
+    lint_case pass mixed_case_gate "ok   FG: reset switch X1, 2 capacitors" || return 1
+    lint_case pass wire_at_limit "ok   fg: reset switch X1, 2 capacitors, 1 wire resistor" || return 1
+    lint_case pass miller_amplifier "PASS miller: 0 floating gates, 0 failures" || return 1
+    lint_case pass exported_gate_resistor_in_parent "PASS fgport: 0 floating gates" --top fgport || return 1
+    lint_case pass series_switches "ok   fg: reset switch X1, 2 capacitors" || return 1
+
+    # DC paths
+    lint_case fail resistor_on_gate "FAIL fg: reset switch X1, 2 capacitors; DC path through R1 to d" || return 1
+    lint_case fail wire_above_limit "DC path through R1 to fg.n1" || return 1
+    lint_case fail kit_resistor_on_gate "DC path through X2 to vss" || return 1
+    lint_case fail kit_diode_on_gate "DC path through XD1 to vss" || return 1
+    lint_case fail several_paths_on_gate "DC path through X2 to n6, n7" || return 1
+    lint_case fail rfcmim_on_gate "FAIL gb: reset switch X3, 1 capacitor; DC path through XC2 to sub" || return 1
+    lint_case fail bulk_on_gate "FAIL fg: reset switch X1, 2 capacitors; bulk of X2 to d2, vss" || return 1
+    lint_case fail exported_gate_resistor_in_parent "FAIL g1: reset switch x1.X1, 2 capacitors; DC path through Rbias to vss" || return 1
+    lint_case fail global_gate_resistor "FAIL fgx: reset switch x1.X1, 2 capacitors; DC path through x2.R1 to n1" || return 1
+
+    # Switches
+    lint_case fail second_switch "second switch (X1 to r, X2 to r2)" || return 1
+    lint_case fail shorted_switch "shorted switch X1" || return 1
+    lint_case fail capacitors_only "FAIL n7: no switch, 2 capacitors; no reset switch" || return 1
+    lint_case fail diode_switch_gate_on_gate "diode-connected switch X1 to r" || return 1
+    lint_case fail diode_switch_gate_on_far_node "diode-connected switch X1 to r" || return 1
+    lint_case fail switch_gate_on_supply "switch X1 to r, gate on rail vdd" || return 1
+    lint_case fail switch_gate_on_ground "switch X1 to r, gate on rail 0" || return 1
+    lint_case fail top_level_global_supply "switch X1 to r, gate on rail vdd" || return 1
+    lint_case fail gates_joined_by_switch "FAIL ga: switches X1, 2 capacitors; switch X1 joins gates ga and gb" || return 1
+    lint_case fail switch_to_undriven_node "switch X1 to nc, which nothing else drives" || return 1
+
+    # Input that cannot be read
+    lint_case fail truncated_instance "unknown subckt at line 7: fg is neither defined in this file nor a device of the kit" || return 1
+    lint_case fail stray_text_line "garbled netlist at line 7: unexpected word \`fgcell\` after Done" || return 1
+    lint_case fail unknown_subckt "unknown subckt at line 6: leakres" || return 1
+    lint_case fail kit_device_wrong_pins "wrong pin count at line 6: X2 has 2 pins but rppd has 3" || return 1
+    lint_case fail instance_too_few_pins "wrong pin count at line 3: X0 has 3 pins but sg13_hv_pmos has 4" || return 1
+    lint_case fail hierarchy_wrong_pins "wrong pin count at line 10: x2 has 5 pins but fgcell has 6" || return 1
+    lint_case fail garbled_element "unknown element \`Q1\`" || return 1
+    lint_case fail mos_too_few_nodes "M1 needs 4 nodes and a model" || return 1
+    lint_case fail instance_without_subckt "instance without a subckt name" || return 1
+    lint_case fail ends_without_subckt ".ends without .subckt" || return 1
+    lint_case fail subckt_without_ends ".subckt open has no .ends" || return 1
+    lint_case fail recursive_subckt "recursive subckt definition: ping -> pong -> ping" || return 1
+    lint_case fail comments_only "netlist has no elements" || return 1
+    lint_case fail empty "netlist is empty" || return 1
+    lint_case fail no_such_file "cannot read netlist" || return 1
+    lint_case fail clean_two_input "FAIL fgcell: 1 floating gate (2 required), 0 failures" --min 2
+}
+
+# Every subckt of the kit's ngspice models is a device that the lint knows, with its pin count
+lint_kit_devices() {
+    local models="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" deck="$scratch/kit_devices.sp" count
+    {
+        echo "* one instance of every subckt of the kit's models"
+        awk 'tolower($1) == ".subckt" { pins = 0; for (i = 3; i <= NF; i++) if ($i !~ /=/) pins++; print tolower($2), pins }' \
+            "$models"/*.lib | sort -u |
+            awk '{ line = "X" NR; for (i = 1; i <= $2; i++) line = line " x" NR "_" i; print line, $1 }'
+    } > "$deck"
+    count=$(grep -c "^X" "$deck")
+    [ "$count" -gt 0 ] || { echo "no subckts found under $models"; return 1; }
+    "$elemure" lint "$deck" || return 1
+    echo "case kit_devices: $count subckts of the kit read"
+
+    # Refuse a name that the kit does not define
+    printf '* not a kit device\nX1 a b sg13_hv_resistor\n' > "$scratch/not_kit.sp"
+    expect_failure "$elemure" lint "$scratch/not_kit.sp"
+}
+
+# Known holes of the lint, listed in signoff/pending
+lint_wire_to_driven_node() {
+    expect_failure "$elemure" lint tests/cases/lint/gate_wire_to_driven_node.sp
+}
+
+lint_reset_to_rail() {
+    expect_failure "$elemure" lint tests/cases/lint/gate_reset_to_rail.sp
+}
+
+lint_gate_split_by_resistor() {
+    expect_failure "$elemure" lint tests/cases/lint/gate_split_by_resistor.sp
+}
+
+lint_top_level_supply() {
+    expect_failure "$elemure" lint tests/cases/lint/top_level_gate_on_supply.sp
 }
 
 # The kit's KLayout LVS, the project's own run beside the sign-off's Magic and Netgen
@@ -283,11 +379,16 @@ check cli_missing_kit_file cli_missing_kit_file
 check cli_garbled_kit_file cli_garbled_kit_file
 check cli_bad_option cli_bad_option
 check lint_cases lint_cases
+check lint_unnamed_gate lint_unnamed_gate
+check lint_kit_devices lint_kit_devices
 check lint_emitted_views lint_emitted_views
 check lint_extracted_views lint_extracted_views
 check kit_lvs kit_lvs
 check kit_lvs_catches_a_moved_unit kit_lvs_catches_a_moved_unit
-check_miss lint_unnamed_gate miss:lint_unnamed_gate lint_unnamed_gate
+check_miss lint_wire_to_driven_node miss:lint_wire_to_driven_node lint_wire_to_driven_node
+check_miss lint_reset_to_rail miss:lint_reset_to_rail lint_reset_to_rail
+check_miss lint_gate_split_by_resistor miss:lint_gate_split_by_resistor lint_gate_split_by_resistor
+check_miss lint_top_level_supply miss:lint_top_level_supply lint_top_level_supply
 check fg_measure_worst_in_both_orders fg_measure_worst_in_both_orders
 check fg_measure_spread_in_both_orders fg_measure_spread_in_both_orders
 check fg_measure_just_past_limits fg_measure_just_past_limits
