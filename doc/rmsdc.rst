@@ -81,6 +81,137 @@ RSTB is low.
 The figures of both cells and the tests that cover them are in "Design review
 table".
 
+Floating-gate lint
+------------------
+
+``elemure lint NETLIST`` finds every floating gate of a SPICE netlist by its
+structure and checks that the gate has one reset switch and no other DC path.
+``elemure build`` runs the same check on every SPICE view that it writes and
+compares the gates that it finds with the gates that each cell declares. A
+declared gate that the lint does not find, or a gate that it finds and the cell
+does not declare, stops the build with a message that names the cell and the
+net.
+
+The lint flattens the top cell, which is the cell that you name with ``--top``,
+else the elements outside any subckt, else the last subckt of the file. Net
+names compare without regard to case, so FG and fg are one net. A plain R card
+of at most 1 kOhm is a wire and joins its two nets into one node, so a gate that
+an RC extraction splits into pieces is checked as one gate. A kit resistor is
+never a wire. The rails are ground (0 and gnd) and every port of the top cell or
+.global net that reaches a MOS bulk.
+
+A node is a floating gate when it meets every condition in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Meaning
+   * - Internal
+     - The node is neither ground nor a port of the top cell. A .global net
+       can be a floating gate.
+   * - Gate
+     - The node reaches the gate of at least one MOS.
+   * - Coupling input
+     - The node reaches a plate of a kit capacitor (cap_cmim, cap_rfcmim,
+       sg13_hv_svaricap or a C card on the kit's model cmim_core) whose other
+       plate is on a node that is not a rail. Other C cards and cparasitic do
+       not count, so extracted coupling does not make a gate.
+   * - Not driven
+     - No MOS channel joins the node to a rail. An amplifier node with a Miller
+       capacitor is driven by its load and is not a floating gate.
+
+A resistor, diode, source or MOS bulk on a node does not stop it from being a
+floating gate. These are what the check then reports.
+
+Checks on each gate
+~~~~~~~~~~~~~~~~~~~
+
+A reset switch is a MOS with one channel end on the gate and the other on a node
+that is neither a rail nor another floating gate. Its own gate sits on a node
+that is not the floating gate, not its far end and not a rail. Its far end is a
+port, a .global net or a node that another element drives at DC, such as the
+next switch of a series pair. Each gate needs exactly one. MOS gates, capacitor plates, C cards and the controlling inputs of
+E and G sources may sit on the gate in any number. Everything else fails, as the
+table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - On the gate
+     - Report
+   * - No MOS channel at all
+     - ``no reset switch``
+   * - Two or more reset switches, such as a transmission gate
+     - ``second switch (X1 to r, X2 to r2)``
+   * - A switch with its gate on the floating gate or on its far end
+     - ``diode-connected switch X1 to r``
+   * - A switch with its gate on a rail
+     - ``switch X1 to r, gate on rail vdd``
+   * - A switch whose far end is another floating gate
+     - ``switch X1 joins gates ga and gb``
+   * - A switch with both channel ends on the gate
+     - ``shorted switch X1, both channel ends on the gate``
+   * - A switch whose far end nothing else drives
+     - ``switch X1 to nc, which nothing else drives``
+   * - The bulk of a MOS
+     - ``bulk of X2 to d2, vss``
+   * - An R card that is not a wire (above 1 kOhm, or with a model or an
+       expression for its value), a kit resistor or tap, a diode, a bipolar, a
+       source, an inductor, an ESD clamp or a pad
+     - ``DC path through R1 to vss``
+   * - The MINUS plate of cap_rfcmim, which the kit's model joins to its bn
+       pin through 1 GOhm
+     - ``DC path through XC2 to sub``
+
+The report gives one line per gate and then a summary line. This is the report
+of a gate with a resistor on it.
+
+.. code-block:: text
+
+   FAIL fg: reset switch X1, 2 capacitors; DC path through R1 to d
+   FAIL fgleak: 1 floating gate, 1 failure
+
+Reading the netlist
+~~~~~~~~~~~~~~~~~~~
+
+The lint reads one file and refuses, with its line number, every line that it
+cannot read as an element. A stray line of text whose first letter is an
+element letter is therefore an error, not an element. Each element must have its
+full count of nodes, a model where one is due and a number or an expression
+where a value is due, and every word after that must be a parameter. A model
+must be a .model of the file or a model of the kit. An instance names a
+subckt of the file or a device of the kit's ngspice models with the kit's pin
+count. The lint does not follow .include or .lib, so the file must hold every
+subckt that it calls. Unknown dot lines are errors too.
+
+What the lint does not check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- A resistor of 1 kOhm or less from a gate to a driven node joins the two into
+  one node, and the gate is no longer found.
+- A switch from a gate to a rail reads as a drive, so a gate that is reset to a
+  rail, as in the zero-charge reset, is not found. In the library's cells the
+  build's comparison with the declared gates catches both of these cases.
+- In a netlist without a top cell only ground and .global nets are rails, so
+  you declare the supplies of such a deck .global.
+- A gate that a resistor above the wire limit splits into two pieces, with the
+  MOS gate on one and the coupling capacitors on the other, is found on neither
+  piece, and a DC path on either passes.
+- It does not judge nodes that are biased through a pseudo-resistor. Where the
+  diode-connected MOS of the pseudo-resistor goes to a rail, the node counts as
+  driven and is not checked, and elsewhere it fails as a diode-connected switch.
+- It does not find a gate whose coupling is only through C cards or MOS
+  capacitors.
+- It does not check the coupling weights, the sizes of the capacitors or the
+  leakage of the reset switch itself.
+
+The first four are listed in signoff/pending as miss:lint_wire_to_driven_node,
+miss:lint_reset_to_rail, miss:lint_top_level_supply and
+miss:lint_gate_split_by_resistor.
+
 Rules for the parts not built yet
 ---------------------------------
 
