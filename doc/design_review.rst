@@ -245,7 +245,7 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
        and 207 mV at tt for RSTB at 0, -0.5, -1.0 and -1.5 V.
      - MEDIUM
      - Superseded. RSTB swings between 0 V and VDD and is released over about
-       100 us (C1), which leaves 0.32 to 0.49 mV.
+       100 us (C1), which leaves 0.31 to 0.49 mV.
      - The fg bench's ``fg_injection`` figure at -1.0 V, printed only, and the
        release-step rows.
    * - N4
@@ -359,7 +359,7 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
      - HIGH
      - RSTB swings between 0 V and VDD and is released over 100 us, each drain
        on its reset current alone from an hv nMOS copy. The fg bench measures
-       0.32 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3. fgmos3 misses
+       0.31 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3. fgmos3 misses
        the 0.36 mV row until C5 is mended.
      - The rows ``fg2_release_step`` and ``fg3_release_step`` (pending row
        ``rmsdc:spec:fg3_release_step``), and ``fg_injection``, printed only,
@@ -407,7 +407,7 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
        cells of one loop step unequally at release.
      - MEDIUM
      - Not mended yet. The release step shows it, 0.46 to 0.49 mV in fgmos3
-       against 0.32 to 0.34 mV in fgmos2.
+       against 0.31 to 0.34 mV in fgmos2.
      - The row ``fg3_release_step``, pending as
        ``rmsdc:spec:fg3_release_step`` until the cells are rebuilt inside their
        rings (issue 9).

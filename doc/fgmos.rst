@@ -97,7 +97,7 @@ The weight error at tt is about 9 %, which is the wiring capacitance that the de
 not count, about 7 fF to VDD, 1.4 fF to VSS and 1.7 fF to each input. The spread between inputs
 stays within 0.3 % at every corner.
 
-The release step is 0.32 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3, whose gate couples
+The release step is 0.31 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3, whose gate couples
 twice the RSTB charge of fgmos2's. fgmos3 misses its 0.36 mV row until its gate wiring keeps
 clear of RSTB, and the row is pending. The first plan's release from -1.0 V in 1 us steps the
 gate by 114 to 144 mV.
@@ -118,7 +118,7 @@ Second measurements
 
    * - Test
      - What it compares
-     - Result in the run of ``make test`` on RUNCOMMIT
+     - Result in the run of ``make test`` on 4174dbc
    * - fg_measure
      - Every figure that the bench prints, on stand-in gates with known voltages and currents,
        against its hand value, each own row just inside and just past its limit, and the

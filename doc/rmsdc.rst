@@ -268,7 +268,7 @@ and those rows name the pending rows.
    steps do not cancel between a drive diode and a device with a held drain.
    You therefore release RSTB from 0 V over about 100 us and hold every drain
    on its own reset current alone until its switch is off. The fg bench then
-   measures 0.32 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3. The step
+   measures 0.31 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3. The step
    cancels only where it is equal, so every FG-MOS of a loop has the same
    switch, gate capacitance, edge, drain load at release and coupling to RSTB.
    The signal-path study measures the step and its random part in the whole
