@@ -10,9 +10,11 @@ First full run
 
 The first full run of ``.ci/run`` was made on a clean clone of commit 11672c4 (the two
 floating-gate cells and the fg bench) with an empty HOME, on this machine's 8 cores. It took 21 s
-from start to the printed pending list. The run below, on a clean clone of commit d51fc05 made
-beside the shared lock, adds the test cell hvdevices and the kit's KLayout LVS in the script
-tests, and took 34 s.
+from start to the printed pending list. A clean clone of commit d51fc05, which added the test cell
+hvdevices and the kit's KLayout LVS in the script tests, took 34 s. The run below, on a clean clone
+of commit 8cfe944 made beside the shared lock, took 76 s. It adds the structural lint and its
+cases, the fg bench's release, leakage and capacitance instances, and the script tests fg_measure
+and fg_drift, which runs the fg bench twice more through ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -22,11 +24,12 @@ tests, and took 34 s.
    * - Install (nothing was missing)
      - 0
    * - Build: cargo downloads and compiles the crates, then ``elemure build``
-     - 11
-   * - ``make test``: 49 unit tests and 16 script tests, with the kit's KLayout LVS on three cells
-     - 17
+     - 13
+   * - ``make test``: 99 unit tests and 20 script tests with 4 listed misses, the kit's KLayout
+       LVS on three cells, and the fg bench at tt and ff_hot in fg_drift
+     - 36
    * - ``signoff run signoff/rmsdc.toml``
-     - 6
+     - 27
 
 The sign-off steps, from the ``seconds`` of each check in report.json of that run:
 
@@ -40,20 +43,22 @@ The sign-off steps, from the ``seconds`` of each check in report.json of that ru
      - 0.1
      - The project's copies of the locked files against the shared lock
    * - drc
-     - 5.1
+     - 6.7
      - The kit's KLayout deck on fgmos2, fgmos3 and hvdevices
    * - lvs
-     - 0.4
+     - 0.6
      - Magic extraction and Netgen on the three cells
    * - pex
-     - 0.4
+     - 0.6
      - Capacitance extraction of the three cells
    * - lef
      - 0.1
      - The three LEF abstracts
    * - spec
-     - 3.3
-     - Three runs of the fg bench, one per corner, on the extracted netlists
+     - 26.5
+     - Three runs of the fg bench, one per corner, on the extracted netlists. The bench now runs
+       2.15 ms with a 10 us largest step and 12 cell instances, against 3.3 s for the earlier
+       104 ms bench with a 100 us step
    * - rebuilt
      - 0.1
      - Committed views against the rebuilt ones
