@@ -1,7 +1,8 @@
 """FG bench measurement tests on stand-in gates.
 
 Runs the bench's measurement lines (benches/fg_measure.inc) on stand-in gates whose voltages and
-currents are set by hand, and compares every figure that the bench reports with its hand value.
+currents the test sets, and compares every figure that the bench reports with the value that
+follows from those settings.
 Each own row is put just inside and just past its limit, the greatest and least weights are placed
 on each input in turn, and a missing gate must stop the measurement.
 """
@@ -88,7 +89,7 @@ class Run:
 
 
 def hand_values(parameters, design):
-    """Every reported figure, computed by hand from the stand-in's parameters."""
+    """Every reported figure, computed directly from the stand-in's parameters."""
     p = parameters
     w2 = [p["w21"], p["w22"]]
     w3 = [p["w31"], p["w32"], p["w33"]]

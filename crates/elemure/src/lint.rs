@@ -1390,47 +1390,37 @@ mod tests {
         assert_eq!(report.gates[0].reset_switch(), Some("X1"));
     }
 
-    // Listed misses. Each test holds today's wrong answer, so that it fails once the lint
+    // Listed misses. Each case holds today's wrong answer, so that the test fails once the lint
     // catches the case and the row can come off signoff/pending.
 
     #[test]
-    fn wire_to_a_driven_node_is_a_listed_miss() {
-        eprintln!("lint: 500 Ohm from the gate to D (listed miss miss:lint_wire_to_driven_node)");
-        let report = lint("gate_wire_to_driven_node.sp");
-        assert!(
-            report.passed() && report.gates.is_empty(),
-            "caught now, take the row off signoff/pending:\n{report}"
-        );
-    }
-
-    #[test]
-    fn reset_to_a_rail_is_a_listed_miss() {
-        eprintln!("lint: gate reset to VDD with a resistor (listed miss miss:lint_reset_to_rail)");
-        let report = lint("gate_reset_to_rail.sp");
-        assert!(
-            report.passed() && report.gates.is_empty(),
-            "caught now, take the row off signoff/pending:\n{report}"
-        );
-    }
-
-    #[test]
-    fn gate_split_by_a_resistor_is_a_listed_miss() {
-        eprintln!("lint: gate split by 10 kOhm with a resistor to VSS (listed miss miss:lint_gate_split_by_resistor)");
-        let report = lint("gate_split_by_resistor.sp");
-        assert!(
-            report.passed() && report.gates.is_empty(),
-            "caught now, take the row off signoff/pending:\n{report}"
-        );
-    }
-
-    #[test]
-    fn supply_of_a_deck_without_global_is_a_listed_miss() {
-        eprintln!("lint: deck without a top cell, switch gate on vdd (listed miss miss:lint_top_level_supply)");
-        let report = lint("top_level_gate_on_supply.sp");
-        assert!(
-            report.passed() && report.gates.len() == 1,
-            "caught now, take the row off signoff/pending:\n{report}"
-        );
+    fn listed_misses_still_pass() {
+        let misses = [
+            (
+                "gate_wire_to_driven_node.sp",
+                "miss:lint_wire_to_driven_node",
+                0,
+            ),
+            ("gate_reset_to_rail.sp", "miss:lint_reset_to_rail", 0),
+            (
+                "gate_split_by_resistor.sp",
+                "miss:lint_gate_split_by_resistor",
+                0,
+            ),
+            (
+                "top_level_gate_on_supply.sp",
+                "miss:lint_top_level_supply",
+                1,
+            ),
+        ];
+        for (case, row, gates) in misses {
+            eprintln!("lint: {case} (listed miss {row})");
+            let report = lint(case);
+            assert!(
+                report.passed() && report.gates.len() == gates,
+                "{case} is caught now, take the row {row} off signoff/pending:\n{report}"
+            );
+        }
     }
 
     // Input that cannot be read
