@@ -8,7 +8,6 @@ Here the same extracted cells are run twice more at tt and ff_hot:
     whose leakage must equal the bench's within 10 %.
 """
 
-import os
 import re
 import shutil
 import subprocess
@@ -16,10 +15,11 @@ import sys
 import tempfile
 from pathlib import Path
 
+import ngspice_run
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ff_hot"]
 INJECTED = 1e-12
-FIGURE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 
 # Island of the bench's leak instances with the gate free: reset from -1.0 V, held at 0 V,
 # released over 100 us, then 1 pA into each gate from 1 ms
@@ -66,15 +66,6 @@ vsense gate 0 0
 """
 
 
-def figures(log):
-    values = {}
-    for line in log.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            values[match.group(1)] = match.group(2)
-    return values
-
-
 def number(values, name, where):
     try:
         return float(values[name])
@@ -83,19 +74,13 @@ def number(values, name, where):
 
 
 def spice(folder, name, text):
-    """Run one deck with one thread in its folder; a fault in the log is an error."""
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    """Run one deck in its folder; a fault in the log is an error."""
     (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-        capture_output=True, text=True,
-    )
-    log = result.stdout + result.stderr
+    log = ngspice_run.run(folder, f"{name}.sp")
     (folder / f"{name}.log").write_text(log)
-    if re.search(r"^Error|[Ee]rror:|too small|aborted|failed", log, re.MULTILINE):
+    if ngspice_run.failed(log):
         raise SystemExit(f"ngspice failed on {folder / name}.sp")
-    return figures(log)
+    return ngspice_run.figures(log)
 
 
 def device_cards(cells):
@@ -123,7 +108,7 @@ def main():
         run = out / "spec" / "fg" / corner
         if not (run / "run.log").exists():
             raise SystemExit(f"the bench did not run at {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-        bench = figures((run / "run.log").read_text())
+        bench = ngspice_run.figures((run / "run.log").read_text())
         header = (run / "run.sp").read_text().split(".include cells.spice", 1)[0]
         cells = (run / "cells.spice").read_text()
 

@@ -8,14 +8,14 @@ on each input in turn, and a missing gate must stop the measurement.
 """
 
 import itertools
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
 from pathlib import Path
+
+import ngspice_run
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "build" / "design"
@@ -25,7 +25,6 @@ VSTEP = 0.02
 
 # Figures that the bench reports, as against its intermediate measurements
 REPORTED = re.compile(r"(_mv|_pct|_fa|_ff|_mv_s|_w\d)$")
-FIGURE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 
 
 def limits():
@@ -57,7 +56,6 @@ class Run:
     def __init__(self, scratch, name, parameters, drop=None):
         self.folder = Path(scratch) / name
         self.folder.mkdir(parents=True)
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", self.folder)
 
         # Write the deck with the case's parameters
         lines = STANDIN.read_text().splitlines()[1:]
@@ -68,21 +66,12 @@ class Run:
         deck = [f"* stand-in run {name}", f".param vstep={VSTEP} {values}"] + lines
         (self.folder / "deck.sp").write_text("\n".join(deck) + "\n")
 
-        # Run with one thread and read every printed figure
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        result = subprocess.run(
-            ["ngspice", "-b", "deck.sp"], cwd=self.folder, env=environment,
-            capture_output=True, text=True,
-        )
-        self.log = result.stdout + result.stderr
-        self.figures = {}
-        for line in self.log.splitlines():
-            match = FIGURE_LINE.match(line)
-            if match:
-                self.figures[match.group(1)] = match.group(2)
+        # Run and read every printed figure
+        self.log = ngspice_run.run(self.folder, "deck.sp")
+        self.figures = ngspice_run.figures(self.log)
 
     def failed(self):
-        return re.search(r"^Error|[Ee]rror:|failed", self.log, re.MULTILINE) is not None
+        return ngspice_run.failed(self.log)
 
     def reported(self):
         return {name: value for name, value in self.figures.items() if REPORTED.search(name)}

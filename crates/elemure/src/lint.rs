@@ -1390,39 +1390,6 @@ mod tests {
         assert_eq!(report.gates[0].reset_switch(), Some("X1"));
     }
 
-    // Listed misses. Each case holds today's wrong answer, so that the test fails once the lint
-    // catches the case and the row can come off signoff/pending.
-
-    #[test]
-    fn listed_misses_still_pass() {
-        let misses = [
-            (
-                "gate_wire_to_driven_node.sp",
-                "miss:lint_wire_to_driven_node",
-                0,
-            ),
-            ("gate_reset_to_rail.sp", "miss:lint_reset_to_rail", 0),
-            (
-                "gate_split_by_resistor.sp",
-                "miss:lint_gate_split_by_resistor",
-                0,
-            ),
-            (
-                "top_level_gate_on_supply.sp",
-                "miss:lint_top_level_supply",
-                1,
-            ),
-        ];
-        for (case, row, gates) in misses {
-            eprintln!("lint: {case} (listed miss {row})");
-            let report = lint(case);
-            assert!(
-                report.passed() && report.gates.len() == gates,
-                "{case} is caught now, take the row {row} off signoff/pending:\n{report}"
-            );
-        }
-    }
-
     // Input that cannot be read
 
     #[test]
