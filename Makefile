@@ -3,7 +3,7 @@
 ELEMURE := target/debug/elemure
 CONFIGS := signoff/rmsdc.toml
 
-.PHONY: all views signoff test update-views figures clean
+.PHONY: all views signoff test update-views figures study clean
 
 all: views signoff
 
@@ -48,6 +48,17 @@ update-views: views
 figures:
 	python3 doc/figures.py build/signoff/rmsdc > doc/fgmos_figures.rst.partial
 	mv doc/fgmos_figures.rst.partial doc/fgmos_figures.rst
+
+# Run every deck of the signal-path study, the four sweeps side by side on eight ngspice
+# processes, and write their records under build/study/
+study:
+	mkdir -p build/study
+	python3 study/rms_sweep.py build/study/rms.json --folder build/study/rms --workers 2 & rms=$$!; \
+	python3 study/reset_sweep.py build/study/reset.json --root build/study/reset & reset=$$!; \
+	python3 study/loopdc.py build/study/loopdc.json --folder build/study/loopdc & loopdc=$$!; \
+	python3 study/montecarlo.py build/study/montecarlo.json --jobs 2 --no-wide & montecarlo=$$!; \
+	status=0; for job in $$rms $$reset $$loopdc $$montecarlo; do wait $$job || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build

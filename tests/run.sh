@@ -14,7 +14,7 @@ check() {
     shift
     echo "test $name ..."
     if "$@" > "$scratch/$name.out" 2>&1; then
-        grep -E "^(simulated|table|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices|case|  every|  worst|  fgmos|  missing):? " "$scratch/$name.out" | sed 's/^/    /'
+        grep -E "^(simulated|table|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices|case|sweep|  every|  worst|  fgmos|  missing|  simulated):? " "$scratch/$name.out" | sed 's/^/    /'
         echo "test $name ... ok"
         passed=$((passed + 1))
     else
@@ -354,6 +354,13 @@ fg_weight_hand() {
     near "$simulated" "$hand" 0.1
 }
 
+# One short case of the signal-path study, judged against the rms_error row
+
+study_short() {
+    python3 study/rms_sweep.py "$scratch/study_short.json" --folder "$scratch/study" --short --workers 1 || return 1
+    python3 study/check_short.py "$scratch/study_short.json"
+}
+
 check cli_unknown_kit cli_unknown_kit
 check cli_no_pdk_root cli_no_pdk_root
 check cli_missing_kit_file cli_missing_kit_file
@@ -378,6 +385,8 @@ check figures_mismatched_record figures_mismatched_record
 check figures_failed_corner figures_failed_corner
 check figures_good_run figures_good_run
 check fg_weight_hand fg_weight_hand
+check study_scripts python3 tests/study_test.py
+check study_short study_short
 
 echo "listed misses: $listed"
 echo "scripts: $passed passed, $failed failed"

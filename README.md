@@ -54,6 +54,14 @@ everything that the run read.
 `.ci/run` is what CI runs on a clean clone. It builds, runs `make test`, runs `signoff run` on
 `signoff/rmsdc.toml` and prints `signoff/pending`.
 
+## The signal-path study
+
+`make study` runs the schematic-level study of the converter's loop under `study/` and writes one
+JSON record per sweep under `build/study/`. It takes about an hour on eight cores and is not part
+of CI. `make test` runs one short case of it, the rms bench at 10 nA and tt, and judges it against
+the `rms_error` row. `study/REPORT.md` gives the figures, the run that made each one, and the
+choices that the study made.
+
 ## The elemure command
 
 | Command | Result |
