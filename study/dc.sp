@@ -3,13 +3,13 @@ DC bench: a DC input idc, power-up reset, settling, a refresh while the input is
 * and RST ramp over tedge. IIN stays on through the refresh, which diverts it to the dummy load,
 * and the window of 2 ms opens 6 (tau1 + tau2) after the refresh.
 .include $LOOP
-.param idc=20n fin=10k ir=2n tpu=4m tr=3m tedge=100u lq=8u wq=1u trim=0.027 wfg=1u lfg=2u otrim=0.04
+.param idc=20n fin=10k ir=2n tpu=4m tr=3m tedge=100u thold=2m wcq=25u trim=0.027 wfg=1u lfg=2u otrim=0.04
 .param nut=36m c1=60p c2=11p
 .param tau1={c1*nut/(2*abs(idc))} tau2={c2*nut/(abs(idc)/2)}
 .param t0={tpu} t1={t0+tedge+10u}
-.param t2={(ceil((t1+8*(tau1+tau2))*fin)+0.25)/fin}
+.param t2={(ceil((t1+max(8*(tau1+tau2),3m))*fin)+0.25)/fin}
 .param t3={t2+2u+tr} t4={t3+tedge+10u}
-.param tm={t4+20u+6*(tau1+tau2)} tend={tm+2m}
+.param tm={t4+thold+6*(tau1+tau2)} tend={tm+2m}
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
@@ -18,13 +18,13 @@ vrstb rstb 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd} {t2+2u} {vdd} {t2+3u} 0 {t3} 0 {t3+
 vrst rst 0 pwl(0 0 10u {vdd} {t0} {vdd} {t0+tedge} 0 {t2+2u} 0 {t2+3u} {vdd} {t3} {vdd} {t3+tedge} 0)
 vsel sel 0 pwl(0 0 10u {vdd} {t1} {vdd} {t1+1u} 0 {t2} 0 {t2+1u} {vdd} {t4} {vdd} {t4+1u} 0)
 vselb selb 0 pwl(0 0 {t1} 0 {t1+1u} {vdd} {t2} {vdd} {t2+1u} 0 {t4} 0 {t4+1u} {vdd})
-vhld hld 0 pwl(0 0 {t2} 0 {t2+1u} {vdd} {t4+20u} {vdd} {t4+21u} 0)
-vhldb hldb 0 pwl(0 0 10u {vdd} {t2} {vdd} {t2+1u} 0 {t4+20u} 0 {t4+21u} {vdd})
+vhld hld 0 pwl(0 0 {t2} 0 {t2+1u} {vdd} {t4+thold} {vdd} {t4+thold+1u} 0)
+vhldb hldb 0 pwl(0 0 10u {vdd} {t2} {vdd} {t2+1u} 0 {t4+thold} 0 {t4+thold+1u} {vdd})
 vpre pre 0 pwl(0 0 10u {vdd} {t1} {vdd} {t1+1u} 0)
 vpreb preb 0 pwl(0 0 {t1} 0 {t1+1u} {vdd})
 iin 0 iin {idc}
 vout iout 0 0.5
-x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc lq={lq} wq={wq} trim={trim} wfg={wfg} lfg={lfg} otrim={otrim}
+x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc wcq={wcq} trim={trim} wfg={wfg} lfg={lfg} otrim={otrim}
 
 .options reltol=$RELTOL abstol=$ABSTOL vntol=1e-7 method=gear
 .tran 0.5u {tend} uic

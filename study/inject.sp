@@ -10,7 +10,7 @@ Gate injection bench: 1 pA charge pulses into each floating gate of the settled 
 * loop then drifts by several % per window, more than the pulses move it.
 * Junction gmin is 1e-18 S: the default 1e-12 S would carry about 1 pA out of each gate.
 .include $LOOP
-.param idc=10n ir=2n tedge=100u lq=8u trim=0.027
+.param idc=10n ir=2n tedge=100u trim=0.027
 .param nut=36m c1=60p c2=11p
 .param tau={c1*nut/(2*idc)+c2*nut/(idc/2)}
 .param nsettle=40 nwindow=10 tp=20u iinj=1p tstep=0.5u
@@ -33,7 +33,7 @@ vpre pre 0 pwl(0 {vdd} {t1} {vdd} {t1+1u} 0)
 vpreb preb 0 pwl(0 0 {t1} 0 {t1+1u} {vdd})
 iin 0 iin {idc}
 vout iout 0 0.5
-x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc lq={lq} trim={trim}
+x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc trim={trim}
 
 * Cancel each gate's leakage
 icomp1 0 x1.xm1.fg {icomp1}
@@ -78,7 +78,6 @@ iinj7 0 x1.g pwl(0 0 {tg7} 0 {tg7+10n} {iinj} {tg7+tp} {iinj} {tg7+tp+10n} 0
 .meas tran op_v4 find v(x1.v4) at={tg1}
 .meas tran op_v5 find v(x1.v5) at={tg1}
 .meas tran op_v6 find v(x1.v6) at={tg1}
-.meas tran op_n7d find v(x1.n7d) at={tg1}
 .meas tran op_n5d find v(x1.n5d) at={tg1}
 .meas tran op_n6d find v(x1.n6d) at={tg1}
 .meas tran op_vdd find v(vdd) at={tg1}

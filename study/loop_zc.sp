@@ -1,5 +1,5 @@
 * Converter loop, zero-charge reset
-* Splitter (eq. 8) with a feedforward class-AB bias that holds Ip In near I_Q^2, the two-quadrant
+* Splitter (eq. 8) with a feedforward class-AB bias that holds Ip In near I_Q^2 with sinks that the reset matches, the two-quadrant
 * squarer/divider (eq. 10), the 1T1C loop filter with its hold, the output filter and the IOUT copy.
 * While RSTB is low every floating gate and drive node sits at VDD, so each gate holds no charge,
 * as in the paper. IIN goes to a dummy load and the divisor and splitter sinks are off while SEL is
@@ -8,7 +8,7 @@
 .include parts.sp
 
 .subckt rmsdc vdd vss iin iout iref rstb rst sel selb hld hldb pre preb
-+ wfg=1u lfg=2u cu=2u wsink=1u lsink=2u cgside=2.1u c1side=180u c2side=75u lq=8u wq=1u trim=0.027 otrim=0.04
++ wfg=1u lfg=2u cu=2u wsink=1u lsink=2u cgside=1.8u c1side=180u c2side=75u wcq=25u trim=0.027 otrim=0.04
 
 * Reset reference; the zero-charge reset needs no copies on the FG drains
 xnr iref iref vss vss sg13_hv_nmos w=100u l=10u ng=10
@@ -23,11 +23,11 @@ xpr a a vdd vdd sg13_hv_pmos w={wfg} l={lfg} ng=1
 xpc a vcas vcas vdd sg13_hv_pmos w=1u l=1u ng=1
 xca vcas iref vss vss sg13_hv_nmos w=100u l=10u ng=10
 
-* Splitter: IIN meets M6 at V6, the common sinks take S from V5 and V6
+* Splitter: IIN meets M6 at V6, the sinks N5 and N6 take S from V5 and V6
 xm5 v5 v5 v4 rstb vdd fgzc wfg={wfg} lfg={lfg} cu={cu} trim={trim}
 xm6 v6 v6 v4 rstb vdd fgzc wfg={wfg} lfg={lfg} cu={cu} trim={trim}
 xn5 n5d g vss vss sg13_hv_nmos w={wsink} l={lsink} ng=1
-xn6 n6d g vss vss sg13_hv_nmos w={wsink} l={lsink} ng=1
+xn6 n6d g6 vss vss sg13_hv_nmos w={wsink} l={lsink} ng=1
 xkn5 n5c vbn n5d vss sg13_hv_nmos w=1u l=1u ng=1
 xkn6 n6c vbn n6d vss sg13_hv_nmos w=1u l=1u ng=1
 xt5 n5c v5 selb sel vdd vss tgate
@@ -50,15 +50,26 @@ xtdums dum dumn sel selb vdd vss tgate
 xndum1 dumn dumn dumm vss sg13_hv_nmos w=1u l=10u ng=1
 xndum2 dumm dumm vss vss sg13_hv_nmos w=1u l=10u ng=1
 
-* Class-AB bias: G is a floating nMOS gate coupled to V6. The reset joins it to the drain of N7,
-* which then carries I_Q from the pMOS xpq (about I_R / 4 at lq = 8 um), so S = I_Q at the reset
-* voltage of V6. In operation S rises with V6 as In falls, and with the coupling equal to M6's
-* weight Ip In stays near I_Q^2.
-xn7 n7d g vss vss sg13_hv_nmos w={wsink} l={lsink} ng=1
-xsg g rst n7d vss sg13_hv_nmos w=0.3u l=10u ng=1
-xpq pqd a vdd vdd sg13_hv_pmos w={wq} l={lq} ng=1
-xtq pqd n7d sel selb vdd vss tgate
-xcg g v6 cap_cmim w={cgside} l={cgside}
+* Class-AB bias: each sink's gate is a floating nMOS gate of its own, coupled to V6. The reset joins
+* it to the sink's drain while a matched pMOS copy feeds I_Q = I_R wcq / 100 um into that drain, so both
+* sinks store the same current, to the matching of the 1000 um2 copies, and their own threshold
+* mismatch drops out. In operation S rises with V6 as In falls, and Ip In stays near I_Q^2.
+xcq pref iref vss vss sg13_hv_nmos w={wcq} l=10u ng=1
+xpref pref pref vdd vdd sg13_hv_pmos w=100u l=10u ng=10
+xpq5 pq5 pref vdd vdd sg13_hv_pmos w=100u l=10u ng=10
+xpq6 pq6 pref vdd vdd sg13_hv_pmos w=100u l=10u ng=10
+xtq5 pq5 n5d sel selb vdd vss tgate
+xtq6 pq6 n6d sel selb vdd vss tgate
+
+* Park the two copies on a diode between refreshes, so that their drains do not swing and kick
+* the copies' gate line when SEL rises
+xtp5 pq5 park selb sel vdd vss tgate
+xtp6 pq6 park selb sel vdd vss tgate
+xpark park park vss vss sg13_hv_nmos w={wsink} l={lsink} ng=1
+xsg5 g rst n5d vss sg13_hv_nmos w=0.3u l=10u ng=1
+xsg6 g6 rst n6d vss sg13_hv_nmos w=0.3u l=10u ng=1
+xcg5 g v6 cap_cmim w={cgside} l={cgside}
+xcg6 g6 v6 cap_cmim w={cgside} l={cgside}
 
 * Divisor: M4 on a copy of I_f
 xm4 v4 v4 v4 rstb vdd fgzc wfg={wfg} lfg={lfg} cu={cu} trim={trim}
@@ -97,11 +108,18 @@ xcpre cpre iref vss vss sg13_hv_nmos w=320u l=2u ng=32
 xtpre cpre vc pre preb vdd vss tgate
 xgpre cpre preb vss vss sg13_hv_nmos w=0.3u l=2u ng=1
 
-* Output filter on a half-size copy of I_f, and the IOUT copy
+* Output filter on a half-size copy of I_f, and the IOUT copy. HLD holds C2 as it holds C1, so that
+* IOUT keeps the filtered value through a refresh instead of the phase at which C1 was held, and
+* PRE starts C2 from a short reference copy as it starts C1.
 xpout pod vc vdd vdd sg13_hv_pmos w=100u l=10u ng=10
 xdo pod pod vss vss sg13_hv_nmos w=100u l=10u ng=10
-xno vo pod vss vss sg13_hv_nmos w=100u l=10u ng=10
-xmo vo vo vdd vdd sg13_hv_pmos w=100u l=10u ng=10
+xno nod pod vss vss sg13_hv_nmos w=100u l=10u ng=10
+xtno nod vo hldb hld vdd vss tgate
+xmo mod vo vdd vdd sg13_hv_pmos w=100u l=10u ng=10
+xtmo mod vo hldb hld vdd vss tgate
 xc2 vo vdd cap_cmim w={c2side} l={c2side}
+xcpre2 cpre2 iref vss vss sg13_hv_nmos w=160u l=2u ng=16
+xtpre2 cpre2 vo pre preb vdd vss tgate
+xgpre2 cpre2 preb vss vss sg13_hv_nmos w=0.3u l=2u ng=1
 xpio iout vo vdd vdd sg13_hv_pmos w=200u l=10u ng=20
 .ends rmsdc

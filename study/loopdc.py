@@ -169,8 +169,7 @@ def leak_deck(figures, path):
             "* Written by loopdc.py. Ideal sources hold every terminal. Each copy sits on a supply\n"
             "* referred to its gate, which a source holds at node 0, so the source's current at the\n"
             "* operating point is the gate's leakage. A 10 mV 50 kHz sine on the gate gives its capacitance.\n"
-            ".include $STUDY/parts.sp\n" + parameter_lines({"trim": deck_parameter("inject.sp", "trim"),
-                                                              "lq": deck_parameter("inject.sp", "lq")}))
+            ".include $STUDY/parts.sp\n" + parameter_lines({"trim": deck_parameter("inject.sp", "trim")}))
     meas = ""
     for name, cell in fg_cells().items():
         gate = voltage[f"fg{name[2:]}"]
@@ -190,8 +189,8 @@ def leak_deck(figures, path):
                  f".meas tran {name}_cell_leak_fa param='{name}_cell_leak*1e15'\n")
         meas += capacitance_meas(name, [f"vcell_{name}"])
     gate = voltage["g"]
-    text += f"\n* g: gate {gate:.5f} V, switch source {voltage['n7d']:.5f} V\n"
-    text += f"vsw_g sw_g 0 0\nvsw_g_s sw_g_s 0 {voltage['n7d'] - gate:.7f}\nvsw_g_r sw_g_r 0 {-gate:.7f}\n"
+    text += f"\n* g: gate {gate:.5f} V, switch source {voltage['n5d']:.5f} V\n"
+    text += f"vsw_g sw_g 0 0\nvsw_g_s sw_g_s 0 {voltage['n5d'] - gate:.7f}\nvsw_g_r sw_g_r 0 {-gate:.7f}\n"
     text += "xsw_g sw_g sw_g_r sw_g_s sw_g_r sg13_hv_nmos w=0.3u l=10u ng=1\n"
     parts, sources = part_copies("g", voltage, gate, "cg")
     text += parts
@@ -221,7 +220,8 @@ def sensitivity(figures):
 
 
 def drift_table(sensitivities, leaks):
-    """Output drift over 10, 40 and 100 ms and the refresh interval for 1 %, per leakage case."""
+    """Output drift over 10, 40 and 100 ms and the refresh interval for 1 %, per leakage case.
+    Sensitivities are in % per fC and leakages in fA, so their product is in % per s."""
     largest = max(abs(value) for value in leaks.values())
     rates = {  # % per ms
         "own_leak": sum(sensitivities[g] * leaks[g] * 1e-3 for g in GATES),
@@ -283,7 +283,7 @@ def inject_chain(label, parameters, folder, results):
                 "sens_pct_per_fc": sens[gate],
                 "sens_spread_pct_per_fc": spread[gate],
             }
-        leaks = {g: gates[g]["switch_leak_fa"] * 1e-3 for g in GATES}  # pA
+        leaks = {g: gates[g]["switch_leak_fa"] for g in GATES}  # fA
         entry["iout_na"] = figures["op_iout"] * 1e9
         entry["gates"] = gates
         entry["drift"] = drift_table(sens, leaks)
@@ -475,9 +475,11 @@ def main():
     parser.add_argument("results")
     parser.add_argument("--folder", default="/tmp/study-loopdc/runs")
     parser.add_argument("--reuse", action="store_true", help="keep runs of the folder that finished ok")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
     arguments = parser.parse_args()
-    global REUSE
+    global REUSE, PROCESSES
     REUSE = arguments.reuse
+    PROCESSES = threading.Semaphore(arguments.jobs)
     folder = Path(arguments.folder)
     folder.mkdir(parents=True, exist_ok=True)
     results = {"loop": LOOP, "reltol": RELTOL, "abstol": ABSTOL, "small_reltol": SMALL_RELTOL,

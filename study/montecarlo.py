@@ -1,6 +1,6 @@
 """Monte Carlo of the RMS bench: 40 fixed mismatch seeds at tt, both resets, 1 nA and 20 nA.
 
-Usage: python3 study/montecarlo.py RESULT.json [--jobs 3] [--no-wide]
+Usage: python3 study/montecarlo.py RESULT.json [--jobs 3] [--seeds 40] [--resets os,zc] [--no-wide] [--reuse]
 
 Before the runs, a check deck confirms that the kit's mismatch library draws a different threshold
 shift per instance and per seed, and a capacitor probe shows whether cap_cmim mismatch is active.
@@ -16,8 +16,6 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
-
-import numpy as np
 
 STUDY = Path(__file__).resolve().parent
 sys.path.insert(0, str(STUDY))
@@ -173,6 +171,8 @@ def capacitor_share(reset, irms, ir=2e-9, unit_sigma=0.005, parasitic=0.2, sampl
     so a weight error scales the whole FG voltage, VDD - V_FG = 0.531 V at I_R over n U_T = 33.7 mV.
     Returns the mean and sigma of the signed error in percent.
     """
+    import numpy as np
+
     rng = np.random.default_rng(seed)
     eps = rng.normal(0.0, unit_sigma, size=(6, 2, samples, 1))
     parasitic_units = 2 * parasitic / (1 - parasitic)

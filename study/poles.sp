@@ -6,7 +6,7 @@ Node poles at the least current of a 1 nA rms cycle: held loop, IIN at 0, small 
 * window w and gives it back for another. The floating gate g has no DC path, so it takes istep
 * for 5 us and -istep for 5 us, which returns its charge. The waveforms go to poles.dat.
 .include $LOOP
-.param irms=1n fin=10k ir=2n tedge=100u lq=8u trim=0.027
+.param irms=1n fin=10k ir=2n tedge=100u trim=0.027
 .param nut=36m c1=60p c2=11p
 .param tau={c1*nut/(2*irms)+c2*nut/(irms/2)}
 .param nsettle=8 w=1m istep=10p
@@ -30,7 +30,7 @@ vpreb preb 0 pwl(0 0 {t1} 0 {t1+1u} {vdd})
 iin 0 iin sin(0 {irms*sqrt(2)} {fin})
 iincancel 0 iin sin(0 {-irms*sqrt(2)} {fin} {th})
 vout iout 0 0.5
-x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc lq={lq} trim={trim}
+x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc trim={trim}
 
 * Step each node in turn
 istep_v4 0 x1.v4 pwl(0 0 {tv4} 0 {tv4+1n} {istep} {tv4+w} {istep} {tv4+w+1n} 0)

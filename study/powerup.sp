@@ -5,7 +5,7 @@ Power-up from a VDD ramp: reset held until the reference settles, then a 10 nA r
 * rms.sp, and SEL and PRE fall 10 us after. The sine reaches the loop once SEL is low.
 * The waveforms go to powerup.dat for the driver's settling figures.
 .include $LOOP
-.param irms=10n fin=10k ir=2n tpu=3m tedge=100u tafter=5m lq=8u trim=0.027
+.param irms=10n fin=10k ir=2n tpu=3m tedge=100u tafter=5m trim=0.027
 .param t0={tpu} t1={t0+tedge+10u} tend={t1+tafter}
 
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -21,7 +21,7 @@ vpre pre 0 pwl(0 0 10u {vdd} {t1} {vdd} {t1+1u} 0)
 vpreb preb 0 pwl(0 0 {t1} 0 {t1+1u} {vdd})
 iin 0 iin sin(0 {irms*sqrt(2)} {fin})
 vout iout 0 0.5
-x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc lq={lq} trim={trim}
+x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc trim={trim}
 
 .options reltol=$RELTOL abstol=$ABSTOL vntol=1e-7 gmin=1e-18 method=gear
 .tran 0.5u {tend} uic

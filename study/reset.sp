@@ -7,7 +7,7 @@ Reset bench: offset-storing reset of the whole loop, gate settling, turn-off ste
 * out, so that every floating gate keeps the charge it gets from the uic start and the VDD ramp
 * until the reset under test.
 .include $LOOP
-.param idc=10n ir=2n tpu=4m top=2m tr=1m tedge=100u vlow=0 wrong=0 lq=8u trim=0.027
+.param idc=10n ir=2n tpu=4m top=2m tr=1m tedge=100u vlow=0 wrong=0 trim=0.027
 .param tset=2m twin=100u tstep=2u
 .param vpu={wrong*vdd+(1-wrong)*vlow} vrs={(1-wrong)*vdd}
 .param t0={tpu} t1={t0+110u} t2={t1+top} ts={t2+3u} t3={t2+2u+tr}
@@ -26,7 +26,7 @@ vpre pre 0 pwl(0 0 10u {vdd} {t1} {vdd} {t1+1u} 0)
 vpreb preb 0 pwl(0 0 {t1} 0 {t1+1u} {vdd})
 iin 0 iin dc {idc}
 vout iout 0 0.5
-x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc lq={lq} trim={trim}
+x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc trim={trim}
 
 .options reltol=$RELTOL abstol=$ABSTOL vntol=1e-7 method=gear
 .tran {tstep} {tend} uic

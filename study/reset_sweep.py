@@ -245,6 +245,7 @@ def main():
     parser.add_argument("output", help="JSON file for the results")
     parser.add_argument("--root", default="/tmp/study-reset/runs", help="folder for the run folders")
     parser.add_argument("--reuse", action="store_true", help="keep runs of the same case that ended well")
+    parser.add_argument("--jobs", type=int, default=PARALLEL, help="ngspice processes at a time")
     arguments = parser.parse_args()
     root = Path(arguments.root)
     cases = plan()
@@ -253,7 +254,7 @@ def main():
     # Run the cases, long references first
     start = time.time()
     records = []
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = [pool.submit(execute, case, root, arguments.reuse) for case in cases]
         for future in as_completed(futures):
             record = future.result()

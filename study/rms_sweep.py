@@ -81,8 +81,8 @@ def cases(folder, short):
                            "corner": corner, "loop": path, "parameters": ["irms=10n"],
                            "expect": ["ripple_refresh_pct"]})
 
-    # List the class-AB bias runs, from I_R down to nearly class B
-    for label, bias in [("2u", ["lq=2u"]), ("4u", ["lq=4u"]), ("classb", ["lq=10u", "wq=0.3u"])]:
+    # List the class-AB bias runs, from I_Q = I_R down to nearly class B
+    for label, bias in [("ir", ["wcq=100u"]), ("half", ["wcq=50u"]), ("classb", ["wcq=5u"])]:
         for current in ["1n", "20n"]:
             listed.append({"name": f"bias_{label}_{current}", "deck": "rms.sp", "corner": "tt",
                            "loop": LOOPS["os"], "parameters": [f"irms={current}"] + bias,

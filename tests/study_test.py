@@ -8,7 +8,10 @@ from pathlib import Path
 root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root / "study"))
 import check_short  # noqa: E402
+import loopdc  # noqa: E402
+import montecarlo  # noqa: E402
 import run  # noqa: E402
+import sweep  # noqa: E402
 
 failures = []
 
@@ -60,6 +63,67 @@ expect("fails a failed run", check_short.verdict([record(1.0, status="failed")])
 expect("fails a missing figure", check_short.verdict([record(1.0, figures={"ripple_pct": 1})]) != [])
 expect("fails no record", check_short.verdict([]) != [])
 expect("fails two records", check_short.verdict([record(1.0), record(2.0)]) != [])
+
+# Reduce a Monte Carlo set to its worst sample, sigma and R4 sum
+print("case Monte Carlo summary")
+
+
+def sample(seed, error, status="ok"):
+    return {"set": "os_1n", "deck": "rms.sp", "loop": "loop_os.sp", "parameters": ["irms=1n"],
+            "seed": seed, "status": status, "seconds": 10.0,
+            "figures": {"rms_error_signed_pct": error, "ripple_pct": 0.5}}
+
+
+errors = [1.0, -4.0, 2.0, 0.5]
+for label, order in [("worst last", errors), ("worst first", sorted(errors, key=abs, reverse=True))]:
+    records = [sample(None, 0.5)] + [sample(k + 1, e) for k, e in enumerate(order)]
+    entry = montecarlo.summarize(records)["os_1n"]
+    expect(f"picks -4.0 % with the {label}", entry["worst_pct"] == -4.0)
+expect("sigma of the samples", abs(entry["sigma_pct"] - 2.6575) < 1e-3, str(entry["sigma_pct"]))
+expect("R4 sum", abs(entry["r4_pct"] - (0.5 + 3.3 * entry["sigma_pct"])) < 1e-9)
+inside = montecarlo.summarize([sample(None, 0.0), sample(1, 1.28), sample(2, -1.28)])["os_1n"]
+past = montecarlo.summarize([sample(None, 0.0), sample(1, 1.30), sample(2, -1.30)])["os_1n"]
+expect("passes R4 just inside 6 %", inside["r4_pass"], str(inside["r4_pct"]))
+expect("fails R4 just past 6 %", not past["r4_pass"], str(past["r4_pct"]))
+broken = montecarlo.summarize([sample(None, 0.0), sample(1, 0.1), sample(2, 0.2), sample(3, 9.0, "failed")])
+expect("fails a set with a failed seed", broken["os_1n"]["failed_seeds"] == [3]
+       and not broken["os_1n"]["r4_pass"])
+
+# Turn sensitivities and leakages into output drift (fresh review, G1)
+print("case drift from leakage")
+gates = loopdc.GATES
+one = loopdc.drift_table({g: (1.0 if g == gates[0] else 0.0) for g in gates},
+                         {g: 1.0 for g in gates})["own_leak"]
+expect("1 fA on a gate of 1 %/fC drifts 1 %/s", abs(one["rate_pct_per_ms"] - 1e-3) < 1e-12,
+       str(one["rate_pct_per_ms"]))
+expect("and takes 1 s to 1 %", abs(one["refresh_ms_for_1pct"] - 1000) < 1e-6)
+mixed = loopdc.drift_table({g: s for g, s in zip(gates, [2, -1, 0, 0, 0, 0, 0])},
+                           {g: l for g, l in zip(gates, [3, 5, 0, 0, 0, 0, 0])})
+expect("own leakage sums signed terms", abs(mixed["own_leak"]["rate_pct_per_ms"] - 1e-3) < 1e-12)
+expect("worst signs add magnitudes of the largest leak",
+       abs(mixed["equal_leak_worst_sign"]["rate_pct_per_ms"] - 15e-3) < 1e-12)
+swapped = loopdc.drift_table({g: s for g, s in zip(gates, [-1, 2, 0, 0, 0, 0, 0])},
+                             {g: l for g, l in zip(gates, [5, 3, 0, 0, 0, 0, 0])})
+expect("takes the largest leak in either order",
+       swapped["equal_leak_worst_sign"]["rate_pct_per_ms"] == mixed["equal_leak_worst_sign"]["rate_pct_per_ms"])
+
+# Fail a sweep run that lacks a figure it must print
+print("case sweep with a missing figure")
+
+
+def fake_run(folder, **arguments):
+    return {"status": "ok", "seconds": 1.0, "figures": {"rms_error_pct": 1.0}}
+
+
+sweep.run.run, real_run = fake_run, sweep.run.run
+with tempfile.TemporaryDirectory() as folder:
+    listed = [{"name": "whole", "deck": "rms.sp", "corner": "tt", "expect": ["rms_error_pct"]},
+              {"name": "short", "deck": "rms.sp", "corner": "tt", "expect": ["rms_error_pct", "ripple_pct"]}]
+    records, failed = sweep.sweep(listed, folder, 1, Path(folder) / "out.json")
+    expect("fails the run without ripple_pct", failed == ["short"], str(failed))
+    written = json.loads((Path(folder) / "out.json").read_text())
+    expect("writes both records", [r["name"] for r in written] == ["whole", "short"])
+sweep.run.run = real_run
 
 # Compare the bench's figures with the hand values of a synthetic output
 print("case measurements against the hand values")
