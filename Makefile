@@ -49,7 +49,7 @@ figures:
 	python3 doc/figures.py build/signoff/rmsdc > doc/fgmos_figures.rst.partial
 	mv doc/fgmos_figures.rst.partial doc/fgmos_figures.rst
 
-# Run every deck of the signal-path study, the four sweeps side by side on five ngspice
+# Run every deck of the signal-path study, the five sweeps side by side on six ngspice
 # processes, and write their records under build/study/. More processes do not help: on this
 # machine eight ngspice runs side by side each take five times as long as one alone.
 study:
@@ -57,8 +57,11 @@ study:
 	python3 study/rms_sweep.py build/study/rms.json --folder build/study/rms --workers 1 & rms=$$!; \
 	python3 study/reset_sweep.py build/study/reset.json --root build/study/reset --jobs 1 & reset=$$!; \
 	python3 study/loopdc.py build/study/loopdc.json --folder build/study/loopdc --jobs 1 & loopdc=$$!; \
-	python3 study/montecarlo.py build/study/montecarlo.json --jobs 2 --no-wide & montecarlo=$$!; \
-	status=0; for job in $$rms $$reset $$loopdc $$montecarlo; do wait $$job || status=1; done; \
+	python3 study/montecarlo.py build/study/montecarlo_os.json --work build/study/montecarlo_os \
+		--resets os --jobs 2 --no-wide & offset=$$!; \
+	python3 study/montecarlo.py build/study/montecarlo_zc.json --work build/study/montecarlo_zc \
+		--resets zc --jobs 1 --no-wide & zero=$$!; \
+	status=0; for job in $$rms $$reset $$loopdc $$offset $$zero; do wait $$job || status=1; done; \
 	exit $$status
 
 clean:

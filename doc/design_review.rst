@@ -15,7 +15,12 @@ figures in those rows come from those runs. Rows C1 to C8 are the findings of
 "Design review of the converter plan, Review of the first cells", and rows D1 to
 D4 those of its "Review of the changed reset". That review changed the reset
 drive to 0 V and VDD with a slow release, which supersedes the -1.0 V drive of
-S1 and the driver rules of N3 and N4. Where the covering test comes with a later part of the work, the row
+S1 and the driver rules of N3 and N4. Rows T1 to T9 were found by the
+signal-path study (issue 8) while it built the whole loop at schematic level,
+and rows G1 to G13 are a review of the study's changes to the plan by a reviewer
+who had not worked on them, made on the loop of commit 0180eec. "Signal-path and
+reset study" gives the figures of the study's runs. Where the
+covering test comes with a later part of the work, the row
 names that part. A case that is still open keeps a row in the sign-off's pending
 list, and the table gives the name of that row.
 
@@ -469,3 +474,170 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
        converter run is timed before the count.
      - Not built yet. It comes with the converter's benches and the CI time
        count.
+   * - T1
+     - A class-AB split held at Ip In = (k I_out)^2 by a feedback loop (a
+       sensing FG device and an integrating gate line) cannot track the split
+       of a 10 kHz sine and stay stable at 1 nA, because its crossover must sit
+       below the poles of V5 and V6. In the first trial deck, not kept, V6 rose
+       to VDD in each positive half and I_out read about twice the input.
+     - HIGH
+     - A feedforward class-AB bias: the sinks' gates follow V6 through a
+       capacitor, so Ip In stays near I_Q^2 with no loop. I_Q no longer scales
+       with I_out, which the architecture's splitter row assumed.
+     - The study's rms runs at three corners.
+   * - T2
+     - On the loop before the sinks had gates of their own (trial decks, not
+       kept), C1 precharged to VDD started I_out at zero, the divisor node
+       floated up and the loop settled near 1 uA, where the FG devices leave
+       weak inversion. On the final loop the same start settled normally in
+       the rms bench (runs precharged_1n and precharged_10n), but an earlier
+       release still ends in that state (T9).
+     - HIGH
+     - PRE puts a short reference copy on each filter diode, so that I_out
+       starts near 14 nA. The release must also wait for C1 (T9).
+     - The study's runs precharged_1n and precharged_10n, and powerup.sp.
+   * - T3
+     - The splitter sinks see drains that swing 0.4 V apart (V5 against V6),
+       and their drain conductance unbalanced Ip - In by 3.4 % at 20 nA in a DC
+       run on the loop before the change, not kept.
+     - MEDIUM
+     - nMOS cascodes on both sinks, biased from two stacked diodes on an I_R
+       copy.
+     - The study's dc runs.
+   * - T4
+     - An nMOS copy 1 um long carried about a third of the current of a 10 um
+       reference with the same W/L ratio, so copies of different length do not
+       mirror.
+     - MEDIUM
+     - Every precise copy has the reference's 10 um length. Only the PRE
+       copies, whose value does not matter, are short.
+     - The study's reset and rms runs, through the reset currents.
+   * - T5
+     - A 0.5/0.45 um switch held off with 1 V across leaks about 10 pA at
+       ff_hot, 1 % of a 1 nA branch.
+     - MEDIUM
+     - Switches of 0.3/2 um, about 0.4 pA.
+     - The study's dc runs at ff_hot.
+   * - T6
+     - The squarer's output drains sit on cascodes whose source moves with the
+       log of the current, and the drain coupling then compresses T by about
+       1 % per decade.
+     - LOW
+     - Both capacitors of M1 to M3 are 4 % longer.
+     - The study's rms and dc runs at tt.
+   * - T7
+     - The reset time constant is set by the reset reference's gate line, which
+       the copies' drains kick by 11 to 16 mV when SEL rises, not by the
+       switches. The sinks' floating gates, reset on 0.5 nA, have the slowest
+       tail, 336 us at ss_cold and about 1.1 ms at ff_hot.
+     - MEDIUM
+     - A 3 ms pulse, which leaves under 0.05 mV on every gate started 26 to
+       170 mV off at ss_cold. At ff_hot it holds three tails of the sinks'
+       gates, below the ten of rule 1, and is listed as a miss of the study.
+     - The study's reset sweep.
+   * - T8
+     - The loop settles from power-up more slowly than 8 (tau_1 + tau_2) at
+       10 and 20 nA, so a bench that refreshes after that time measures part of
+       the start-up.
+     - MEDIUM
+     - The benches settle for at least 3 ms before the refresh.
+     - rms.sp, dc.sp and ripple.sp.
+   * - T9
+     - The reset copies' reference settles in 2.7 ms at tt and 4.6 ms at
+       ss_cold from a VDD ramp. A release as soon as it has settled left I_out
+       at 177 nA for a 10 nA rms input at tt, the state of T2, because C1 had
+       not yet come down.
+     - HIGH
+     - None in the study. The power-up release must wait for C1 as well as for
+       the reference, by a detector on the filter node or a longer counter.
+     - powerup.sp in loopdc.py, listed in the study's report.
+   * - G1
+     - The study's drift figures were 1000 times too small: the driver scaled
+       the leakage by 1e-3 twice.
+     - HIGH
+     - Mended in loopdc.py. With the right scale, drift at ff_hot sets a
+       refresh interval of milliseconds, which the study lists as a miss.
+     - tests/study_test.py (1 fA on a gate of 1 %/fC drifts 1 %/s), and
+       loopdc.py's drift table.
+   * - G2
+     - The reset stored no offset for the splitter sinks, whose 7 mV of
+       threshold difference moved the rms error by 7.8 % at 20 nA.
+     - HIGH
+     - Each sink has a floating gate of its own, reset as a diode on a matched
+       1000 um2 pMOS copy of I_Q.
+     - The study's Monte Carlo at 1 and 20 nA.
+   * - G3
+     - At ff_hot and 20 nA V6 reached 1.665 V, above VDD, and the rms error was
+       +6.29 %, because the small side of the split needed 0.4 V of swing above
+       a 1.167 V reset voltage.
+     - HIGH
+     - The sinks' gates are coupled to V6 more strongly (1.8 um capacitors), so
+       the split reaches the peak with less swing.
+     - The study's rms runs at ff_hot.
+   * - G4
+     - I_out dipped 11 to 14 % for about 0.7 ms after each refresh, because
+       HLD fell 20 us after SEL, before the sum and q3 nodes had recovered.
+     - HIGH
+     - HLD falls 2 ms after SEL.
+     - ripple.sp at three corners.
+   * - G5
+     - The hold froze C1 at the ripple peak where the refresh falls, a step of
+       about 2 % on IOUT.
+     - MEDIUM
+     - HLD holds C2 as well, so IOUT keeps its filtered value.
+     - ripple.sp.
+   * - G6
+     - C2 started from VDD at power-up, and ripple.sp read the start-up as
+       ripple.
+     - MEDIUM
+     - PRE precharges C2 from a reference copy, and the benches settle for at
+       least 3 ms (T8).
+     - ripple.sp.
+   * - G7
+     - The DC-path mismatch comes to about 1.65 % by the kit's coefficients,
+       over the 1.2 % budget, with 0.89 % for each 1000 um2 nMOS pair.
+     - MEDIUM
+     - None in the study. The DC mirrors are to grow about fourfold, or one
+       reset copy is switched to every gate in turn. The sizing module sums
+       the shares with each flavour's coefficient.
+     - The mismatch_error row and the sizing module.
+   * - G8
+     - Plain cap_cmim filters and the DC-path devices reach about 88,000 um2
+       with 30 % for rings and routing, against the 100,000 um2 row.
+     - MEDIUM
+     - None in the study. The filters return to stacked MOS and MIM.
+     - The area row.
+   * - G9
+     - A 50 mV supply step between refreshes moved I_out by about 4 % at 1 nA
+       and tt, because the sinks' gates are referred partly to VSS.
+     - MEDIUM
+     - None in the study. The datasheet states the allowed step, or a step
+       triggers a refresh.
+     - A supply-step bench with the converter.
+   * - G10
+     - Edges between 10 and 100 us were not tried, and the earlier loop
+       collapsed with a 10 us edge at ff_hot.
+     - MEDIUM
+     - With the sinks' own gates the 10 us edge moves I_out by at most 10 %
+       after settling (reset sweep), and the 100 us edge is kept. A sweep of
+       20 to 70 us is still not run.
+     - The study's reset sweep.
+   * - G11
+     - The 1/2 um FG devices leave weak inversion well below 60 nA (n U_T from
+       40.5 mV at 1 nA to 53.6 mV at 20 nA at tt).
+     - LOW
+     - None. No row fails on it at schematic level, and the rule in the plan is
+       corrected to the device used.
+     - The study's rms runs at 20 nA.
+   * - G12
+     - A fixed 4 ms power-up reset leaves little margin over the reference's
+       settling at ss_cold, with an ideal 2 nA source.
+     - LOW
+     - The release waits for a detector (T9).
+     - powerup.sp.
+   * - G13
+     - The CI count had no sound run timing.
+     - LOW
+     - The study's report gives the time of each kind of run, measured with
+       five or six runs sharing the machine.
+     - The CI time count, with the converter's benches.

@@ -229,7 +229,10 @@ and those rows name the pending rows.
    slowest gate, each computed at ss_cold from the gate's own reset voltage,
    switch and total capacitance. Where that passes a few milliseconds, raise
    the reset node or give the switch a well of its own. The signal-path study
-   chooses.
+   chose RSTB between 0 V and VDD, a pulse of 3 ms and a release over 100 us.
+   In the whole loop the reset's tail is set by the reset reference's gate
+   line, not by the switches, and -1 V gained nothing over 0 V ("Signal-path
+   and reset study", Reset).
 
 2. **Refresh with a live input (S2, N5, N6, N7, N10).** A refresh stores
    whatever current flows through each device at that moment, so a live input
@@ -252,8 +255,11 @@ and those rows name the pending rows.
    current that the supply budget leaves under the supply_current row. This
    replaces the plan's reference that draws nothing in operation. At power-up
    the reset is held until the copies' gate line settles, about 3 ms for eight
-   1000 um2 copies at ss_cold, and the loop filter capacitor starts from VDD
-   (D2).
+   1000 um2 copies at ss_cold (D2). The study found that a loop filter that
+   starts from VDD can settle in a high-current state, so PRE instead puts a
+   short reference copy on each filter diode, and the release must also wait
+   until C1 has come down ("Signal-path and reset study", rows T2 and T9 of
+   "Design review table").
 
 4. **Settling after a refresh (S4, N9).** An error left by a refresh reaches
    IOUT only through both filters, and the gates drift between refreshes. The
@@ -271,8 +277,11 @@ and those rows name the pending rows.
    measures 0.31 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3. The step
    cancels only where it is equal, so every FG-MOS of a loop has the same
    switch, gate capacitance, edge, drain load at release and coupling to RSTB.
-   The signal-path study measures the step and its random part in the whole
-   loop, and the random part enters the sizing module's mismatch sum.
+   In the study's whole loop, with the 100 us release from 0 V, the six FG
+   gates stepped by at most 0.2 mV and alike within 0.27 mV, and I_out settled
+   within 1.4 % of a 10 nA DC input at the three corners. The random part is inside the
+   study's Monte Carlo samples, and it enters the sizing module's mismatch
+   sum.
 
 6. **Node capacitance (N12).** The 80 fF rule of a drive node counts the
    coupling to neighbouring inputs, which is 4 to 5.5 fF per pair in these

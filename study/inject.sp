@@ -1,6 +1,6 @@
 Gate injection bench: 1 pA charge pulses into each floating gate of the settled loop, DC input
 * RSTB, RST, SEL, HLD, PRE, the DC input and the 1 pA pulses are ideal bench sources. The run
-* starts from the operating point of the reset (RSTB low, SEL and PRE high), releases it over
+* starts with a VDD ramp and a 4 ms power-up reset (RSTB low, SEL and PRE high), releases it over
 * tedge, and lets the loop settle on the DC input idc for nsettle loop time constants.
 * Then each gate in turn takes a +1 pA pulse of tp, about 1 mV of gate charge, and one window w
 * later a -1 pA pulse that takes the charge back. Half the difference of the two steps of I_out
@@ -15,21 +15,21 @@ Gate injection bench: 1 pA charge pulses into each floating gate of the settled 
 .param tau={c1*nut/(2*idc)+c2*nut/(idc/2)}
 .param nsettle=40 nwindow=10 tp=20u iinj=1p tstep=0.5u
 .param icomp1=0 icomp2=0 icomp3=0 icomp4=0 icomp5=0 icomp6=0 icomp7=0
-.param t0=20u t1={t0+tedge+10u}
+.param t0=4m t1={t0+tedge+10u}
 .param ts={t1+nsettle*tau} w={nwindow*tau}
 .param tg1={ts} tg2={ts+2*w} tg3={ts+4*w} tg4={ts+6*w} tg5={ts+8*w} tg6={ts+10*w} tg7={ts+12*w}
 .param tend={ts+14*w}
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 iref vdd iref {ir}
 vrstb rstb 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
-vrst rst 0 pwl(0 {vdd} {t0} {vdd} {t0+tedge} 0)
-vsel sel 0 pwl(0 {vdd} {t1} {vdd} {t1+1u} 0)
+vrst rst 0 pwl(0 0 10u {vdd} {t0} {vdd} {t0+tedge} 0)
+vsel sel 0 pwl(0 0 10u {vdd} {t1} {vdd} {t1+1u} 0)
 vselb selb 0 pwl(0 0 {t1} 0 {t1+1u} {vdd})
 vhld hld 0 0
-vhldb hldb 0 {vdd}
-vpre pre 0 pwl(0 {vdd} {t1} {vdd} {t1+1u} 0)
+vhldb hldb 0 pwl(0 0 10u {vdd})
+vpre pre 0 pwl(0 0 10u {vdd} {t1} {vdd} {t1+1u} 0)
 vpreb preb 0 pwl(0 0 {t1} 0 {t1+1u} {vdd})
 iin 0 iin {idc}
 vout iout 0 0.5
@@ -61,7 +61,7 @@ iinj7 0 x1.g pwl(0 0 {tg7} 0 {tg7+10n} {iinj} {tg7+tp} {iinj} {tg7+tp+10n} 0
 + {tg7+w} 0 {tg7+w+10n} {-iinj} {tg7+w+tp} {-iinj} {tg7+w+tp+10n} 0)
 
 .options reltol=$RELTOL abstol=$ABSTOL vntol=1e-8 gmin=1e-18 method=gear itl1=1000 gminsteps=20
-.tran {tstep} {tend+10u}
+.tran {tstep} {tend+10u} uic
 
 * Read the operating point before the pulses
 .meas tran op_iout find i(vout) at={tg1}

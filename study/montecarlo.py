@@ -311,15 +311,18 @@ def summarize(records):
 
 
 def main():
+    global WORK
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("result")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="run seeds 1 to N")
     parser.add_argument("--resets", default="os,zc", help="resets to run, from os and zc")
     parser.add_argument("--no-wide", action="store_true", help="skip the 4/8 um sink set")
+    parser.add_argument("--work", default=str(WORK), help="folder for the checks and the run folders")
     parser.add_argument("--reuse", action="store_true",
                         help="keep finished runs whose deck and loop files are unchanged")
     arguments = parser.parse_args()
+    WORK = Path(arguments.work)
     start = time.time()
 
     # Check the mismatch machinery

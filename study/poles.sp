@@ -1,6 +1,6 @@
 Node poles at the least current of a 1 nA rms cycle: held loop, IIN at 0, small current steps
 * RSTB, RST, SEL, HLD, PRE, the input and the node steps are ideal bench sources. The run starts
-* from the operating point of the reset, releases it, and settles on a 1 nA rms 10 kHz sine for
+* with a VDD ramp and a 4 ms power-up reset, releases it, and settles on a 1 nA rms 10 kHz sine for
 * nsettle loop time constants. At a zero crossing th, HLD isolates C1 and a second sine cancels
 * the input, so the loop rests at IIN = 0 with I_out near 1 nA. Each node then takes istep for a
 * window w and gives it back for another. The floating gate g has no DC path, so it takes istep
@@ -10,22 +10,22 @@ Node poles at the least current of a 1 nA rms cycle: held loop, IIN at 0, small 
 .param nut=36m c1=60p c2=11p
 .param tau={c1*nut/(2*irms)+c2*nut/(irms/2)}
 .param nsettle=8 w=1m istep=10p
-.param t0=20u t1={t0+tedge+10u}
+.param t0=4m t1={t0+tedge+10u}
 .param th={ceil((t1+nsettle*tau)*fin)/fin} tn={th+200u}
 .param tv4={tn+0*w} tv5={tn+2*w} tv6={tn+4*w} tg={tn+6*w} td1={tn+8*w} td2={tn+10*w} td3={tn+12*w}
 .param tk1={tn+14*w} tk2={tn+16*w} tk3={tn+18*w} tsum={tn+20*w} tq3={tn+22*w} tn5d={tn+24*w} tn6d={tn+26*w}
 .param tend={tn+28*w}
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 iref vdd iref {ir}
 vrstb rstb 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
-vrst rst 0 pwl(0 {vdd} {t0} {vdd} {t0+tedge} 0)
-vsel sel 0 pwl(0 {vdd} {t1} {vdd} {t1+1u} 0)
+vrst rst 0 pwl(0 0 10u {vdd} {t0} {vdd} {t0+tedge} 0)
+vsel sel 0 pwl(0 0 10u {vdd} {t1} {vdd} {t1+1u} 0)
 vselb selb 0 pwl(0 0 {t1} 0 {t1+1u} {vdd})
 vhld hld 0 pwl(0 0 {th} 0 {th+1u} {vdd})
-vhldb hldb 0 pwl(0 {vdd} {th} {vdd} {th+1u} 0)
-vpre pre 0 pwl(0 {vdd} {t1} {vdd} {t1+1u} 0)
+vhldb hldb 0 pwl(0 0 10u {vdd} {th} {vdd} {th+1u} 0)
+vpre pre 0 pwl(0 0 10u {vdd} {t1} {vdd} {t1+1u} 0)
 vpreb preb 0 pwl(0 0 {t1} 0 {t1+1u} {vdd})
 iin 0 iin sin(0 {irms*sqrt(2)} {fin})
 iincancel 0 iin sin(0 {-irms*sqrt(2)} {fin} {th})
@@ -49,7 +49,7 @@ istep_n5d 0 x1.n5d pwl(0 0 {tn5d} 0 {tn5d+1n} {istep} {tn5d+w} {istep} {tn5d+w+1
 istep_n6d 0 x1.n6d pwl(0 0 {tn6d} 0 {tn6d+1n} {istep} {tn6d+w} {istep} {tn6d+w+1n} 0)
 
 .options reltol=$RELTOL abstol=$ABSTOL vntol=1e-9 gmin=1e-18 method=gear itl1=1000 gminsteps=20
-.tran 0.5u {tend}
+.tran 0.5u {tend} uic
 
 * Read the held operating point
 .meas tran held_iout find i(vout) at={tn}

@@ -1,6 +1,6 @@
 """Reset sweep: the offset-storing reset of the whole loop, run by reset.sp at three corners.
 
-Runs every case three at a time, reduces the figures to gate errors, turn-off steps, I_out shifts
+Runs every case, three at a time unless --jobs says otherwise, reduces the figures to gate errors, turn-off steps, I_out shifts
 and gate time constants, and writes them to one JSON file. Exits non-zero if a run failed or a
 figure is missing.
 """
@@ -249,7 +249,7 @@ def main():
     arguments = parser.parse_args()
     root = Path(arguments.root)
     cases = plan()
-    print(f"reset sweep: {len(cases)} runs of {DECK.name}, {PARALLEL} at a time, in {root}", flush=True)
+    print(f"reset sweep: {len(cases)} runs of {DECK.name}, {arguments.jobs} at a time, in {root}", flush=True)
 
     # Run the cases, long references first
     start = time.time()

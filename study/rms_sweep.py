@@ -117,9 +117,11 @@ def main():
     parser.add_argument("--folder", default="build/study/rms")
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--short", action="store_true", help="only the one case that make test runs")
+    parser.add_argument("--reuse", action="store_true", help="keep finished runs of the same deck")
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
-    _, failed = sweep(cases(folder, arguments.short), folder, arguments.workers, arguments.output)
+    _, failed = sweep(cases(folder, arguments.short), folder, arguments.workers, arguments.output,
+                      arguments.reuse)
     sys.exit(1 if failed else 0)
 
 

@@ -65,20 +65,43 @@ def override(body, parameters):
     return "\n".join(lines)
 
 
+def finished(folder, written, loop):
+    """The record of an earlier run in folder, if it passed with this very deck and nothing that
+    it included has changed since."""
+    try:
+        record = json.loads((folder / "figures.json").read_text())
+        same = (folder / "run.sp").read_text() == written
+        stamp = (folder / "run.sp").stat().st_mtime
+    except (OSError, ValueError):
+        return None
+    sources = [loop, Path(__file__).resolve().parent / "parts.sp", *Path(__file__).resolve().parent.glob("*.inc")]
+    if not same or record.get("status") != "ok" or any(p.stat().st_mtime > stamp for p in sources):
+        return None
+    record["reused"] = True
+    return record
+
+
 def run(deck, corner, folder, seed=None, parameters=(), limit=None, loop="loop_os.sp",
-        reltol="1e-4", abstol="1e-13"):
+        reltol="1e-4", abstol="1e-13", reuse=False):
     """Write the deck with its corner header into folder, run it, and return its figures."""
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     study = Path(__file__).resolve().parent
     text = Path(deck).read_text()
     title, body = text.split("\n", 1)
     body = body.replace("$STUDY", str(study)).replace("$LOOP", str(study / loop))
     body = body.replace("$RELTOL", reltol).replace("$ABSTOL", abstol)
     body = override(body, parameters)
-    (folder / "run.sp").write_text(title + "\n" + header(corner, seed) + body)
+    written = title + "\n" + header(corner, seed) + body
+
+    # Keep a finished run whose deck is the same and whose loop and parts are older than it
+    if reuse:
+        earlier = finished(folder, written, study / loop)
+        if earlier is not None:
+            return earlier
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(written)
     shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     start = time.time()

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run  # noqa: E402
 
 
-def sweep(cases, folder, workers, output):
+def sweep(cases, folder, workers, output, reuse=False):
     """Run each case (run.run's arguments, a name and the figures it must print), and fail on a
     failed run or a missing figure."""
     folder = Path(folder)
@@ -19,7 +19,7 @@ def sweep(cases, folder, workers, output):
     def one(case):
         arguments = {key: value for key, value in case.items() if key not in ("name", "expect")}
         arguments["deck"] = str(study / arguments["deck"])
-        record = run.run(folder=folder / case["name"], **arguments)
+        record = run.run(folder=folder / case["name"], reuse=reuse, **arguments)
         record["name"] = case["name"]
         missing = [figure for figure in case.get("expect", []) if figure not in record["figures"]]
         if missing:

@@ -118,11 +118,11 @@ def rms_tables(records):
     for record in records:
         kind = record["name"].split("_")[0]
         if record["name"].startswith("rms_"):
-            kind = f"rms {record['parameters'][0].split('=')[1]}A"
+            kind = f"rms {amps(record['parameters'][0].split('=')[1])}"
         kinds.setdefault(kind, []).append(record["seconds"])
     rows = [[kind, len(times), f"{sum(times) / len(times):.0f}", f"{max(times):.0f}"]
             for kind, times in kinds.items()]
-    out.append("\nWall time of one ngspice run, by kind, with eight runs sharing eight cores\n")
+    out.append("\nWall time of one ngspice run, by kind, with five to seven runs sharing the machine\n")
     out.append(table(["Kind", "Runs", "Mean (s)", "Longest (s)"], rows))
     return "".join(out)
 
@@ -181,7 +181,7 @@ def loopdc_tables(data):
             rows.append([gate, f"{values['gate_v']:.3f}", f"{values['switch_leak_fa']:+.2f}",
                          f"{values['cap_ff']:.1f}", f"{values['drift_mv_s']:+.0f}",
                          f"{values['sens_pct_per_fc']:+.1f}", f"{values['sens_spread_pct_per_fc']:.1f}"])
-        out.append(f"\nGate leakage and sensitivity at ff_hot, DC input {current}A, I_out "
+        out.append(f"\nGate leakage and sensitivity at ff_hot, DC input {amps(current)}, I_out "
                    f"{inject['iout_na']:.2f} nA (`inject.sp`)\n")
         out.append(table(["Gate", "V (V)", "Leak (fA)", "C (fF)", "Drift (mV/s)", "dI_out/I_out (%/fC)",
                           "Noise (%/fC)"], rows))
@@ -214,14 +214,23 @@ def loopdc_tables(data):
     # Tabulate the power-up
     rows = []
     for corner, values in data["powerup"].items():
-        rows.append([corner, f"{values['iref_settle_ms']:.2f}", f"{values['release_ms']:.2f}",
-                     f"{values['gates_settle_ms']:.2f}", f"{values['iout_settle_ms']:.2f}",
-                     f"{values['iout_final_na']:.2f}"])
+        cells = [corner]
+        for key in ["iref_settle_ms", "release_ms", "gates_settle_ms", "iout_settle_ms", "iout_final_na"]:
+            cells.append(f"{values[key]:.2f}" if key in values else "failed")
+        rows.append(cells)
     out.append("\nPower-up from a VDD ramp with a 10 nA rms input, times from the start of the ramp "
-               "(`powerup.sp`)\n")
+               "(`powerup.sp`). A cell reads failed where the run failed or the figure never came\n")
     out.append(table(["Corner", "IREF line settled (ms)", "Release (ms)", "Gates settled (ms)",
                       "I_out within 1 % (ms)", "Final I_out (nA)"], rows))
     return "".join(out)
+
+
+def merge(parts):
+    """One Monte Carlo record from the runs of each reset."""
+    summary = {}
+    for part in parts:
+        summary.update(part["summary"])
+    return {"summary": summary}
 
 
 def montecarlo_tables(data):
@@ -246,7 +255,8 @@ def main():
             ("RMS, DC and ripple", rms_tables(load(arguments.folder, "rms.json"))),
             ("Reset", reset_tables(load(arguments.folder, "reset.json"))),
             ("Leakage, poles and power-up", loopdc_tables(load(arguments.folder, "loopdc.json"))),
-            ("Monte Carlo", montecarlo_tables(load(arguments.folder, "montecarlo.json"))),
+            ("Monte Carlo", montecarlo_tables(merge([load(arguments.folder, "montecarlo_os.json"),
+                                                     load(arguments.folder, "montecarlo_zc.json")]))),
         ]
     except (Missing, KeyError, TypeError) as error:
         print(f"tables: {error}")

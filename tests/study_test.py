@@ -12,6 +12,7 @@ import loopdc  # noqa: E402
 import montecarlo  # noqa: E402
 import run  # noqa: E402
 import sweep  # noqa: E402
+import tables  # noqa: E402
 
 failures = []
 
@@ -124,6 +125,21 @@ with tempfile.TemporaryDirectory() as folder:
     written = json.loads((Path(folder) / "out.json").read_text())
     expect("writes both records", [r["name"] for r in written] == ["whole", "short"])
 sweep.run.run = real_run
+
+# Refuse a report table with a failed, missing or doubled run
+print("case report tables")
+listed = [{"name": "a", "status": "ok", "figures": {"x": 1.0}},
+          {"name": "b", "status": "failed", "figures": {"x": 2.0}},
+          {"name": "c", "status": "ok", "figures": {"x": 3.0}},
+          {"name": "c", "status": "ok", "figures": {"x": 4.0}}]
+expect("reads a figure", tables.figure(listed, "a", "x") == 1.0)
+for name, key, label in [("b", "x", "a failed run"), ("a", "y", "a missing figure"),
+                         ("d", "x", "a missing run"), ("c", "x", "a doubled run")]:
+    try:
+        tables.figure(listed, name, key)
+        expect(f"refuses {label}", False, "was accepted")
+    except tables.Missing:
+        expect(f"refuses {label}", True)
 
 # Compare the bench's figures with the hand values of a synthetic output
 print("case measurements against the hand values")

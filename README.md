@@ -57,8 +57,8 @@ everything that the run read.
 ## The signal-path study
 
 `make study` runs the schematic-level study of the converter's loop under `study/` and writes one
-JSON record per sweep under `build/study/`. It takes about an hour on eight cores and is not part
-of CI. `make test` runs one short case of it, the rms bench at 10 nA and tt, and judges it against
+JSON record per sweep under `build/study/`. It takes one and a half to two hours, with five to
+seven ngspice runs side by side, and is not part of CI. `make test` runs one short case of it, the rms bench at 10 nA and tt, and judges it against
 the `rms_error` row. `study/REPORT.md` gives the figures, the run that made each one, and the
 choices that the study made.
 
