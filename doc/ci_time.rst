@@ -14,7 +14,11 @@ from start to the printed pending list. A clean clone of commit d51fc05, which a
 hvdevices and the kit's KLayout LVS in the script tests, took 34 s. The run below, on a clean clone
 of commit 8cfe944 made beside the shared lock, took 76 s. It adds the structural lint and its
 cases, the fg bench's release, leakage and capacitance instances, and the script tests fg_measure
-and fg_drift, which runs the fg bench twice more through ``signoff sim``.
+and fg_drift, which runs the fg bench twice more through ``signoff sim``. A clean clone of
+commit cb3b4ab, which adds the signal-path study's script tests, took 104 s: build 12 s,
+``make test`` 66 s with 22 script tests, of which the study's short case, the rms bench at 10 nA
+and tt, took 35.5 s, and ``signoff run`` 26 s. The study's own sweeps run under ``make study``,
+outside CI.
 
 .. list-table::
    :header-rows: 1
