@@ -531,8 +531,8 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
        switches. The sinks' floating gates, reset on 0.5 nA, have the slowest
        tail, 336 us at ss_cold and about 1.1 ms at ff_hot.
      - MEDIUM
-     - A 3 ms pulse, which leaves under 0.05 mV on every gate started 26 to
-       170 mV off at ss_cold. At ff_hot it holds three tails of the sinks'
+     - A 3 ms pulse, which leaves under 0.05 mV on every gate started 27 to
+       116 mV off at ss_cold. At ff_hot it holds three tails of the sinks'
        gates, below the ten of rule 1, and is listed as a miss of the study.
      - The study's reset sweep.
    * - T8

@@ -8,6 +8,7 @@ from pathlib import Path
 root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root / "study"))
 import check_short  # noqa: E402
+import halved_estimate  # noqa: E402
 import loopdc  # noqa: E402
 import montecarlo  # noqa: E402
 import run  # noqa: E402
@@ -125,6 +126,15 @@ with tempfile.TemporaryDirectory() as folder:
     written = json.loads((Path(folder) / "out.json").read_text())
     expect("writes both records", [r["name"] for r in written] == ["whole", "short"])
 sweep.run.run = real_run
+
+# Settle the hand model of the halved capacitor
+print("case halved-capacitor estimate")
+for irms in [0.5, 10.0]:
+    sound = halved_estimate.settle(irms, 0.25, 0.81, False)
+    expect(f"the sound loop returns {irms} units", abs(sound - irms) / irms < 1e-3, str(sound))
+low = halved_estimate.settle(0.5, 0.25, 0.81, True)
+high = halved_estimate.settle(10.0, 0.25, 0.81, True)
+expect("the halved loop reads low at 1 nA and high at 20 nA", low < 0.5 < 10.0 < high, f"{low} {high}")
 
 # Refuse a report table with a failed, missing or doubled run
 print("case report tables")

@@ -44,8 +44,9 @@ matching of the two pMOS copies.
 | 4 | SEL falls 10 us after the ramp | The drains, IIN and the divisor and splitter sinks return |
 | 5 | HLD falls 2 ms after SEL | C1 and C2 rejoin the loop once the squarer's outputs have recovered |
 
-At power-up PRE puts short reference copies of about 7 I_R on the filter diodes, so that C1 and C2,
-which sit on VDD and rise with it, come down to a nonzero I_out within the power-up reset.
+At power-up PRE puts short reference copies on the filter diodes, about 7 I_R on C1's and half that
+on C2's, so that C1 and C2, which sit on VDD and rise with it, come down to a nonzero I_out
+within the power-up reset.
 
 The zero-charge loop holds every FG gate and drive node at VDD while RSTB is low, as in the paper,
 and keeps the rest of the sequence.
@@ -371,7 +372,7 @@ Monte Carlo at tt, seeds 1 to 40, `rms.sp` with the kit's mismatch library (`mon
 |---|---|---|
 | Reset | Offset-storing | With the same sizes, the zero-charge loop misses rms_error at eleven of fifteen points, from -29.3 % at 1 nA and tt to +35.7 % at 20 nA and ff_hot (runs `rms_zc_*`), while the offset-storing loop stays within 1.8 % at every point (`rms_os_*`) |
 | Drive | RSTB between 0 V and VDD | -1 V gives the same reset voltages and tails (`reference_*_v-1`), and with fast edges it throws the FG gates by tens to hundreds of mV |
-| Pulse | T_R = 3 ms | Gates started 26 to 33 mV off (G 170 mV) at ss_cold are left within 0.05 mV after 3 ms, against 0.08 mV (G 13 mV) after 1 ms (`wrong_ss_cold_*`) |
+| Pulse | T_R = 3 ms | Gates started 27 to 39 mV off (G 116 mV) at ss_cold are left within 0.05 mV after 3 ms, against 0.08 mV (G 13 mV) after 1 ms (`wrong_ss_cold_*`) |
 | Edge | 100 us | FG steps of at most 0.2 mV, alike within 0.27 mV, against 11 to 35 mV with 10 us and up to 283 mV with 1 us (reset sweep) |
 | Split | Feedforward class-AB, I_Q = I_R / 4 | A feedback common-mode loop could not track at 1 nA (design review T1). The bias rows below give the effect of I_Q on error, ripple and current |
 | Sinks | Floating gates of their own, reset on matched copies | Uncalibrated 1/2 um sinks put 7.8 % of error per sigma of their offset (design review G2) |
@@ -385,7 +386,7 @@ These configurations miss a row or a rule of the plan at schematic level. None o
 
 | Miss | Figure | Run | What the next attempt changes |
 |---|---|---|---|
-| Ripple over a window that holds a refresh, 10 nA | 16.1 % at tt, 7.1 % at ss_cold, 15.0 % at ff_hot, against 2 % | `ripple_os_*_10n` | The floating drains of the held filter diodes and copies dump their charge into C1 and C2 when HLD falls, and I_out is still settling when the refresh comes. Park each held drain at its node's voltage during the hold, and settle longer after power-up |
+| Ripple over a window that holds a refresh, 10 nA | 16.1 % at tt, 7.1 % at ss_cold, 15.0 % at ff_hot, against 2 % | `ripple_os_*_10n` | A waveform of the tt case (a copy of ripple.sp, not kept) shows I_out still rising by about 0.3 nA/ms before the refresh and a jump of about 1 nA when HLD falls, as the floating drains of the held filter diodes and their sinks dump their charge into C1 and C2. Park each held drain at its node's voltage during the hold, and settle longer after power-up |
 | Drift from leakage at ff_hot | M5's leakage alone moves I_out by 1.2 %/ms at 1 nA, and the spread of leakage between the gates by 1 % in 4.6 ms, within the measurement's noise. A refresh takes 3 ms and its hold 2 ms | `inject_*` in loopdc.py | The 16 fF gates drift at about 0.3 V/s at ff_hot. Larger gates within the node rule, a switch whose far side is held at the gate's voltage, and less sensitivity on the sinks' gates, which take 766 %/fC at 1 nA |
 | Mismatch at 1 nA | Worst +20.1 % (seed 13), sigma 6.3 %, abs(e_0) + 3.3 sigma = 21.8 %, against 6 %, and seed 20 failed in ngspice | `montecarlo.py`, set os_1n | The sinks' floating gates take the random part of their switches' charge injection at the release. On a trial copy of the loop with 1.2 um coupling capacitors and sink switches free of mismatch (runs not kept), two of three seeds moved from about -5 % to under 1 %. Larger sink gates or a charge-cancelling dummy switch, and the DC-path mirrors of G7 |
 | Convergence at 1 nA | Tightening reltol or abstol tenfold moves the 1 nA error from -1.06 % to -3.10 % or -2.91 %, against a tenth of the 3.9 point margin | `tight_*_1n` | Run the 1 nA cases at reltol 1e-5 and abstol 1e-14 together, and check them at 1e-6 and 1e-15 |
