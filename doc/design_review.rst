@@ -18,7 +18,10 @@ drive to 0 V and VDD with a slow release, which supersedes the -1.0 V drive of
 S1 and the driver rules of N3 and N4. Rows T1 to T9 were found by the
 signal-path study (issue 8) while it built the whole loop at schematic level,
 and rows G1 to G13 are a review of the study's changes to the plan by a reviewer
-who had not worked on them, made on the loop of commit 0180eec. "Signal-path and
+who had not worked on them, made on the loop of commit 0180eec. Rows H1 to H6 are
+a second such review of the study's last changes (commit 7ccd878), made by
+reading and by four short runs of the study's decks, which are not kept.
+"Signal-path and
 reset study" gives the figures of the study's runs. Where the
 covering test comes with a later part of the work, the row
 names that part. A case that is still open keeps a row in the sign-off's pending
@@ -534,6 +537,7 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
      - A 3 ms pulse, which leaves under 0.05 mV on every gate started 27 to
        116 mV off at ss_cold. At ff_hot it holds three tails of the sinks'
        gates, below the ten of rule 1, and is listed as a miss of the study.
+       H3 finds that this tail is partly the bias line's start-up.
      - The study's reset sweep.
    * - T8
      - The loop settles from power-up more slowly than 8 (tau_1 + tau_2) at
@@ -641,3 +645,53 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
      - The study's report gives the time of each kind of run, measured with
        five or six runs sharing the machine.
      - The CI time count, with the converter's benches.
+   * - H1
+     - The study's drift figures leave out the second sink gate g6. In a
+       review run at ff_hot and 20 nA, g6 moved I_out by -250 %/fC against
+       +241 %/fC for g, with equal leakage, so the spread, equal and bound
+       cases of the drift table change in size and sign.
+     - HIGH
+     - None yet. g6 joins the gate lists of loopdc.py and reset_sweep.py and
+       the pulses of inject.sp, and the refresh interval is restated.
+     - loopdc.py rerun with g6.
+   * - H2
+     - The I_Q line pref settles about 6.5 ms (tt) and 8.5 ms (ss_cold) after
+       the VDD ramp, 4 ms after the reset reference. A release at 4 ms stores
+       2 % of I_Q in the sinks at tt and none at ss_cold, so the split runs near
+       class B until the first refresh. T9's 177 nA may have this cause as
+       well as C1.
+     - HIGH
+     - None yet. The power-up release waits for the I_Q line too, or the line
+       is precharged during PRE. The study's rms, dc and ripple figures come
+       after their refresh, when the line has settled.
+     - A powerup.sp case that releases after the I_Q line has settled.
+   * - H3
+     - reset.sp starts its pulse 6.1 ms after power-up, while the I_Q line is
+       still settling at ss_cold, so the sink gates' errors after 0.3 and 1 ms
+       (-54 and -13 mV) and their slow tail at ff_hot measure the line's
+       start-up more than the reset.
+     - MEDIUM
+     - None yet. The pulse stays at 3 ms until the sweep waits for the line.
+     - The reset sweep with a longer wait before the pulse.
+   * - H4
+     - The Monte Carlo leaves out the mismatch of the sinks' 1.8 um coupling
+       capacitors, about 0.6 % of rms error per sigma at 20 nA by the kit's
+       coefficient, which takes abs(e_0) + 3.3 sigma at 20 nA from 5.90 % to
+       about 6.3 %.
+     - MEDIUM
+     - None yet. Larger coupling capacitors in a common-centroid pair, and a
+       Monte Carlo with the kit's capacitor mismatch.
+     - montecarlo.py with cap_typ_mismatch.
+   * - H5
+     - A refresh freezes IOUT for 5.1 ms, and the benches need about 18 ms at
+       1 nA to reach the state they measure, so a refresh interval near the
+       drift bound is never measured, and no bench repeats a refresh.
+     - MEDIUM
+     - None yet. An rms case that repeats the refresh at the stated interval.
+     - rms.sp with repeated refreshes.
+   * - H6
+     - The matched pMOS copies xpq5 and xpq6 are a DC-path source that G7's
+       sum leaves out, about 0.35 % more, 1.69 % in all.
+     - LOW
+     - None yet. The sizing module names the pair.
+     - The sizing module's mismatch sum.

@@ -85,8 +85,10 @@ written by `study/tables.py` from the records under `build/study/`.
 With the offset-storing reset the loop meets rms_error at all fifteen points, within 1.8 %, the
 supply current at 20 nA rms is 143 to 148 nA against the 165 nA target, the ripple after a
 refresh is under 1 % at 10 nA, and DC inputs of +-20 nA with a refresh while they are present
-read within 1.6 %. It misses the ripple row over a window that holds a refresh, the drift budget
-at ff_hot, the mismatch row at 1 nA, and the convergence check at 1 nA. The zero-charge reset
+read within 1.6 %. These figures are taken after the bench's refresh, when the class-AB bias line
+has settled. The loop misses the ripple row over a window that holds a refresh, the drift budget
+at ff_hot, the mismatch row at 1 nA (and at 20 nA once the coupling capacitors' mismatch is
+counted), the convergence check at 1 nA, and a clean power-up. The zero-charge reset
 misses rms_error at eleven points.
 
 The class-AB bias trades error at 1 nA against current. I_Q = I_R puts +11.6 % of error on 1 nA,
@@ -100,7 +102,9 @@ hand for the same loop (Ct = 16.5 fF, I_Q = 0.5 nA), with the same sign at each 
 a factor of 2.4.
 
 The Monte Carlo meets R4 at 20 nA, where abs(e_0) + 3.3 sigma is 5.90 % and the worst sample
--4.04 %, but not at 1 nA, where sigma is 6.3 % and seed 13 reads +20.1 %. Seed 20 stopped in
+-4.04 %, but only without the mismatch of the sinks' coupling capacitors, which these samples
+leave out. By the kit's coefficient that adds about 0.6 % per sigma and takes the sum to about
+6.3 % (design review H4). At 1 nA sigma is 6.3 % and seed 13 reads +20.1 %. Seed 20 stopped in
 ngspice with a time step too small on the reference line and counts as failed. The kit's
 capacitor mismatch is not in these samples. By the driver's hand estimate the 2 x 2 um units add
 about 0.5 % of sigma at 1 nA and 0.2 % at 20 nA to the offset-storing loop, and 6.1 % and 1.2 %
@@ -112,8 +116,10 @@ moves I_out by 1.2 %/ms. The gates' effects partly cancel, and the tables give t
 10, 40 and 100 ms for each gate's own leakage (the spread), for the largest leakage on every
 gate (equal), and for the worst signs (a bound). The noise column, half the part of the two
 injected steps that does not reverse, summed over the gates and weighted by their leakage, is
-larger than the spread's drift rate at 1 and 10 nA, so those rates are not resolved. Only the
-single-gate figure and the bound stand, and both put the interval at milliseconds.
+larger than the spread's drift rate at 1 and 10 nA, so those rates are not resolved. The tables
+also leave out the second sink gate g6, which a review run at ff_hot and 20 nA found to move
+I_out by -250 %/fC against +241 %/fC for g (design review H1). The drift figures below are
+therefore incomplete, and only the single-gate figure of M5 stands.
 
 The times in the last table come from runs that shared the machine with four to six others. On
 this machine eight ngspice runs side by side each take about five times as long as one alone,
@@ -372,7 +378,7 @@ Monte Carlo at tt, seeds 1 to 40, `rms.sp` with the kit's mismatch library (`mon
 |---|---|---|
 | Reset | Offset-storing | With the same sizes, the zero-charge loop misses rms_error at eleven of fifteen points, from -29.3 % at 1 nA and tt to +35.7 % at 20 nA and ff_hot (runs `rms_zc_*`), while the offset-storing loop stays within 1.8 % at every point (`rms_os_*`) |
 | Drive | RSTB between 0 V and VDD | -1 V gives the same reset voltages and tails (`reference_*_v-1`), and with fast edges it throws the FG gates by tens to hundreds of mV |
-| Pulse | T_R = 3 ms | Gates started 27 to 39 mV off (G 116 mV) at ss_cold are left within 0.05 mV after 3 ms, against 0.08 mV (G 13 mV) after 1 ms (`wrong_ss_cold_*`) |
+| Pulse | T_R = 3 ms | Gates started 27 to 39 mV off (G 116 mV) at ss_cold are left within 0.05 mV after 3 ms, against 0.08 mV (G 13 mV) after 1 ms (`wrong_ss_cold_*`). The sink gates' part of this rests on a bias line that was still settling (design review H3) |
 | Edge | 100 us | FG steps of at most 0.2 mV, alike within 0.27 mV, against 11 to 35 mV with 10 us and up to 283 mV with 1 us (reset sweep) |
 | Split | Feedforward class-AB, I_Q = I_R / 4 | A feedback common-mode loop could not track at 1 nA (design review T1). The bias rows below give the effect of I_Q on error, ripple and current |
 | Sinks | Floating gates of their own, reset on matched copies | Uncalibrated 1/2 um sinks put 7.8 % of error per sigma of their offset (design review G2) |
@@ -387,12 +393,12 @@ These configurations miss a row or a rule of the plan at schematic level. None o
 | Miss | Figure | Run | What the next attempt changes |
 |---|---|---|---|
 | Ripple over a window that holds a refresh, 10 nA | 16.1 % at tt, 7.1 % at ss_cold, 15.0 % at ff_hot, against 2 % | `ripple_os_*_10n` | A waveform of the tt case (a copy of ripple.sp, not kept) shows I_out still rising by about 0.3 nA/ms before the refresh and a jump of about 1 nA when HLD falls, as the floating drains of the held filter diodes and their sinks dump their charge into C1 and C2. Park each held drain at its node's voltage during the hold, and settle longer after power-up |
-| Drift from leakage at ff_hot | M5's leakage alone moves I_out by 1.2 %/ms at 1 nA, and the spread of leakage between the gates by 1 % in 4.6 ms, within the measurement's noise. A refresh takes 3 ms and its hold 2 ms | `inject_*` in loopdc.py | The 16 fF gates drift at about 0.3 V/s at ff_hot. Larger gates within the node rule, a switch whose far side is held at the gate's voltage, and less sensitivity on the sinks' gates, which take 766 %/fC at 1 nA |
-| Mismatch at 1 nA | Worst +20.1 % (seed 13), sigma 6.3 %, abs(e_0) + 3.3 sigma = 21.8 %, against 6 %, and seed 20 failed in ngspice | `montecarlo.py`, set os_1n | The sinks' floating gates take the random part of their switches' charge injection at the release. On a trial copy of the loop with 1.2 um coupling capacitors and sink switches free of mismatch (runs not kept), two of three seeds moved from about -5 % to under 1 %. Larger sink gates or a charge-cancelling dummy switch, and the DC-path mirrors of G7 |
+| Drift from leakage at ff_hot | M5's leakage alone moves I_out by 1.2 %/ms at 1 nA. The table's spread and equal cases are within the measurement's noise and leave out g6 (design review H1). A refresh takes 3 ms and its hold 2 ms | `inject_*` in loopdc.py | Add g6 to the drift benches and restate the interval. The 16 fF gates drift at about 0.3 V/s at ff_hot. Larger gates within the node rule, a switch whose far side is held at the gate's voltage, and less sensitivity on the sinks' gates, which take 766 %/fC at 1 nA |
+| Mismatch | At 1 nA worst +20.1 % (seed 13), sigma 6.3 %, abs(e_0) + 3.3 sigma = 21.8 %, against 6 %, and seed 20 failed in ngspice. At 20 nA about 6.3 % with the coupling capacitors' mismatch (design review H4) | `montecarlo.py`, sets os_1n and os_20n | The sinks' floating gates take the random part of their switches' charge injection at the release. On a trial copy of the loop with 1.2 um coupling capacitors and sink switches free of mismatch (runs not kept), two of three seeds moved from about -5 % to under 1 %. Larger sink gates or a charge-cancelling dummy switch, larger coupling capacitors in a common-centroid pair, and the DC-path mirrors of G7 |
 | Convergence at 1 nA | Tightening reltol or abstol tenfold moves the 1 nA error from -1.06 % to -3.10 % or -2.91 %, against a tenth of the 3.9 point margin | `tight_*_1n` | Run the 1 nA cases at reltol 1e-5 and abstol 1e-14 together, and check them at 1e-6 and 1e-15 |
 | Zero-charge reset | rms_error missed at 11 of 15 points, from -29.3 % to +35.7 % | `rms_zc_*` | None. The baseline keeps the devices' threshold mismatch and their zero-charge operating point |
-| Power-up from a VDD ramp | Released as the reference settled (2.7 ms), I_out ended at 177 nA for a 10 nA rms input at tt, and the ss_cold run failed in ngspice | `powerup_tt`, `powerup_ss_cold` in loopdc.py | Release only once C1 has come down to the PRE level, by a detector on the filter node |
-| Reset of the sinks' gates at ff_hot | Their tail is about 1.1 ms, so 3 ms holds under three, not ten | `reference_ff_hot_*` | Reset the sinks' gates on a larger I_Q, or on I_R through a ratio |
+| Power-up from a VDD ramp | Released as the reference settled (2.7 ms), I_out ended at 177 nA for a 10 nA rms input at tt, and the ss_cold run failed in ngspice. The class-AB bias line settles only 6.5 ms (tt) to 8.5 ms (ss_cold) after the ramp, so a release before that stores almost no bias in the sinks (design review H2) | `powerup_tt`, `powerup_ss_cold` in loopdc.py | Release only once C1 and the bias line have settled, or precharge the bias line during PRE |
+| Reset of the sinks' gates | Their tail is about 1.1 ms at ff_hot, so 3 ms holds under three, not ten. The sweep's pulse starts while the bias line is still settling, so this tail and the sink gates' errors after short pulses measure the line's start-up as much as the reset (design review H3) | `reference_ff_hot_*`, `wrong_ss_cold_*` | Start the pulse after the bias line has settled and fit the tail again |
 | Class-B fallback | +316 % at 20 nA and -7.3 % at 1 nA with I_Q = I_R / 20 | `bias_classb_*` | None. The split needs a least current |
 | Poles at the least current | The held state of `poles.sp` carried 0.012 nA in the multiplier against about 0.3 nA expected and gave v5 at 3.2 kHz and v6 at 7.3 kHz, and its check of q3 against I / (2 pi n U_T C) failed, 0.01 kHz by parts against 0.25 kHz simulated. The measurement is therefore open. The sum and q3 nodes sit below 1 kHz, as the plan allows for mirrors that feed only the loop filter | `poles_tt`, `slope_tt` | Hold the state with the split at its quiescent current before stepping the nodes. By hand, with w = 0.39, 0.9 nA and 17 fF, v5's pole is about 90 kHz |
 | DC-path mismatch, area and supply step | 1.65 % of DC-path sigma against 1.2 %, about 88,000 um2 against 100,000 um2 with no dummies, 4.3 % for a 50 mV supply step at 1 nA | Design review G7 to G9, on the loop of 0180eec | Larger DC mirrors, stacked MOS and MIM filters, and a refresh on a supply step |
@@ -403,4 +409,5 @@ These configurations miss a row or a rule of the plan at schematic level. None o
 - No release edge between 10 and 100 us was run (design review G10).
 - The supply-step case of design review G9 and the edge cliff were not rerun on the final loop.
 - cap_cmim mismatch is not in the Monte Carlo. The runner's header selects `cap_typ`, and `montecarlo.py` estimates the capacitors' share by hand from the 2 x 2 um unit instead.
-- The Monte Carlo of the zero-charge loop ran after that of the offset-storing loop, on one process.
+- The Monte Carlo of the zero-charge loop ran after that of the offset-storing loop, on one to three processes.
+- No bench repeats a refresh at the refresh interval (design review H5).
