@@ -529,15 +529,14 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
      - Both capacitors of M1 to M3 are 4 % longer.
      - The study's rms and dc runs at tt.
    * - T7
-     - The reset time constant is set by the reset reference's gate line, which
-       the copies' drains kick by 11 to 16 mV when SEL rises, not by the
-       switches. The sinks' floating gates, reset on 0.5 nA, have the slowest
-       tail, 336 us at ss_cold and about 1.1 ms at ff_hot.
+     - The reset time constant of the FG gates is set by the reset reference's
+       gate line, which the copies' drains kick by 11 to 16 mV when SEL rises,
+       not by the switches. The sinks' floating gates, reset on 0.5 nA, have
+       the slowest tail, 520 to 540 us at ss_cold and about 0.9 ms at ff_hot.
      - MEDIUM
-     - A 3 ms pulse, which leaves under 0.05 mV on every gate started 27 to
-       116 mV off at ss_cold. At ff_hot it holds three tails of the sinks'
-       gates, below the ten of rule 1, and is listed as a miss of the study.
-       H3 finds that this tail is partly the bias line's start-up.
+     - A 3 ms pulse, which leaves under 0.01 mV on every gate started 27 to
+       110 mV off at ss_cold. It holds 3.3 to 5.8 tails of the sinks' gates,
+       below the ten of rule 1, and is listed as a miss of the study.
      - The study's reset sweep.
    * - T8
      - The loop settles from power-up more slowly than 8 (tau_1 + tau_2) at
@@ -651,9 +650,10 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
        +241 %/fC for g, with equal leakage, so the spread, equal and bound
        cases of the drift table change in size and sign.
      - HIGH
-     - None yet. g6 joins the gate lists of loopdc.py and reset_sweep.py and
-       the pulses of inject.sp, and the refresh interval is restated.
-     - loopdc.py rerun with g6.
+     - g6 joined the gate lists of loopdc.py and reset_sweep.py and the pulses
+       of inject.sp, and the study's report restates the drift with it. The
+       refresh interval stays at milliseconds, listed as a miss of the study.
+     - loopdc.py's inject runs with g6.
    * - H2
      - The I_Q line pref settles about 6.5 ms (tt) and 8.5 ms (ss_cold) after
        the VDD ramp, 4 ms after the reset reference. A release at 4 ms stores
@@ -671,8 +671,11 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
        (-54 and -13 mV) and their slow tail at ff_hot measure the line's
        start-up more than the reset.
      - MEDIUM
-     - None yet. The pulse stays at 3 ms until the sweep waits for the line.
-     - The reset sweep with a longer wait before the pulse.
+     - The reset sweep now starts its pulse 10.1 ms after power-up, after the
+       line has settled, and the report's reset figures come from that sweep.
+       The sinks' gates keep a tail of 0.5 to 0.9 ms there, so it is their
+       own (T7).
+     - The study's reset sweep.
    * - H4
      - The Monte Carlo leaves out the mismatch of the sinks' 1.8 um coupling
        capacitors, about 0.6 % of rms error per sigma at 20 nA by the kit's

@@ -279,7 +279,7 @@ and those rows name the pending rows.
    switch, gate capacitance, edge, drain load at release and coupling to RSTB.
    In the study's whole loop, with the 100 us release from 0 V, the six FG
    gates stepped by at most 0.2 mV and alike within 0.27 mV, and I_out settled
-   within 1.4 % of a 10 nA DC input at the three corners. The random part is inside the
+   within 2.2 % of a 10 nA DC input at the three corners. The random part is inside the
    study's Monte Carlo samples, and it enters the sizing module's mismatch
    sum.
 

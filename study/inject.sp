@@ -5,7 +5,7 @@ Gate injection bench: 1 pA charge pulses into each floating gate of the settled 
 * Then each gate in turn takes a +1 pA pulse of tp, about 1 mV of gate charge, and one window w
 * later a -1 pA pulse that takes the charge back. Half the difference of the two steps of I_out
 * is the gate's effect, free of the loop's own linear drift.
-* icomp1 to icomp7 cancel each gate's switch leakage, which the driver measures at this operating
+* icomp1 to icomp8 cancel each gate's switch leakage, which the driver measures at this operating
 * point. Without them the nMOS switch of g drains it by about 30 fA at ff_hot, and at 1 nA the
 * loop then drifts by several % per window, more than the pulses move it.
 * Junction gmin is 1e-18 S: the default 1e-12 S would carry about 1 pA out of each gate.
@@ -14,11 +14,11 @@ Gate injection bench: 1 pA charge pulses into each floating gate of the settled 
 .param nut=36m c1=60p c2=11p
 .param tau={c1*nut/(2*idc)+c2*nut/(idc/2)}
 .param nsettle=40 nwindow=10 tp=20u iinj=1p tstep=0.5u
-.param icomp1=0 icomp2=0 icomp3=0 icomp4=0 icomp5=0 icomp6=0 icomp7=0
+.param icomp1=0 icomp2=0 icomp3=0 icomp4=0 icomp5=0 icomp6=0 icomp7=0 icomp8=0
 .param t0=4m t1={t0+tedge+10u}
 .param ts={t1+nsettle*tau} w={nwindow*tau}
-.param tg1={ts} tg2={ts+2*w} tg3={ts+4*w} tg4={ts+6*w} tg5={ts+8*w} tg6={ts+10*w} tg7={ts+12*w}
-.param tend={ts+14*w}
+.param tg1={ts} tg2={ts+2*w} tg3={ts+4*w} tg4={ts+6*w} tg5={ts+8*w} tg6={ts+10*w} tg7={ts+12*w} tg8={ts+14*w}
+.param tend={ts+16*w}
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
@@ -43,6 +43,7 @@ icomp4 0 x1.xm4.fg {icomp4}
 icomp5 0 x1.xm5.fg {icomp5}
 icomp6 0 x1.xm6.fg {icomp6}
 icomp7 0 x1.g {icomp7}
+icomp8 0 x1.g6 {icomp8}
 
 * Inject into each gate in turn
 iinj1 0 x1.xm1.fg pwl(0 0 {tg1} 0 {tg1+10n} {iinj} {tg1+tp} {iinj} {tg1+tp+10n} 0
@@ -59,6 +60,8 @@ iinj6 0 x1.xm6.fg pwl(0 0 {tg6} 0 {tg6+10n} {iinj} {tg6+tp} {iinj} {tg6+tp+10n} 
 + {tg6+w} 0 {tg6+w+10n} {-iinj} {tg6+w+tp} {-iinj} {tg6+w+tp+10n} 0)
 iinj7 0 x1.g pwl(0 0 {tg7} 0 {tg7+10n} {iinj} {tg7+tp} {iinj} {tg7+tp+10n} 0
 + {tg7+w} 0 {tg7+w+10n} {-iinj} {tg7+w+tp} {-iinj} {tg7+w+tp+10n} 0)
+iinj8 0 x1.g6 pwl(0 0 {tg8} 0 {tg8+10n} {iinj} {tg8+tp} {iinj} {tg8+tp+10n} 0
++ {tg8+w} 0 {tg8+w+10n} {-iinj} {tg8+w+tp} {-iinj} {tg8+w+tp+10n} 0)
 
 .options reltol=$RELTOL abstol=$ABSTOL vntol=1e-8 gmin=1e-18 method=gear itl1=1000 gminsteps=20
 .tran {tstep} {tend+10u} uic
@@ -72,6 +75,7 @@ iinj7 0 x1.g pwl(0 0 {tg7} 0 {tg7+10n} {iinj} {tg7+tp} {iinj} {tg7+tp+10n} 0
 .meas tran op_fg5 find v(x1.xm5.fg) at={tg1}
 .meas tran op_fg6 find v(x1.xm6.fg) at={tg1}
 .meas tran op_g find v(x1.g) at={tg1}
+.meas tran op_g6 find v(x1.g6) at={tg1}
 .meas tran op_d1 find v(x1.d1) at={tg1}
 .meas tran op_d2 find v(x1.d2) at={tg1}
 .meas tran op_d3 find v(x1.d3) at={tg1}
@@ -104,6 +108,9 @@ iinj7 0 x1.g pwl(0 0 {tg7} 0 {tg7+10n} {iinj} {tg7+tp} {iinj} {tg7+tp+10n} 0
 .meas tran iout_7a find i(vout) at={tg7}
 .meas tran iout_7b find i(vout) at={tg7+w}
 .meas tran iout_7c find i(vout) at={tg7+2*w}
+.meas tran iout_8a find i(vout) at={tg8}
+.meas tran iout_8b find i(vout) at={tg8+w}
+.meas tran iout_8c find i(vout) at={tg8+2*w}
 
 * Check the settling late in the first window
 .meas tran iout_1late find i(vout) at={tg1+0.8*w}
@@ -116,6 +123,7 @@ iinj7 0 x1.g pwl(0 0 {tg7} 0 {tg7+10n} {iinj} {tg7+tp} {iinj} {tg7+tp+10n} 0
 .meas tran step_fg5 find v(x1.xm5.fg) at={tg5+tp+20n}
 .meas tran step_fg6 find v(x1.xm6.fg) at={tg6+tp+20n}
 .meas tran step_g find v(x1.g) at={tg7+tp+20n}
+.meas tran step_g6 find v(x1.g6) at={tg8+tp+20n}
 .meas tran base_fg1 find v(x1.xm1.fg) at={tg1}
 .meas tran base_fg2 find v(x1.xm2.fg) at={tg2}
 .meas tran base_fg3 find v(x1.xm3.fg) at={tg3}
@@ -123,6 +131,7 @@ iinj7 0 x1.g pwl(0 0 {tg7} 0 {tg7+10n} {iinj} {tg7+tp} {iinj} {tg7+tp+10n} 0
 .meas tran base_fg5 find v(x1.xm5.fg) at={tg5}
 .meas tran base_fg6 find v(x1.xm6.fg) at={tg6}
 .meas tran base_g find v(x1.g) at={tg7}
+.meas tran base_g6 find v(x1.g6) at={tg8}
 .meas tran pulse_ms param='tp*1e3'
 .meas tran window_ms param='w*1e3'
 .end

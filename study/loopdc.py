@@ -28,7 +28,8 @@ SMALL_RELTOL = "1e-6"
 SMALL_ABSTOL = "1e-16"
 PROCESSES = threading.Semaphore(2)
 REUSE = False
-GATES = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "g"]
+GATES = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "g", "g6"]
+SINK_GATES = {"g": "n5d", "g6": "n6d"}
 INJECT_CASES = {"1n": ["idc=1n", "nsettle=20", "nwindow=6", "tstep=2u"],
                 "10n": ["idc=10n"], "20n": ["idc=20n"]}
 
@@ -188,17 +189,20 @@ def leak_deck(figures, path):
                  f".meas tran {name}_cell_leak find i(vcell_{name}) at=0\n"
                  f".meas tran {name}_cell_leak_fa param='{name}_cell_leak*1e15'\n")
         meas += capacitance_meas(name, [f"vcell_{name}"])
-    gate = voltage["g"]
-    text += f"\n* g: gate {gate:.5f} V, switch source {voltage['n5d']:.5f} V\n"
-    text += f"vsw_g sw_g 0 0\nvsw_g_s sw_g_s 0 {voltage['n5d'] - gate:.7f}\nvsw_g_r sw_g_r 0 {-gate:.7f}\n"
-    text += "xsw_g sw_g sw_g_r sw_g_s sw_g_r sg13_hv_nmos w=0.3u l=10u ng=1\n"
-    parts, sources = part_copies("g", voltage, gate, "cg")
-    text += parts
-    meas += ".meas tran g_switch_leak find i(vsw_g) at=0\n.meas tran g_switch_leak_fa param='g_switch_leak*1e15'\n"
-    for source in sources:
-        meas += f".meas tran {source}_at0 find i({source}) at=0\n"
-    meas += ".meas tran g_cell_leak_fa param='(" + "+".join(f"{s}_at0" for s in sources) + ")*1e15'\n"
-    meas += capacitance_meas("g", sources)
+    for node, source in SINK_GATES.items():
+        gate = voltage[node]
+        text += f"\n* {node}: gate {gate:.5f} V, switch source {voltage[source]:.5f} V\n"
+        text += (f"vsw_{node} sw_{node} 0 0\nvsw_{node}_s sw_{node}_s 0 {voltage[source] - gate:.7f}\n"
+                 f"vsw_{node}_r sw_{node}_r 0 {-gate:.7f}\n")
+        text += f"xsw_{node} sw_{node} sw_{node}_r sw_{node}_s sw_{node}_r sg13_hv_nmos w=0.3u l=10u ng=1\n"
+        parts, sources = part_copies(node, voltage, gate, f"c{node}")
+        text += parts
+        meas += (f".meas tran {node}_switch_leak find i(vsw_{node}) at=0\n"
+                 f".meas tran {node}_switch_leak_fa param='{node}_switch_leak*1e15'\n")
+        for source_name in sources:
+            meas += f".meas tran {source_name}_at0 find i({source_name}) at=0\n"
+        meas += f".meas tran {node}_cell_leak_fa param='(" + "+".join(f"{s}_at0" for s in sources) + ")*1e15'\n"
+        meas += capacitance_meas(node, sources)
     text += ("\n.options reltol=$RELTOL abstol=$ABSTOL vntol=1e-12 gmin=1e-18 method=gear itl1=1000 gminsteps=20\n"
              ".tran 0.2u 20u\n\n* Read leakage at the operating point, capacitance from the sine\n"
              + meas + ".end\n")
@@ -263,13 +267,13 @@ def inject_chain(label, parameters, folder, results):
         return
     try:
         entry["transient_drift_pct_per_window"] = [(figures[f"iout_{k}c"] - figures[f"iout_{k}a"]) / 2
-                                                   / figures["op_iout"] * 100 for k in range(1, 8)]
+                                                   / figures["op_iout"] * 100 for k in range(1, len(GATES) + 1)]
         entry["window_ms"] = figures["window_ms"]
         figures = held["figures"]
         sens, spread = sensitivity(figures)
         gates = {}
         for k, gate in enumerate(GATES, 1):
-            node = "g" if gate == "g" else f"fg{gate[2:]}"
+            node = gate if gate in SINK_GATES else f"fg{gate[2:]}"
             cap = lf[f"{gate}_cap_ff"]
             step = figures[f"step_{node}"] - figures[f"base_{node}"]
             gates[gate] = {

@@ -7,7 +7,7 @@ Reset bench: offset-storing reset of the whole loop, gate settling, turn-off ste
 * out, so that every floating gate keeps the charge it gets from the uic start and the VDD ramp
 * until the reset under test.
 .include $LOOP
-.param idc=10n ir=2n tpu=4m top=2m tr=1m tedge=100u vlow=0 wrong=0 trim=0.027
+.param idc=10n ir=2n tpu=4m top=6m tr=1m tedge=100u vlow=0 wrong=0 trim=0.027
 .param tset=2m twin=100u tstep=2u
 .param vpu={wrong*vdd+(1-wrong)*vlow} vrs={(1-wrong)*vdd}
 .param t0={tpu} t1={t0+110u} t2={t1+top} ts={t2+3u} t3={t2+2u+tr}
@@ -76,10 +76,15 @@ x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc trim={trim}
 .meas tran fg6_off find v(x1.xm6.fg) at={t3+tedge+5u}
 .meas tran fg6_step_mv param='(fg6_off-fg6_end)*1e3'
 .meas tran g_before find v(x1.g) at={t2+1.9u}
+.meas tran g6_before find v(x1.g6) at={t2+1.9u}
 .meas tran g_start find v(x1.g) at={ts}
+.meas tran g6_start find v(x1.g6) at={ts}
 .meas tran g_end find v(x1.g) at={t3}
+.meas tran g6_end find v(x1.g6) at={t3}
 .meas tran g_off find v(x1.g) at={t3+tedge+5u}
+.meas tran g6_off find v(x1.g6) at={t3+tedge+5u}
 .meas tran g_step_mv param='(g_off-g_end)*1e3'
+.meas tran g6_step_mv param='(g6_off-g6_end)*1e3'
 
 * Sample the gates early in the reset under test, for the 1/e point
 .meas tran fg1_e00 find v(x1.xm1.fg) at={ts+1u}
@@ -125,12 +130,19 @@ x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc trim={trim}
 .meas tran fg6_e05 find v(x1.xm6.fg) at={ts+50u}
 .meas tran fg6_e06 find v(x1.xm6.fg) at={ts+100u}
 .meas tran g_e00 find v(x1.g) at={ts+1u}
+.meas tran g6_e00 find v(x1.g6) at={ts+1u}
 .meas tran g_e01 find v(x1.g) at={ts+2u}
+.meas tran g6_e01 find v(x1.g6) at={ts+2u}
 .meas tran g_e02 find v(x1.g) at={ts+5u}
+.meas tran g6_e02 find v(x1.g6) at={ts+5u}
 .meas tran g_e03 find v(x1.g) at={ts+10u}
+.meas tran g6_e03 find v(x1.g6) at={ts+10u}
 .meas tran g_e04 find v(x1.g) at={ts+20u}
+.meas tran g6_e04 find v(x1.g6) at={ts+20u}
 .meas tran g_e05 find v(x1.g) at={ts+50u}
+.meas tran g6_e05 find v(x1.g6) at={ts+50u}
 .meas tran g_e06 find v(x1.g) at={ts+100u}
+.meas tran g6_e06 find v(x1.g6) at={ts+100u}
 
 * Sample the gates during the reset under test at fixed fractions of tr, for the decay fit
 .meas tran fg1_s00 find v(x1.xm1.fg) at={ts+0.001*tr}
@@ -218,17 +230,31 @@ x1 vdd vss iin iout iref rstb rst sel selb hld hldb pre preb rmsdc trim={trim}
 .meas tran fg6_s12 find v(x1.xm6.fg) at={ts+0.6*tr}
 .meas tran fg6_s13 find v(x1.xm6.fg) at={ts+0.8*tr}
 .meas tran g_s00 find v(x1.g) at={ts+0.001*tr}
+.meas tran g6_s00 find v(x1.g6) at={ts+0.001*tr}
 .meas tran g_s01 find v(x1.g) at={ts+0.003*tr}
+.meas tran g6_s01 find v(x1.g6) at={ts+0.003*tr}
 .meas tran g_s02 find v(x1.g) at={ts+0.01*tr}
+.meas tran g6_s02 find v(x1.g6) at={ts+0.01*tr}
 .meas tran g_s03 find v(x1.g) at={ts+0.02*tr}
+.meas tran g6_s03 find v(x1.g6) at={ts+0.02*tr}
 .meas tran g_s04 find v(x1.g) at={ts+0.03*tr}
+.meas tran g6_s04 find v(x1.g6) at={ts+0.03*tr}
 .meas tran g_s05 find v(x1.g) at={ts+0.05*tr}
+.meas tran g6_s05 find v(x1.g6) at={ts+0.05*tr}
 .meas tran g_s06 find v(x1.g) at={ts+0.07*tr}
+.meas tran g6_s06 find v(x1.g6) at={ts+0.07*tr}
 .meas tran g_s07 find v(x1.g) at={ts+0.1*tr}
+.meas tran g6_s07 find v(x1.g6) at={ts+0.1*tr}
 .meas tran g_s08 find v(x1.g) at={ts+0.15*tr}
+.meas tran g6_s08 find v(x1.g6) at={ts+0.15*tr}
 .meas tran g_s09 find v(x1.g) at={ts+0.2*tr}
+.meas tran g6_s09 find v(x1.g6) at={ts+0.2*tr}
 .meas tran g_s10 find v(x1.g) at={ts+0.3*tr}
+.meas tran g6_s10 find v(x1.g6) at={ts+0.3*tr}
 .meas tran g_s11 find v(x1.g) at={ts+0.4*tr}
+.meas tran g6_s11 find v(x1.g6) at={ts+0.4*tr}
 .meas tran g_s12 find v(x1.g) at={ts+0.6*tr}
+.meas tran g6_s12 find v(x1.g6) at={ts+0.6*tr}
 .meas tran g_s13 find v(x1.g) at={ts+0.8*tr}
+.meas tran g6_s13 find v(x1.g6) at={ts+0.8*tr}
 .end

@@ -18,7 +18,7 @@ sys.path.insert(0, str(STUDY))
 import run  # noqa: E402
 
 DECK = STUDY / "reset.sp"
-GATES = ["fg1", "fg2", "fg3", "fg4", "fg5", "fg6", "g"]
+GATES = ["fg1", "fg2", "fg3", "fg4", "fg5", "fg6", "g", "g6"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 DRIVES = ["0", "-1"]
 PULSES = ["0.3m", "1m", "3m"]

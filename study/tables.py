@@ -9,7 +9,7 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CURRENTS = ["1n", "2n", "5n", "10n", "20n"]
 GATES = ["fg1", "fg2", "fg3", "fg4", "fg5", "fg6"]
-LOOP_GATES = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "g"]
+LOOP_GATES = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "g", "g6"]
 
 
 class Missing(Exception):
@@ -135,7 +135,7 @@ def reset_tables(data):
     rows = []
     for name, reference in results["references"].items():
         gates = reference["gates"]
-        taus = [gates[gate]["tail_tau_us"] for gate in GATES + ["g"] if gates[gate].get("tail_tau_us")]
+        taus = [gates[gate]["tail_tau_us"] for gate in GATES + ["g", "g6"] if gates[gate].get("tail_tau_us")]
         rows.append([name, f"{reference['vlow']:.0f}",
                      f"{min(gates[g]['reset_v'] for g in GATES):.4f}",
                      f"{gates['g']['reset_v']:.4f}", f"{min(taus):.0f} to {max(taus):.0f}"])
@@ -147,13 +147,14 @@ def reset_tables(data):
     for case in results["sweep"]:
         fg_error = max(abs(case["error_mv"][gate]) for gate in GATES)
         fg_step = max(abs(case["step_mv"][gate]) for gate in GATES)
-        rows.append([case["run"], f"{fg_error:.2f}", f"{case['error_mv']['g']:+.2f}", f"{fg_step:.2f}",
-                     f"{case['step_mv']['g']:+.1f}", f"{case['iout_change_pct']:+.2f}"])
-    out.append("\nGate error at the end of the pulse and turn-off step, largest of the six FG gates and "
-               "the class-AB gate G, and the change of I_out against the 100 us release from 0 V, "
+        rows.append([case["run"], f"{fg_error:.2f}", f"{case['error_mv']['g']:+.2f}",
+                     f"{case['error_mv']['g6']:+.2f}", f"{fg_step:.2f}", f"{case['step_mv']['g']:+.1f}",
+                     f"{case['step_mv']['g6']:+.1f}", f"{case['iout_change_pct']:+.2f}"])
+    out.append("\nGate error at the end of the pulse and turn-off step, largest of the six FG gates, "
+               "and of the sinks' gates g and g6, and the change of I_out against the 100 us release from 0 V, "
                "runs `<corner>_v<RSTB low>_tr<T_R>_e<edge>`\n")
-    out.append(table(["Run", "FG error (mV)", "G error (mV)", "FG step (mV)", "G step (mV)",
-                      "I_out change (%)"], rows))
+    out.append(table(["Run", "FG error (mV)", "g error (mV)", "g6 error (mV)", "FG step (mV)",
+                      "g step (mV)", "g6 step (mV)", "I_out change (%)"], rows))
 
     # Tabulate the settled release and the start from wrong charge
     rows = [[case["run"], f"{case['iout_change_pct']:+.2f}", f"{case['iout_error_pct']:+.2f}"]
@@ -164,9 +165,11 @@ def reset_tables(data):
     rows = []
     for case in results["wrong"]:
         rows.append([case["run"], f"{max(abs(case['initial_error_mv'][g]) for g in GATES):.1f}",
-                     f"{max(abs(case['error_mv'][g]) for g in GATES):.3f}", f"{case['error_mv']['g']:+.3f}"])
+                     f"{max(abs(case['error_mv'][g]) for g in GATES):.3f}", f"{case['error_mv']['g']:+.3f}",
+                     f"{case['error_mv']['g6']:+.3f}"])
     out.append("\nGates started from wrong charge at ss_cold, error left at the end of the pulse\n")
-    out.append(table(["Run", "Start error, FG (mV)", "End error, FG (mV)", "End error, G (mV)"], rows))
+    out.append(table(["Run", "Start error, FG (mV)", "End error, FG (mV)", "End error, g (mV)",
+                      "End error, g6 (mV)"], rows))
     return "".join(out)
 
 
@@ -192,7 +195,7 @@ def loopdc_tables(data):
                             ("equal_leak_worst_sign", "the largest on every gate, worst signs (bound)")]:
             drift = inject["drift"][case]
             rows.append([amps(current), label] + [f"{drift['drift_pct'][t]:.3f}" for t in ["10ms", "40ms", "100ms"]]
-                        + [f"{drift['refresh_ms_for_1pct']:.0f}"])
+                        + [f"{drift['refresh_ms_for_1pct']:.1f}"])
     out.append("\nOutput drift from leakage at ff_hot\n")
     out.append(table(["Input", "Leakage", "10 ms (%)", "40 ms (%)", "100 ms (%)", "Refresh for 1 % (ms)"], rows))
 

@@ -99,13 +99,14 @@ one = loopdc.drift_table({g: (1.0 if g == gates[0] else 0.0) for g in gates},
 expect("1 fA on a gate of 1 %/fC drifts 1 %/s", abs(one["rate_pct_per_ms"] - 1e-3) < 1e-12,
        str(one["rate_pct_per_ms"]))
 expect("and takes 1 s to 1 %", abs(one["refresh_ms_for_1pct"] - 1000) < 1e-6)
-mixed = loopdc.drift_table({g: s for g, s in zip(gates, [2, -1, 0, 0, 0, 0, 0])},
-                           {g: l for g, l in zip(gates, [3, 5, 0, 0, 0, 0, 0])})
+pad = [0] * (len(gates) - 2)
+mixed = loopdc.drift_table({g: s for g, s in zip(gates, [2, -1] + pad)},
+                           {g: l for g, l in zip(gates, [3, 5] + pad)})
 expect("own leakage sums signed terms", abs(mixed["own_leak"]["rate_pct_per_ms"] - 1e-3) < 1e-12)
 expect("worst signs add magnitudes of the largest leak",
        abs(mixed["equal_leak_worst_sign"]["rate_pct_per_ms"] - 15e-3) < 1e-12)
-swapped = loopdc.drift_table({g: s for g, s in zip(gates, [-1, 2, 0, 0, 0, 0, 0])},
-                             {g: l for g, l in zip(gates, [5, 3, 0, 0, 0, 0, 0])})
+swapped = loopdc.drift_table({g: s for g, s in zip(gates, [-1, 2] + pad)},
+                             {g: l for g, l in zip(gates, [5, 3] + pad)})
 expect("takes the largest leak in either order",
        swapped["equal_leak_worst_sign"]["rate_pct_per_ms"] == mixed["equal_leak_worst_sign"]["rate_pct_per_ms"])
 

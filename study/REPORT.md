@@ -79,7 +79,10 @@ those of this report's commit. Three drivers were restarted with `--reuse` while
 kept the runs already finished: the rms sweep with two processes, and the Monte Carlo as one
 invocation per reset. The leakage and pole benches (`inject.sp`, `poles.sp`) were then changed to
 start from a VDD ramp, because the operating point that they started from left the reference
-line unsettled, and their runs come from the version in this report's commit. The tables were
+line unsettled. After the second fresh review (design review H1 and H3) the leakage bench and
+the reset sweep were given the second sink gate g6, and the reset sweep's pulse was moved to
+start after the class-AB bias line has settled. Those runs come from the version in this
+report's commit. The tables were
 written by `study/tables.py` from the records under `build/study/`.
 
 With the offset-storing reset the loop meets rms_error at all fifteen points, within 1.8 %, the
@@ -111,15 +114,15 @@ about 0.5 % of sigma at 1 nA and 0.2 % at 20 nA to the offset-storing loop, and 
 to the zero-charge loop.
 
 Leakage sets the refresh interval at ff_hot. Each pMOS switch leaks 2 to 6 fA at its gate's
-operating point, and one gate can move I_out by 256 %/fC at 1 nA (M5), so M5's leakage alone
-moves I_out by 1.2 %/ms. The gates' effects partly cancel, and the tables give the drift over
-10, 40 and 100 ms for each gate's own leakage (the spread), for the largest leakage on every
-gate (equal), and for the worst signs (a bound). The noise column, half the part of the two
+operating point, and one gate can move I_out by 267 %/fC at 1 nA (M5), so M5's leakage alone
+moves I_out by 1.2 %/ms. The gates' effects partly cancel, most of all between the two sinks'
+gates g and g6, which pull I_out by nearly equal amounts in opposite senses. The tables give the
+drift over 10, 40 and 100 ms for each gate's own leakage (the spread), for the largest leakage on
+every gate (equal), and for the worst signs (a bound). The noise column, half the part of the two
 injected steps that does not reverse, summed over the gates and weighted by their leakage, is
-larger than the spread's drift rate at 1 and 10 nA, so those rates are not resolved. The tables
-also leave out the second sink gate g6, which a review run at ff_hot and 20 nA found to move
-I_out by -250 %/fC against +241 %/fC for g (design review H1). The drift figures below are
-therefore incomplete, and only the single-gate figure of M5 stands.
+larger than the spread's drift rate at 1 and 10 nA and about equal to it at 20 nA, so those
+rates are not resolved. Only the single-gate figure and the bound stand, and both put the
+refresh interval at milliseconds, against a refresh of 3 ms and a hold of 2 ms.
 
 The times in the last table come from runs that shared the machine with four to six others. On
 this machine eight ngspice runs side by side each take about five times as long as one alone,
@@ -196,145 +199,148 @@ Wall time of one ngspice run, by kind, with five to seven runs sharing the machi
 Reset voltages and tail time constants, 10 ms reference pulse (`reset.sp`)
 | Run | RSTB low (V) | FG gates (V) | G (V) | Tail tau (us) |
 |---|---|---|---|---|
-| reference_tt_v0 | 0 | 0.9691 | 0.4049 | 208 to 553 |
-| reference_tt_v-1 | -1 | 0.9691 | 0.4049 | 208 to 553 |
-| reference_ss_cold_v0 | 0 | 0.7999 | 0.4899 | 168 to 336 |
-| reference_ss_cold_v-1 | -1 | 0.7999 | 0.4899 | 169 to 336 |
-| reference_ff_hot_v0 | 0 | 1.1676 | 0.2889 | 258 to 1083 |
-| reference_ff_hot_v-1 | -1 | 1.1676 | 0.2889 | 258 to 1084 |
+| reference_tt_v0 | 0 | 0.9691 | 0.4049 | 208 to 577 |
+| reference_tt_v-1 | -1 | 0.9691 | 0.4049 | 208 to 578 |
+| reference_ss_cold_v0 | 0 | 0.7999 | 0.4899 | 179 to 542 |
+| reference_ss_cold_v-1 | -1 | 0.7999 | 0.4899 | 179 to 520 |
+| reference_ff_hot_v0 | 0 | 1.1676 | 0.2889 | 258 to 917 |
+| reference_ff_hot_v-1 | -1 | 1.1676 | 0.2889 | 258 to 918 |
 
-Gate error at the end of the pulse and turn-off step, largest of the six FG gates and the class-AB gate G, and the change of I_out against the 100 us release from 0 V, runs `<corner>_v<RSTB low>_tr<T_R>_e<edge>`
-| Run | FG error (mV) | G error (mV) | FG step (mV) | G step (mV) | I_out change (%) |
-|---|---|---|---|---|---|
-| ff_hot_v-1_tr0.3m_e100u | 4.86 | +3.80 | 1.78 | -9.5 | +0.62 |
-| ff_hot_v-1_tr0.3m_e10u | 4.86 | +3.80 | 29.02 | -204.8 | +5.13 |
-| ff_hot_v-1_tr0.3m_e1u | 4.86 | +3.80 | 260.55 | -241.6 | -34.14 |
-| ff_hot_v-1_tr1m_e100u | 0.31 | +1.61 | 0.20 | -10.5 | -0.74 |
-| ff_hot_v-1_tr1m_e10u | 0.31 | +1.61 | 34.81 | -213.6 | +4.44 |
-| ff_hot_v-1_tr1m_e1u | 0.31 | +1.61 | 281.59 | -230.7 | -40.64 |
-| ff_hot_v-1_tr3m_e100u | 0.00 | +0.03 | 0.27 | -10.5 | -0.68 |
-| ff_hot_v-1_tr3m_e10u | 0.00 | +0.03 | 35.40 | -215.9 | +4.66 |
-| ff_hot_v-1_tr3m_e1u | 0.00 | +0.03 | 282.98 | -231.0 | -43.07 |
-| ff_hot_v0_tr0.3m_e100u | 4.86 | +3.80 | 1.74 | -7.7 | +0.00 |
-| ff_hot_v0_tr0.3m_e10u | 4.86 | +3.80 | 11.31 | -116.9 | +1.86 |
-| ff_hot_v0_tr0.3m_e1u | 4.86 | +3.80 | 22.84 | -255.1 | +7.16 |
-| ff_hot_v0_tr1m_e100u | 0.31 | +1.61 | 0.17 | -8.5 | +0.00 |
-| ff_hot_v0_tr1m_e10u | 0.31 | +1.61 | 12.32 | -121.4 | +1.13 |
-| ff_hot_v0_tr1m_e1u | 0.31 | +1.61 | 30.74 | -254.4 | +5.80 |
-| ff_hot_v0_tr3m_e100u | 0.00 | +0.03 | 0.20 | -8.5 | +0.00 |
-| ff_hot_v0_tr3m_e10u | 0.00 | +0.03 | 12.44 | -123.7 | +1.16 |
-| ff_hot_v0_tr3m_e1u | 0.00 | +0.03 | 31.23 | -254.9 | +5.09 |
-| ss_cold_v-1_tr0.3m_e100u | 1.89 | -54.09 | 0.87 | -32.6 | -1.13 |
-| ss_cold_v-1_tr0.3m_e10u | 1.89 | -54.09 | 3.81 | -124.6 | +3.63 |
-| ss_cold_v-1_tr0.3m_e1u | 1.89 | -54.09 | 32.47 | -209.3 | +9.23 |
-| ss_cold_v-1_tr1m_e100u | 0.03 | -13.17 | 0.03 | -14.6 | -0.27 |
-| ss_cold_v-1_tr1m_e10u | 0.03 | -13.17 | 3.81 | -109.9 | +0.73 |
-| ss_cold_v-1_tr1m_e1u | 0.03 | -13.17 | 43.40 | -174.6 | +6.92 |
-| ss_cold_v-1_tr3m_e100u | 0.00 | -0.04 | 0.03 | -14.0 | +0.17 |
-| ss_cold_v-1_tr3m_e10u | 0.00 | -0.04 | 3.78 | -103.0 | +1.34 |
-| ss_cold_v-1_tr3m_e1u | 0.00 | -0.04 | 43.31 | -164.4 | +6.90 |
-| ss_cold_v0_tr0.3m_e100u | 2.02 | -54.16 | 0.95 | -28.2 | +0.00 |
-| ss_cold_v0_tr0.3m_e10u | 2.02 | -54.16 | 0.65 | -53.4 | -1.09 |
-| ss_cold_v0_tr0.3m_e1u | 2.02 | -54.16 | 0.88 | -67.9 | -0.90 |
-| ss_cold_v0_tr1m_e100u | 0.03 | -13.16 | 0.04 | -10.7 | +0.00 |
-| ss_cold_v0_tr1m_e10u | 0.03 | -13.16 | 0.41 | -39.5 | -1.83 |
-| ss_cold_v0_tr1m_e1u | 0.03 | -13.16 | 0.88 | -59.6 | -2.84 |
-| ss_cold_v0_tr3m_e100u | 0.00 | -0.04 | 0.03 | -9.8 | +0.00 |
-| ss_cold_v0_tr3m_e10u | 0.00 | -0.04 | 0.37 | -34.4 | -0.58 |
-| ss_cold_v0_tr3m_e1u | 0.00 | -0.04 | 0.97 | -56.8 | -1.89 |
-| tt_v-1_tr0.3m_e100u | 3.24 | +0.67 | 1.41 | -11.3 | +1.21 |
-| tt_v-1_tr0.3m_e10u | 3.24 | +0.67 | 18.14 | -132.4 | +5.10 |
-| tt_v-1_tr0.3m_e1u | 3.24 | +0.67 | 148.40 | -165.5 | +13.90 |
-| tt_v-1_tr1m_e100u | 0.11 | +0.52 | 0.14 | -12.3 | +0.26 |
-| tt_v-1_tr1m_e10u | 0.11 | +0.52 | 19.26 | -136.2 | +5.37 |
-| tt_v-1_tr1m_e1u | 0.11 | +0.52 | 163.61 | -156.1 | +13.26 |
-| tt_v-1_tr3m_e100u | 0.00 | +0.00 | 0.16 | -12.3 | +0.28 |
-| tt_v-1_tr3m_e10u | 0.00 | +0.00 | 19.35 | -136.8 | +5.45 |
-| tt_v-1_tr3m_e1u | 0.00 | +0.00 | 164.09 | -156.2 | +13.18 |
-| tt_v0_tr0.3m_e100u | 3.24 | +0.67 | 1.36 | -8.7 | +0.00 |
-| tt_v0_tr0.3m_e10u | 3.24 | +0.67 | 3.49 | -69.8 | +5.14 |
-| tt_v0_tr0.3m_e1u | 3.24 | +0.67 | 2.55 | -139.1 | +3.47 |
-| tt_v0_tr1m_e100u | 0.11 | +0.52 | 0.10 | -9.5 | +0.00 |
-| tt_v0_tr1m_e10u | 0.11 | +0.52 | 3.57 | -70.0 | +3.62 |
-| tt_v0_tr1m_e1u | 0.11 | +0.52 | 2.39 | -140.6 | +3.67 |
-| tt_v0_tr3m_e100u | 0.00 | +0.00 | 0.14 | -9.5 | +0.00 |
-| tt_v0_tr3m_e10u | 0.00 | +0.00 | 3.57 | -70.4 | +3.57 |
-| tt_v0_tr3m_e1u | 0.00 | +0.00 | 2.38 | -140.8 | +3.71 |
+Gate error at the end of the pulse and turn-off step, largest of the six FG gates, and of the sinks' gates g and g6, and the change of I_out against the 100 us release from 0 V, runs `<corner>_v<RSTB low>_tr<T_R>_e<edge>`
+| Run | FG error (mV) | g error (mV) | g6 error (mV) | FG step (mV) | g step (mV) | g6 step (mV) | I_out change (%) |
+|---|---|---|---|---|---|---|---|
+| ff_hot_v-1_tr0.3m_e100u | 4.87 | +4.16 | +4.16 | 1.78 | -9.5 | -9.5 | +0.61 |
+| ff_hot_v-1_tr0.3m_e10u | 4.87 | +4.16 | +4.16 | 28.86 | -204.2 | -204.2 | +5.30 |
+| ff_hot_v-1_tr0.3m_e1u | 4.87 | +4.16 | +4.16 | 260.85 | -240.9 | -240.9 | -33.19 |
+| ff_hot_v-1_tr1m_e100u | 0.31 | +1.68 | +1.68 | 0.20 | -10.5 | -10.5 | -0.74 |
+| ff_hot_v-1_tr1m_e10u | 0.31 | +1.68 | +1.68 | 34.04 | -213.6 | -213.6 | +4.47 |
+| ff_hot_v-1_tr1m_e1u | 0.31 | +1.68 | +1.68 | 281.84 | -230.3 | -230.3 | -40.25 |
+| ff_hot_v-1_tr3m_e100u | 0.00 | +0.03 | +0.03 | 0.27 | -10.5 | -10.5 | -0.69 |
+| ff_hot_v-1_tr3m_e10u | 0.00 | +0.03 | +0.03 | 34.85 | -215.9 | -215.9 | +4.67 |
+| ff_hot_v-1_tr3m_e1u | 0.00 | +0.03 | +0.03 | 283.19 | -230.6 | -230.6 | -42.67 |
+| ff_hot_v0_tr0.3m_e100u | 4.87 | +4.16 | +4.16 | 1.75 | -7.8 | -7.8 | +0.00 |
+| ff_hot_v0_tr0.3m_e10u | 4.87 | +4.16 | +4.16 | 11.28 | -115.1 | -115.1 | +2.92 |
+| ff_hot_v0_tr0.3m_e1u | 4.87 | +4.16 | +4.16 | 22.06 | -255.6 | -255.6 | +7.33 |
+| ff_hot_v0_tr1m_e100u | 0.31 | +1.68 | +1.68 | 0.17 | -8.5 | -8.5 | +0.00 |
+| ff_hot_v0_tr1m_e10u | 0.31 | +1.68 | +1.68 | 12.31 | -120.0 | -120.0 | +0.32 |
+| ff_hot_v0_tr1m_e1u | 0.31 | +1.68 | +1.68 | 29.63 | -255.3 | -255.3 | +5.86 |
+| ff_hot_v0_tr3m_e100u | 0.00 | +0.03 | +0.03 | 0.20 | -8.5 | -8.5 | +0.00 |
+| ff_hot_v0_tr3m_e10u | 0.00 | +0.03 | +0.03 | 12.44 | -123.5 | -123.5 | +1.15 |
+| ff_hot_v0_tr3m_e1u | 0.00 | +0.03 | +0.03 | 30.15 | -255.9 | -255.9 | +5.27 |
+| ss_cold_v-1_tr0.3m_e100u | 1.91 | +2.51 | +2.51 | 0.87 | -13.4 | -13.4 | -0.22 |
+| ss_cold_v-1_tr0.3m_e10u | 1.91 | +2.51 | +2.51 | 3.76 | -100.5 | -100.5 | +1.30 |
+| ss_cold_v-1_tr0.3m_e1u | 1.91 | +2.51 | +2.51 | 30.71 | -171.1 | -171.1 | +6.69 |
+| ss_cold_v-1_tr1m_e100u | 0.04 | +0.49 | +0.49 | 0.03 | -14.1 | -14.1 | +0.57 |
+| ss_cold_v-1_tr1m_e10u | 0.04 | +0.49 | +0.49 | 3.77 | -103.2 | -103.2 | +1.48 |
+| ss_cold_v-1_tr1m_e1u | 0.04 | +0.49 | +0.49 | 42.00 | -165.1 | -165.1 | +7.15 |
+| ss_cold_v-1_tr3m_e100u | 0.00 | +0.00 | +0.00 | 0.03 | -14.0 | -14.0 | +0.16 |
+| ss_cold_v-1_tr3m_e10u | 0.00 | +0.00 | +0.00 | 3.77 | -103.4 | -103.4 | +1.37 |
+| ss_cold_v-1_tr3m_e1u | 0.00 | +0.00 | +0.00 | 42.09 | -165.5 | -165.5 | +7.08 |
+| ss_cold_v0_tr0.3m_e100u | 2.06 | +2.52 | +2.52 | 0.95 | -9.2 | -9.2 | +0.00 |
+| ss_cold_v0_tr0.3m_e10u | 2.06 | +2.52 | +2.52 | 0.49 | -32.5 | -32.5 | -0.46 |
+| ss_cold_v0_tr0.3m_e1u | 2.06 | +2.52 | +2.52 | 1.04 | -55.1 | -55.1 | -2.06 |
+| ss_cold_v0_tr1m_e100u | 0.04 | +0.50 | +0.50 | 0.04 | -9.8 | -9.8 | +0.00 |
+| ss_cold_v0_tr1m_e10u | 0.04 | +0.50 | +0.50 | 0.36 | -33.3 | -33.3 | +0.02 |
+| ss_cold_v0_tr1m_e1u | 0.04 | +0.50 | +0.50 | 0.97 | -55.3 | -55.3 | -1.86 |
+| ss_cold_v0_tr3m_e100u | 0.00 | +0.00 | +0.00 | 0.03 | -9.8 | -9.8 | +0.00 |
+| ss_cold_v0_tr3m_e10u | 0.00 | +0.00 | +0.00 | 0.36 | -33.5 | -33.5 | -0.22 |
+| ss_cold_v0_tr3m_e1u | 0.00 | +0.00 | +0.00 | 0.97 | -55.4 | -55.4 | -1.94 |
+| tt_v-1_tr0.3m_e100u | 3.24 | +3.62 | +3.62 | 1.41 | -11.3 | -11.3 | +0.20 |
+| tt_v-1_tr0.3m_e10u | 3.24 | +3.62 | +3.62 | 18.00 | -130.5 | -130.5 | +4.93 |
+| tt_v-1_tr0.3m_e1u | 3.24 | +3.62 | +3.62 | 148.49 | -163.9 | -163.9 | +13.72 |
+| tt_v-1_tr1m_e100u | 0.11 | +0.96 | +0.96 | 0.14 | -12.3 | -12.3 | +1.19 |
+| tt_v-1_tr1m_e10u | 0.11 | +0.96 | +0.96 | 19.36 | -136.5 | -136.5 | +5.63 |
+| tt_v-1_tr1m_e1u | 0.11 | +0.96 | +0.96 | 163.67 | -156.1 | -156.1 | +13.72 |
+| tt_v-1_tr3m_e100u | 0.00 | +0.01 | +0.01 | 0.16 | -12.3 | -12.3 | +0.26 |
+| tt_v-1_tr3m_e10u | 0.00 | +0.01 | +0.01 | 19.58 | -137.3 | -137.3 | +5.60 |
+| tt_v-1_tr3m_e1u | 0.00 | +0.01 | +0.01 | 164.21 | -156.4 | -156.4 | +13.59 |
+| tt_v0_tr0.3m_e100u | 3.23 | +3.62 | +3.62 | 1.36 | -8.8 | -8.8 | +0.00 |
+| tt_v0_tr0.3m_e10u | 3.23 | +3.62 | +3.62 | 3.47 | -66.7 | -66.7 | +4.97 |
+| tt_v0_tr0.3m_e1u | 3.23 | +3.62 | +3.62 | 2.56 | -138.0 | -138.0 | +3.30 |
+| tt_v0_tr1m_e100u | 0.11 | +0.95 | +0.95 | 0.10 | -9.5 | -9.5 | +0.00 |
+| tt_v0_tr1m_e10u | 0.11 | +0.95 | +0.95 | 3.57 | -69.0 | -69.0 | +3.89 |
+| tt_v0_tr1m_e1u | 0.11 | +0.95 | +0.95 | 2.40 | -140.4 | -140.4 | +3.99 |
+| tt_v0_tr3m_e100u | 0.00 | +0.01 | +0.01 | 0.14 | -9.5 | -9.5 | +0.00 |
+| tt_v0_tr3m_e10u | 0.00 | +0.01 | +0.01 | 3.58 | -69.8 | -69.8 | +3.71 |
+| tt_v0_tr3m_e1u | 0.00 | +0.01 | +0.01 | 2.40 | -140.8 | -140.8 | +3.92 |
 
 I_out 8 ms after the release, against the 100 us release from 0 V, and against the DC input of 10 nA
 | Run | I_out change (%) | I_out error (%) |
 |---|---|---|
 | settled_ff_hot_v-1_tr1m_e100u | -1.68 | -0.31 |
-| settled_ff_hot_v-1_tr1m_e10u | +6.42 | +7.90 |
+| settled_ff_hot_v-1_tr1m_e10u | +6.22 | +7.70 |
 | settled_ff_hot_v0_tr1m_e100u | +0.00 | +1.39 |
-| settled_ff_hot_v0_tr1m_e10u | +0.46 | +1.86 |
-| settled_ss_cold_v-1_tr1m_e100u | +1.38 | +0.03 |
-| settled_ss_cold_v-1_tr1m_e10u | +4.67 | +3.27 |
-| settled_ss_cold_v0_tr1m_e100u | +0.00 | -1.33 |
-| settled_ss_cold_v0_tr1m_e10u | -1.74 | -3.05 |
-| settled_tt_v-1_tr1m_e100u | +0.21 | -0.47 |
-| settled_tt_v-1_tr1m_e10u | +9.81 | +9.06 |
+| settled_ff_hot_v0_tr1m_e10u | +1.68 | +3.09 |
+| settled_ss_cold_v-1_tr1m_e100u | +1.10 | -1.10 |
+| settled_ss_cold_v-1_tr1m_e10u | +7.54 | +5.21 |
+| settled_ss_cold_v0_tr1m_e100u | +0.00 | -2.17 |
+| settled_ss_cold_v0_tr1m_e10u | +2.62 | +0.39 |
+| settled_tt_v-1_tr1m_e100u | +1.79 | +1.10 |
+| settled_tt_v-1_tr1m_e10u | +9.77 | +9.02 |
 | settled_tt_v0_tr1m_e100u | +0.00 | -0.68 |
-| settled_tt_v0_tr1m_e10u | +3.24 | +2.54 |
+| settled_tt_v0_tr1m_e10u | +2.35 | +1.66 |
 
 Gates started from wrong charge at ss_cold, error left at the end of the pulse
-| Run | Start error, FG (mV) | End error, FG (mV) | End error, G (mV) |
-|---|---|---|---|
-| wrong_ss_cold_v0_tr0.3m | 38.7 | 3.146 | -54.086 |
-| wrong_ss_cold_v0_tr1m | 38.7 | 0.076 | -13.093 |
-| wrong_ss_cold_v0_tr3m | 38.7 | 0.000 | -0.041 |
-| wrong_ss_cold_v-1_tr0.3m | 38.7 | 1.887 | -54.119 |
-| wrong_ss_cold_v-1_tr1m | 38.7 | 0.029 | -13.180 |
-| wrong_ss_cold_v-1_tr3m | 38.7 | 0.000 | -0.041 |
+| Run | Start error, FG (mV) | End error, FG (mV) | End error, g (mV) | End error, g6 (mV) |
+|---|---|---|---|---|
+| wrong_ss_cold_v0_tr0.3m | 38.5 | 3.186 | +2.175 | +2.175 |
+| wrong_ss_cold_v0_tr1m | 38.5 | 0.085 | +0.631 | +0.631 |
+| wrong_ss_cold_v0_tr3m | 38.5 | 0.000 | +0.002 | +0.002 |
+| wrong_ss_cold_v-1_tr0.3m | 38.5 | 1.905 | +2.508 | +2.508 |
+| wrong_ss_cold_v-1_tr1m | 38.5 | 0.038 | +0.485 | +0.485 |
+| wrong_ss_cold_v-1_tr3m | 38.5 | 0.000 | +0.001 | +0.001 |
 
 ### Leakage, poles and power-up
 
 
-Gate leakage and sensitivity at ff_hot, DC input 1 nA, I_out 1.00 nA (`inject.sp`)
+Gate leakage and sensitivity at ff_hot, DC input 10 nA, I_out 10.15 nA (`inject.sp`)
 | Gate | V (V) | Leak (fA) | C (fF) | Drift (mV/s) | dI_out/I_out (%/fC) | Noise (%/fC) |
 |---|---|---|---|---|---|---|
-| xm1 | 1.158 | +4.89 | 15.9 | +307 | -194.9 | 29.2 |
-| xm2 | 1.240 | +3.84 | 15.8 | +243 | -24.4 | 100.1 |
-| xm3 | 1.202 | +4.36 | 15.8 | +276 | +123.8 | 40.7 |
-| xm4 | 1.201 | +4.48 | 15.2 | +294 | -104.5 | 43.1 |
-| xm5 | 1.178 | +4.61 | 15.3 | +302 | +255.9 | 34.6 |
-| xm6 | 1.225 | +4.25 | 15.2 | +280 | -36.3 | 76.2 |
-| g | 0.334 | -0.35 | 8.4 | -41 | +766.3 | 62.7 |
+| xm1 | 1.084 | +5.64 | 16.4 | +344 | -87.2 | 5.7 |
+| xm2 | 1.360 | +2.51 | 15.9 | +158 | -2.1 | 36.8 |
+| xm3 | 1.222 | +4.15 | 15.8 | +262 | +7.0 | 38.5 |
+| xm4 | 1.089 | +5.42 | 15.7 | +344 | -66.4 | 18.0 |
+| xm5 | 1.087 | +5.44 | 15.8 | +345 | +134.5 | 7.9 |
+| xm6 | 1.226 | +4.56 | 15.2 | +300 | -8.9 | 8.8 |
+| g | 0.412 | -0.55 | 8.7 | -63 | +293.2 | 4.0 |
+| g6 | 0.412 | -0.55 | 8.7 | -63 | -281.3 | 19.2 |
 
-Gate leakage and sensitivity at ff_hot, DC input 10 nA, I_out 10.11 nA (`inject.sp`)
+Gate leakage and sensitivity at ff_hot, DC input 20 nA, I_out 19.97 nA (`inject.sp`)
 | Gate | V (V) | Leak (fA) | C (fF) | Drift (mV/s) | dI_out/I_out (%/fC) | Noise (%/fC) |
 |---|---|---|---|---|---|---|
-| xm1 | 1.084 | +5.64 | 16.4 | +344 | -67.1 | 10.6 |
-| xm2 | 1.360 | +2.51 | 15.9 | +158 | -1.4 | 16.6 |
-| xm3 | 1.222 | +4.15 | 15.8 | +262 | +14.0 | 15.7 |
-| xm4 | 1.090 | +5.42 | 15.7 | +344 | -67.3 | 11.1 |
-| xm5 | 1.086 | +5.44 | 15.8 | +345 | +129.8 | 6.2 |
-| xm6 | 1.226 | +4.56 | 15.2 | +300 | -13.3 | 25.9 |
-| g | 0.413 | -0.55 | 8.7 | -63 | +301.8 | 22.6 |
+| xm1 | 1.051 | +6.00 | 16.8 | +357 | -57.1 | 6.7 |
+| xm2 | 1.402 | +1.92 | 15.9 | +120 | +0.5 | 0.5 |
+| xm3 | 1.225 | +4.11 | 15.8 | +260 | +3.0 | 3.6 |
+| xm4 | 1.053 | +5.73 | 16.2 | +355 | -56.7 | 3.6 |
+| xm5 | 1.052 | +5.74 | 16.2 | +355 | +108.0 | 0.4 |
+| xm6 | 1.228 | +5.56 | 15.2 | +366 | -9.1 | 0.3 |
+| g | 0.441 | -0.62 | 9.0 | -69 | +252.2 | 0.1 |
+| g6 | 0.441 | -0.62 | 9.0 | -69 | -246.9 | 3.3 |
 
-Gate leakage and sensitivity at ff_hot, DC input 20 nA, I_out 20.08 nA (`inject.sp`)
+Gate leakage and sensitivity at ff_hot, DC input 1 nA, I_out 1.04 nA (`inject.sp`)
 | Gate | V (V) | Leak (fA) | C (fF) | Drift (mV/s) | dI_out/I_out (%/fC) | Noise (%/fC) |
 |---|---|---|---|---|---|---|
-| xm1 | 1.050 | +6.00 | 16.8 | +357 | -55.3 | 7.5 |
-| xm2 | 1.402 | +1.92 | 15.9 | +120 | +0.4 | 7.6 |
-| xm3 | 1.225 | +4.11 | 15.8 | +260 | +2.1 | 5.5 |
-| xm4 | 1.053 | +5.73 | 16.2 | +355 | -50.6 | 10.7 |
-| xm5 | 1.051 | +5.74 | 16.2 | +355 | +116.1 | 11.7 |
-| xm6 | 1.228 | +5.56 | 15.2 | +366 | -3.6 | 3.6 |
-| g | 0.441 | -0.62 | 9.0 | -69 | +256.5 | 7.7 |
+| xm1 | 1.156 | +4.89 | 15.9 | +307 | -184.1 | 28.0 |
+| xm2 | 1.238 | +3.84 | 15.8 | +243 | -6.6 | 16.5 |
+| xm3 | 1.199 | +4.36 | 15.8 | +276 | +149.0 | 6.0 |
+| xm4 | 1.199 | +4.48 | 15.2 | +294 | -80.4 | 17.6 |
+| xm5 | 1.179 | +4.61 | 15.3 | +302 | +267.3 | 50.4 |
+| xm6 | 1.225 | +4.25 | 15.2 | +280 | -67.2 | 63.9 |
+| g | 0.334 | -0.35 | 8.4 | -41 | +593.2 | 52.8 |
+| g6 | 0.334 | -0.35 | 8.4 | -41 | -465.2 | 30.7 |
 
 Output drift from leakage at ff_hot
 | Input | Leakage | 10 ms (%) | 40 ms (%) | 100 ms (%) | Refresh for 1 % (ms) |
 |---|---|---|---|---|---|
-| 1 nA | each gate its own (spread) | -2.170 | -8.681 | -21.704 | 5 |
-| 1 nA | the largest on every gate (equal) | 38.388 | 153.554 | 383.885 | 0 |
-| 1 nA | the largest on every gate, worst signs (bound) | 73.575 | 294.300 | 735.750 | 0 |
-| 10 nA | each gate its own (spread) | -2.089 | -8.356 | -20.889 | 5 |
-| 10 nA | the largest on every gate (equal) | 16.713 | 66.852 | 167.131 | 1 |
-| 10 nA | the largest on every gate, worst signs (bound) | 33.541 | 134.163 | 335.407 | 0 |
-| 20 nA | each gate its own (spread) | -1.254 | -5.014 | -12.536 | 8 |
-| 20 nA | the largest on every gate (equal) | 15.952 | 63.808 | 159.519 | 1 |
-| 20 nA | the largest on every gate, worst signs (bound) | 29.102 | 116.409 | 291.022 | 0 |
+| 10 nA | each gate its own (spread) | -1.431 | -5.725 | -14.314 | 7.0 |
+| 10 nA | the largest on every gate (equal) | -0.630 | -2.520 | -6.301 | 15.9 |
+| 10 nA | the largest on every gate, worst signs (bound) | 49.664 | 198.658 | 496.645 | 0.2 |
+| 20 nA | each gate its own (spread) | -0.892 | -3.569 | -8.923 | 11.2 |
+| 20 nA | the largest on every gate (equal) | -0.371 | -1.482 | -3.705 | 27.0 |
+| 20 nA | the largest on every gate, worst signs (bound) | 44.052 | 176.208 | 440.520 | 0.2 |
+| 1 nA | each gate its own (spread) | 2.653 | 10.611 | 26.527 | 3.8 |
+| 1 nA | the largest on every gate (equal) | 10.057 | 40.230 | 100.574 | 1.0 |
+| 1 nA | the largest on every gate, worst signs (bound) | 88.572 | 354.287 | 885.717 | 0.1 |
 
 Poles at tt with C1 held at I_out = 0.845 nA and IIN = 0 (`poles.sp`)
 | Node | Pole (kHz) | C (fF) | g (nS) |
@@ -378,8 +384,8 @@ Monte Carlo at tt, seeds 1 to 40, `rms.sp` with the kit's mismatch library (`mon
 |---|---|---|
 | Reset | Offset-storing | With the same sizes, the zero-charge loop misses rms_error at eleven of fifteen points, from -29.3 % at 1 nA and tt to +35.7 % at 20 nA and ff_hot (runs `rms_zc_*`), while the offset-storing loop stays within 1.8 % at every point (`rms_os_*`) |
 | Drive | RSTB between 0 V and VDD | -1 V gives the same reset voltages and tails (`reference_*_v-1`), and with fast edges it throws the FG gates by tens to hundreds of mV |
-| Pulse | T_R = 3 ms | Gates started 27 to 39 mV off (G 116 mV) at ss_cold are left within 0.05 mV after 3 ms, against 0.08 mV (G 13 mV) after 1 ms (`wrong_ss_cold_*`). The sink gates' part of this rests on a bias line that was still settling (design review H3) |
-| Edge | 100 us | FG steps of at most 0.2 mV, alike within 0.27 mV, against 11 to 35 mV with 10 us and up to 283 mV with 1 us (reset sweep) |
+| Pulse | T_R = 3 ms | Gates started 27 to 39 mV off (the sinks' gates 110 mV) at ss_cold are left within 0.002 mV after 3 ms, against 0.09 mV (the sinks' gates 0.63 mV) after 1 ms (`wrong_ss_cold_*`) |
+| Edge | 100 us | FG steps of at most 0.2 mV, alike within 0.27 mV, against 0.4 to 35 mV with 10 us and up to 283 mV with 1 us (reset sweep) |
 | Split | Feedforward class-AB, I_Q = I_R / 4 | A feedback common-mode loop could not track at 1 nA (design review T1). The bias rows below give the effect of I_Q on error, ripple and current |
 | Sinks | Floating gates of their own, reset on matched copies | Uncalibrated 1/2 um sinks put 7.8 % of error per sigma of their offset (design review G2) |
 | Start | Reference copies on both filter diodes (PRE) | A start from C1 at VDD settled in the rms bench (runs `precharged_*`), but the loop can settle near 1 uA when it is released early (design review T2 and T9), and PRE shortens the start |
@@ -393,12 +399,12 @@ These configurations miss a row or a rule of the plan at schematic level. None o
 | Miss | Figure | Run | What the next attempt changes |
 |---|---|---|---|
 | Ripple over a window that holds a refresh, 10 nA | 16.1 % at tt, 7.1 % at ss_cold, 15.0 % at ff_hot, against 2 % | `ripple_os_*_10n` | A waveform of the tt case (a copy of ripple.sp, not kept) shows I_out still rising by about 0.3 nA/ms before the refresh and a jump of about 1 nA when HLD falls, as the floating drains of the held filter diodes and their sinks dump their charge into C1 and C2. Park each held drain at its node's voltage during the hold, and settle longer after power-up |
-| Drift from leakage at ff_hot | M5's leakage alone moves I_out by 1.2 %/ms at 1 nA. The table's spread and equal cases are within the measurement's noise and leave out g6 (design review H1). A refresh takes 3 ms and its hold 2 ms | `inject_*` in loopdc.py | Add g6 to the drift benches and restate the interval. The 16 fF gates drift at about 0.3 V/s at ff_hot. Larger gates within the node rule, a switch whose far side is held at the gate's voltage, and less sensitivity on the sinks' gates, which take 766 %/fC at 1 nA |
+| Drift from leakage at ff_hot | M5's leakage alone moves I_out by 1.2 %/ms at 1 nA. The spread of leakage between the gates gives 1 % in 3.8 ms at 1 nA, 7.0 ms at 10 nA and 11.2 ms at 20 nA, within the measurement's noise. A refresh takes 3 ms and its hold 2 ms | `inject_*` in loopdc.py | The 16 fF gates drift at about 0.3 V/s at ff_hot. Larger gates within the node rule, a switch whose far side is held at the gate's voltage, and less sensitivity on the sinks' gates, which take about 600 %/fC at 1 nA |
 | Mismatch | At 1 nA worst +20.1 % (seed 13), sigma 6.3 %, abs(e_0) + 3.3 sigma = 21.8 %, against 6 %, and seed 20 failed in ngspice. At 20 nA about 6.3 % with the coupling capacitors' mismatch (design review H4) | `montecarlo.py`, sets os_1n and os_20n | The sinks' floating gates take the random part of their switches' charge injection at the release. On a trial copy of the loop with 1.2 um coupling capacitors and sink switches free of mismatch (runs not kept), two of three seeds moved from about -5 % to under 1 %. Larger sink gates or a charge-cancelling dummy switch, larger coupling capacitors in a common-centroid pair, and the DC-path mirrors of G7 |
 | Convergence at 1 nA | Tightening reltol or abstol tenfold moves the 1 nA error from -1.06 % to -3.10 % or -2.91 %, against a tenth of the 3.9 point margin | `tight_*_1n` | Run the 1 nA cases at reltol 1e-5 and abstol 1e-14 together, and check them at 1e-6 and 1e-15 |
 | Zero-charge reset | rms_error missed at 11 of 15 points, from -29.3 % to +35.7 % | `rms_zc_*` | None. The baseline keeps the devices' threshold mismatch and their zero-charge operating point |
 | Power-up from a VDD ramp | Released as the reference settled (2.7 ms), I_out ended at 177 nA for a 10 nA rms input at tt, and the ss_cold run failed in ngspice. The class-AB bias line settles only 6.5 ms (tt) to 8.5 ms (ss_cold) after the ramp, so a release before that stores almost no bias in the sinks (design review H2) | `powerup_tt`, `powerup_ss_cold` in loopdc.py | Release only once C1 and the bias line have settled, or precharge the bias line during PRE |
-| Reset of the sinks' gates | Their tail is about 1.1 ms at ff_hot, so 3 ms holds under three, not ten. The sweep's pulse starts while the bias line is still settling, so this tail and the sink gates' errors after short pulses measure the line's start-up as much as the reset (design review H3) | `reference_ff_hot_*`, `wrong_ss_cold_*` | Start the pulse after the bias line has settled and fit the tail again |
+| Reset of the sinks' gates | Their tail is 520 to 540 us at ss_cold and about 0.92 ms at ff_hot with the bias line settled, so 3 ms holds 3.3 to 5.8 tails, not ten. A 3 ms pulse still leaves them within 0.03 mV at every corner | `reference_*`, `wrong_ss_cold_*` | Reset the sinks' gates on a larger I_Q, or on I_R through a ratio, or lengthen the pulse to 10 ms at a lower refresh rate |
 | Class-B fallback | +316 % at 20 nA and -7.3 % at 1 nA with I_Q = I_R / 20 | `bias_classb_*` | None. The split needs a least current |
 | Poles at the least current | The held state of `poles.sp` carried 0.012 nA in the multiplier against about 0.3 nA expected and gave v5 at 3.2 kHz and v6 at 7.3 kHz, and its check of q3 against I / (2 pi n U_T C) failed, 0.01 kHz by parts against 0.25 kHz simulated. The measurement is therefore open. The sum and q3 nodes sit below 1 kHz, as the plan allows for mirrors that feed only the loop filter | `poles_tt`, `slope_tt` | Hold the state with the split at its quiescent current before stepping the nodes. By hand, with w = 0.39, 0.9 nA and 17 fF, v5's pole is about 90 kHz |
 | DC-path mismatch, area and supply step | 1.65 % of DC-path sigma against 1.2 %, about 88,000 um2 against 100,000 um2 with no dummies, 4.3 % for a 50 mV supply step at 1 nA | Design review G7 to G9, on the loop of 0180eec | Larger DC mirrors, stacked MOS and MIM filters, and a refresh on a supply step |
