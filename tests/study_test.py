@@ -11,6 +11,8 @@ import check_short  # noqa: E402
 import halved_estimate  # noqa: E402
 import loopdc  # noqa: E402
 import montecarlo  # noqa: E402
+import numpy  # noqa: E402
+import reset_sweep  # noqa: E402
 import run  # noqa: E402
 import sweep  # noqa: E402
 import tables  # noqa: E402
@@ -109,6 +111,35 @@ swapped = loopdc.drift_table({g: s for g, s in zip(gates, [-1, 2] + pad)},
                              {g: l for g, l in zip(gates, [5, 3] + pad)})
 expect("takes the largest leak in either order",
        swapped["equal_leak_worst_sign"]["rate_pct_per_ms"] == mixed["equal_leak_worst_sign"]["rate_pct_per_ms"])
+
+# Recover time constants from synthetic decays
+print("case time constants")
+
+
+def synthetic(tau, error):
+    """Samples of a gate settling to 0.8 V from error with time constant tau, as reset.sp prints."""
+    values = {"g_end": 0.8, "g_before": 0.8 + error}
+    for k, t in enumerate(reset_sweep.EARLY):
+        values[f"g_e{k:02d}"] = 0.8 + error * numpy.exp(-(t + 1.1e-6) / tau)
+    for k, f in enumerate(reset_sweep.FRACTIONS):
+        values[f"g_s{k:02d}"] = 0.8 + error * numpy.exp(-(f * 10e-3 + 1.1e-6) / tau)
+    return values
+
+
+for tau in [180e-6, 540e-6]:
+    found = reset_sweep.decay(synthetic(tau, -0.03), "g", 10e-3)
+    expect(f"tail of {tau * 1e6:.0f} us", abs(found["tail_tau_us"] - tau * 1e6) / (tau * 1e6) < 0.02,
+           str(found["tail_tau_us"]))
+    expect(f"1/e time of {tau * 1e6:.0f} us", abs(found["one_over_e_us"] - tau * 1e6) / (tau * 1e6) < 0.1,
+           str(found["one_over_e_us"]))
+t = numpy.linspace(0, 200e-6, 20001)
+node = numpy.where(t < 50e-6, 1.0, 1.0 + 1e-3 * (1 - numpy.exp(-(t - 50e-6) / 10e-6)))
+step = loopdc.exponential(t, node, 50e-6, 150e-6, 10e-12)
+expect("node conductance 10 nS", abs(step["g_ns"] - 10) < 0.2, str(step["g_ns"]))
+expect("node capacitance 100 fF", abs(step["c_slope_ff"] - 100) < 5, str(step["c_slope_ff"]))
+expect("node pole 15.9 kHz", abs(step["pole_khz"] - 15.92) < 0.4, str(step["pole_khz"]))
+expect("settles where the last sample leaves the band",
+       loopdc.settle_time(numpy.array([0, 1, 2, 3.0]), numpy.array([5, 1.2, 1.05, 1.0]), 0.1, 1.0) == 1.0)
 
 # Fail a sweep run that lacks a figure it must print
 print("case sweep with a missing figure")
