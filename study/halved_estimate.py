@@ -1,4 +1,4 @@
-"""Hand estimate of the error from halving M5's V4 input capacitor (design review R8).
+"""Estimate of the error from halving M5's V4 input capacitor (design review R8).
 
 With the capacitor halved, M5's total gate capacitance falls from Ct to Ct' = Ct - C/2, so its
 gate moves by Ct/Ct' more per unit of its own current's logarithm, and V4 reaches it with half the

@@ -6,7 +6,6 @@ leakage, capacitance and slope decks that this script writes from their operatin
 """
 
 import argparse
-import hashlib
 import json
 import math
 import re
@@ -46,24 +45,13 @@ def say(text):
 
 
 def simulate(name, deck, corner, folder, parameters=(), reltol=RELTOL, abstol=ABSTOL, reusable=True):
-    """Run one deck under the process limit and record a failed run. With --reuse a finished run
-    of the same name, corner, parameters, tolerances and loop netlist is kept. The written decks
-    always rerun."""
-    previous = Path(folder) / name / "figures.json"
-    stamp = Path(folder) / name / "loop.sha256"
-    loop_hash = hashlib.sha256((STUDY / LOOP).read_bytes() + (STUDY / "parts.sp").read_bytes()).hexdigest()
-    if REUSE and reusable and previous.exists() and stamp.exists() and stamp.read_text() == loop_hash:
-        record = json.loads(previous.read_text())
-        if (record["status"] == "ok" and record["corner"] == corner and record["parameters"] == list(parameters)
-                and record["reltol"] == reltol and record["abstol"] == abstol):
-            say(f"reuse {name}")
-            return record
+    """Run one deck under the process limit and record a failed run. With --reuse the runner keeps
+    a finished run whose deck and loop files are unchanged. The written decks always rerun."""
     with PROCESSES:
         say(f"start {name} ({corner} {' '.join(parameters)})")
         record = run.run(deck, corner, Path(folder) / name, parameters=list(parameters), loop=LOOP,
-                         reltol=reltol, abstol=abstol)
-        stamp.write_text(loop_hash)
-    say(f"done  {name}: {record['status']} in {record['seconds']} s")
+                         reltol=reltol, abstol=abstol, reuse=REUSE and reusable)
+    say(f"{'reuse' if record.get('reused') else 'done '} {name}: {record['status']} in {record['seconds']} s")
     if record["status"] != "ok":
         failures.append(name)
     return record

@@ -234,38 +234,13 @@ def plan(wide_deck, seeds, resets):
     return jobs
 
 
-def reusable(job, folder):
-    """An earlier run in folder, if it ran this very deck after the last change to the loop files."""
-    try:
-        record = json.loads((folder / "figures.json").read_text())
-        written = (folder / "run.sp").read_text()
-    except (OSError, ValueError):
-        return None
-    text = Path(job["deck"]).read_text()
-    title, body = text.split("\n", 1)
-    body = body.replace("$STUDY", str(STUDY)).replace("$LOOP", str(STUDY / job["loop"]))
-    body = body.replace("$RELTOL", RELTOL).replace("$ABSTOL", ABSTOL)
-    body = run.override(body, [f"irms={job['irms']}"])
-    expected = title + "\n" + run.header("tt", job["seed"]) + body
-    sources = [STUDY / job["loop"], STUDY / "parts.sp", *STUDY.glob("*.inc")]
-    newest = max(path.stat().st_mtime for path in sources)
-    if written != expected or (folder / "run.sp").stat().st_mtime < newest or record.get("status") != "ok":
-        return None
-    return record
-
-
 def execute(job, reuse=False):
     label = "typical" if job["seed"] is None else f"seed{job['seed']:02d}"
     folder = WORK / "runs" / job["set"] / label
 
-    # Reuse a finished run only when asked, and only if nothing it read has changed since
-    earlier = reusable(job, folder) if reuse else None
-    if earlier is not None:
-        earlier.update({"set": job["set"], "folder": str(folder), "reused": True})
-        return earlier
     try:
         record = run.run(job["deck"], "tt", folder, seed=job["seed"], parameters=[f"irms={job['irms']}"],
-                         loop=job["loop"], reltol=RELTOL, abstol=ABSTOL)
+                         loop=job["loop"], reltol=RELTOL, abstol=ABSTOL, reuse=reuse)
     except Exception as error:  # a crash of one run must not stop the batch
         record = {"deck": str(job["deck"]), "loop": job["loop"], "corner": "tt", "seed": job["seed"],
                   "parameters": [f"irms={job['irms']}"], "status": f"failed: {error}", "seconds": 0,

@@ -80,23 +80,10 @@ def plan():
     return cases
 
 
-def finished(folder, corner, parameters):
-    """Return the record of an earlier run of the same case if it ended well, else None."""
-    path = folder / "figures.json"
-    if not path.exists():
-        return None
-    record = json.loads(path.read_text())
-    same = record["corner"] == corner and record["parameters"][:len(parameters)] == list(parameters)
-    return record if same and record["status"] == "ok" else None
-
-
 def execute(case, root, reuse=False):
     name, corner, parameters, kind = case
-    earlier = finished(root / name, corner, parameters) if reuse else None
-    if earlier:
-        earlier.update(name=name, kind=kind, retried=len(earlier["parameters"]) > len(parameters))
-        return earlier
-    record = run.run(DECK, corner, root / name, parameters=parameters, reltol=RELTOL, abstol=ABSTOL)
+    record = run.run(DECK, corner, root / name, parameters=parameters, reltol=RELTOL, abstol=ABSTOL,
+                     reuse=reuse)
 
     # Repeat a failed run once at a finer step. At 2 us a few tt runs stop with a time step too
     # small on IREF where SEL falls, and 1 us gets through.
@@ -104,7 +91,7 @@ def execute(case, root, reuse=False):
     if retried:
         print(f"      {name} failed at the sweep step, repeating at tstep={RETRY_STEP}", flush=True)
         record = run.run(DECK, corner, root / name, parameters=parameters + [f"tstep={RETRY_STEP}"],
-                         reltol=RELTOL, abstol=ABSTOL)
+                         reltol=RELTOL, abstol=ABSTOL, reuse=reuse)
     record.update(name=name, kind=kind, retried=retried)
     return record
 

@@ -81,7 +81,7 @@ def finished(folder, written, loop):
     return record
 
 
-def run(deck, corner, folder, seed=None, parameters=(), limit=None, loop="loop_os.sp",
+def run(deck, corner, folder, seed=None, parameters=(), loop="loop_os.sp",
         reltol="1e-4", abstol="1e-13", reuse=False):
     """Write the deck with its corner header into folder, run it, and return its figures."""
     folder = Path(folder)
@@ -106,7 +106,7 @@ def run(deck, corner, folder, seed=None, parameters=(), limit=None, loop="loop_o
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     start = time.time()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=limit)
+                            capture_output=True, text=True)
     seconds = time.time() - start
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)

@@ -1,6 +1,7 @@
 """Tests of the study's runner, sweep check and measurements."""
 
 import json
+import os
 import sys
 import tempfile
 from pathlib import Path
@@ -57,6 +58,24 @@ for log, label in [("doAnalyses: TRAN:  Timestep too small", "a stalled step"),
                    ("Error: no such vector x1.cdum", "a missing vector")]:
     expect(f"fails {label}", run.read_log(log)[1] == "failed")
 expect("fails a crash", run.read_log("iout_mean = 1e-9", returncode=1)[1] == "failed")
+
+# Keep an earlier run only for the same deck, a passed status and unchanged sources
+print("case reuse of a finished run")
+with tempfile.TemporaryDirectory() as folder:
+    folder = Path(folder)
+    loop_file = folder / "loop.sp"
+    loop_file.write_text("* loop")
+    (folder / "run.sp").write_text("deck text")
+    (folder / "figures.json").write_text(json.dumps({"status": "ok", "figures": {"x": 1.0}}))
+    expect("keeps the same deck", run.finished(folder, "deck text", loop_file) is not None)
+    expect("reruns a changed deck", run.finished(folder, "other text", loop_file) is None)
+    os.utime(loop_file, (os.path.getmtime(folder / "run.sp") + 10,) * 2)
+    expect("reruns after the loop changed", run.finished(folder, "deck text", loop_file) is None)
+    os.utime(loop_file, (os.path.getmtime(folder / "run.sp") - 10,) * 2)
+    (folder / "figures.json").write_text(json.dumps({"status": "failed", "figures": {}}))
+    expect("reruns a failed run", run.finished(folder, "deck text", loop_file) is None)
+    (folder / "figures.json").write_text("{garbled")
+    expect("reruns a garbled record", run.finished(folder, "deck text", loop_file) is None)
 
 # Judge the short case against the rms_error row
 print("case short-case check")

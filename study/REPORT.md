@@ -100,16 +100,16 @@ I_R / 20 leaves the split without enough current to follow the sine at 20 nA. I_
 about 4 nA over I_R / 20 at 1 nA.
 
 Halving M5's V4 capacitor gives -12.7 % at 1 nA, +1.7 % at 10 nA and +4.2 % at 20 nA, so the
-fault fails rms_error at 1 nA. `study/halved_estimate.py` estimates -8.9 %, +3.9 % and +6.8 % by
-hand for the same loop (Ct = 16.5 fF, I_Q = 0.5 nA), with the same sign at each point and within
-a factor of 2.4.
+fault fails rms_error at 1 nA. `study/halved_estimate.py` evaluates the relations derived in its
+header for the same loop (Ct = 16.5 fF, I_Q = 0.5 nA) and gives -8.9 %, +3.9 % and +6.8 %, with
+the same sign at each point and within a factor of 2.4.
 
 The Monte Carlo meets R4 at 20 nA, where abs(e_0) + 3.3 sigma is 5.90 % and the worst sample
 -4.04 %, but only without the mismatch of the sinks' coupling capacitors, which these samples
 leave out. By the kit's coefficient that adds about 0.6 % per sigma and takes the sum to about
 6.3 % (design review H4). At 1 nA sigma is 6.3 % and seed 13 reads +20.1 %. Seed 20 stopped in
 ngspice with a time step too small on the reference line and counts as failed. The kit's
-capacitor mismatch is not in these samples. By the driver's hand estimate the 2 x 2 um units add
+capacitor mismatch is not in these samples. By the driver's model of the ideal loop the 2 x 2 um units add
 about 0.5 % of sigma at 1 nA and 0.2 % at 20 nA to the offset-storing loop, and 6.1 % and 1.2 %
 to the zero-charge loop.
 
@@ -406,7 +406,7 @@ These configurations miss a row or a rule of the plan at schematic level. None o
 | Power-up from a VDD ramp | Released as the reference settled (2.7 ms), I_out ended at 177 nA for a 10 nA rms input at tt, and the ss_cold run failed in ngspice. The class-AB bias line settles only 6.5 ms (tt) to 8.5 ms (ss_cold) after the ramp, so a release before that stores almost no bias in the sinks (design review H2) | `powerup_tt`, `powerup_ss_cold` in loopdc.py | Release only once C1 and the bias line have settled, or precharge the bias line during PRE |
 | Reset of the sinks' gates | Their tail is 520 to 540 us at ss_cold and about 0.92 ms at ff_hot with the bias line settled, so 3 ms holds 3.3 to 5.8 tails, not ten. A 3 ms pulse still leaves them within 0.03 mV at every corner | `reference_*`, `wrong_ss_cold_*` | Reset the sinks' gates on a larger I_Q, or on I_R through a ratio, or lengthen the pulse to 10 ms at a lower refresh rate |
 | Class-B fallback | +316 % at 20 nA and -7.3 % at 1 nA with I_Q = I_R / 20 | `bias_classb_*` | None. The split needs a least current |
-| Poles at the least current | The held state of `poles.sp` carried 0.012 nA in the multiplier against about 0.3 nA expected and gave v5 at 3.2 kHz and v6 at 7.3 kHz, and its check of q3 against I / (2 pi n U_T C) failed, 0.01 kHz by parts against 0.25 kHz simulated. The measurement is therefore open. The sum and q3 nodes sit below 1 kHz, as the plan allows for mirrors that feed only the loop filter | `poles_tt`, `slope_tt` | Hold the state with the split at its quiescent current before stepping the nodes. By hand, with w = 0.39, 0.9 nA and 17 fF, v5's pole is about 90 kHz |
+| Poles at the least current | The held state of `poles.sp` carried 0.012 nA in the multiplier against about 0.3 nA expected and gave v5 at 3.2 kHz and v6 at 7.3 kHz, and its check of q3 against I / (2 pi n U_T C) failed, 0.01 kHz by parts against 0.25 kHz simulated. The measurement is therefore open. The sum and q3 nodes sit below 1 kHz, as the plan allows for mirrors that feed only the loop filter | `poles_tt`, `slope_tt` | Hold the state with the split at its quiescent current before stepping the nodes. From w = 0.39, an estimated 0.9 nA and 17 fF, w I / (2 pi n U_T C) puts v5's pole near 90 kHz |
 | DC-path mismatch, area and supply step | 1.65 % of DC-path sigma against 1.2 %, about 88,000 um2 against 100,000 um2 with no dummies, 4.3 % for a 50 mV supply step at 1 nA | Design review G7 to G9, on the loop of 0180eec | Larger DC mirrors, stacked MOS and MIM filters, and a refresh on a supply step |
 
 ## Not done
@@ -414,6 +414,6 @@ These configurations miss a row or a rule of the plan at schematic level. None o
 - The pole check of `poles.sp` rests on one held state at tt. The zero-crossing point of a 1 nA rms cycle was taken, not the peaks, where the small side of the split carries its least current.
 - No release edge between 10 and 100 us was run (design review G10).
 - The supply-step case of design review G9 and the edge cliff were not rerun on the final loop.
-- cap_cmim mismatch is not in the Monte Carlo. The runner's header selects `cap_typ`, and `montecarlo.py` estimates the capacitors' share by hand from the 2 x 2 um unit instead.
+- cap_cmim mismatch is not in the Monte Carlo. The runner's header selects `cap_typ`, and `montecarlo.py` estimates the capacitors' share instead, from a model of the ideal loop with the kit's coefficient for the 2 x 2 um unit.
 - The Monte Carlo of the zero-charge loop ran after that of the offset-storing loop, on one to three processes.
 - No bench repeats a refresh at the refresh interval (design review H5).
