@@ -2,8 +2,9 @@
 
 ELEMURE := target/debug/elemure
 CONFIGS := signoff/rmsdc.toml
+PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all views signoff test update-views figures study clean
+.PHONY: all views signoff test rules update-views figures study clean
 
 all: views signoff
 
@@ -34,10 +35,26 @@ signoff: views
 		[ $$status -eq 0 ] || exit 1; \
 	done
 
-# Unit tests, then the script tests, which read the built views
+# Unit tests, the own layout rules on every built layout, then the script tests, which read the
+# built views
 test: views
 	cargo test --locked --workspace
+	$(MAKE) --no-print-directory rules
 	bash tests/run.sh
+
+# Measure rule LU.b, the wide-metal spacing and the guard rings that rules/rings.toml asks for
+# on every built layout, and fail if any layout misses one
+rules:
+	@status=0; count=0; \
+	for gds in build/gds/*.gds; do \
+		[ -f "$$gds" ] || { echo "make: no layout under build/gds; run make views"; exit 1; }; \
+		count=$$((count + 1)); \
+		$(PYTHON) rules/lu_b.py $$gds || status=1; \
+		$(PYTHON) rules/wide_metal.py $$gds || status=1; \
+		$(PYTHON) rules/rings.py $$gds --rules rules/rings.toml || status=1; \
+	done; \
+	echo "make: own layout rules on $$count layouts: $$([ $$status -eq 0 ] && echo passed || echo FAILED)"; \
+	exit $$status
 
 # Copy the rebuilt abstract and schematic views over the committed ones
 update-views: views

@@ -111,8 +111,9 @@ vleak3 xleak3.fg 0 pwl(0 0 400u 0 410u 10m)
 * MIM model's 55 mOhm series resistor, or a tighter tolerance, stalls the time step on fast edges.
 * Junction gmin 1e-18: the default 1e-12 S alone discharges a 75 fF gate at several V/s.
 * More operating-point iterations and gmin steps: without them ngspice falls back to a
-* pseudo-transient start at ff_hot, which leaves the 1 uF hold nodes wrong.
-.options reltol=1e-6 abstol=1e-14 vntol=1e-9 gmin=1e-18 method=gear trtol=1 itl1=1000 gminsteps=20
+* pseudo-transient start, which leaves the 1 uF hold nodes wrong. The cells inside their guard
+* rings needed 10000 iterations at ss_cold, where 1000 had served the cells without rings.
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9 gmin=1e-18 method=gear trtol=1 itl1=10000 gminsteps=20
 .tran 1u 2.15m 0 10u
 
 .include $ROOT/benches/fg_measure.inc

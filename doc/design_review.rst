@@ -21,6 +21,8 @@ and rows G1 to G13 are a review of the study's changes to the plan by a reviewer
 who had not worked on them, made on the loop of commit 0180eec. Rows H1 to H6 are
 a second such review of the study's last changes (commit 7ccd878), made by
 reading and by four short runs of the study's decks, which are not kept.
+Rows K1 to K6 were found while the library gained hierarchy and guard rings and
+the FG cells were rebuilt inside their rings (issue 9).
 "Signal-path and
 reset study" gives the figures of the study's runs. Where the
 covering test comes with a later part of the work, the row
@@ -406,34 +408,40 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
      - The end dummies of the MIM row sit on a 5.03 um pitch against the row's
        4.03 um.
      - MEDIUM
-     - Not mended yet. The dummies move onto the array's pitch when the cells
-       are rebuilt inside their rings.
-     - Not built yet. It comes with the cells inside their rings (issue 9).
+     - Fixed. The dummy ring sits on the row's own pitch on every side, with
+       one gap of 3.06 um between all units that the library computes from the
+       rule table ("Floating-gate cells, The cells").
+     - The unit test dummies_sit_on_the_array_pitch, and the weight spread rows
+       of the fg bench.
    * - C5
      - fgmos3's gate runs 0.63 um under the RSTB poly, and its extracted
        coupling to RSTB is 0.092 fF against 0.046 fF in fgmos2, so the two
        cells of one loop step unequally at release.
      - MEDIUM
-     - Not mended yet. The release step shows it, 0.46 to 0.49 mV in fgmos3
-       against 0.31 to 0.34 mV in fgmos2.
-     - The row ``fg3_release_step``, pending as
-       ``rmsdc:spec:fg3_release_step`` until the cells are rebuilt inside their
-       rings (issue 9).
+     - Fixed. fgmos2 and fgmos3 share one core cell, whose gate wiring runs
+       below the FG device and away from RSTB, and the extracted coupling is
+       0.0289 fF in fgmos2 and 0.0291 fF in fgmos3.
+     - The rows ``fg2_release_step`` and ``fg3_release_step``, and the script
+       test coupling_to_reset, which fails when the two differ by more than
+       2 %.
    * - C6
      - The FG cells have one small substrate tap and an n-well tie on one side
        only.
      - MEDIUM
-     - Not mended yet. An n+ ring in the well and a p+ ring around it.
-     - Not built yet. It comes with the GuardRing primitive and the fault
-       ``guard_ring_deleted`` (issue 9), under
-       ``unbuilt:fault:guard_ring_deleted``.
+     - Fixed. The FG device and the switch sit inside an n+ ring in their
+       well, and the well inside a p+ ring.
+     - The ring check ``rules/rings.py`` in ``make rules``, and the fault
+       ``guard_ring_deleted``, which the sign-off run counts as caught.
    * - C7
      - The kit's wide-metal rules in their shielded form do not flag two wide
        lines 0.20 um apart.
      - LOW
-     - The project's own script measures without shielding.
-     - Not built yet. It comes with the rule scripts (issue 9), under
-       ``unbuilt:rule:wide_metal_space``.
+     - The project's own script ``rules/wide_metal.py`` measures without
+       shielding. The kit's deck also missed a 0.215 um Metal1 gap, a
+       0.595 um Metal3 gap and a 4.995 um TopMetal2 gap between two wide
+       lines, and a notch between two wide arms of one polygon.
+     - The case wide_kit_two_wide_m1 of ``tests/rules_test.py``, which runs
+       the kit's deck beside the script.
    * - C8
      - Designed weights used the width of one finger, which undercounts the
        gate once an FG device has fingers.
@@ -698,3 +706,58 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
      - LOW
      - None yet. The sizing module names the pair.
      - The sizing module's mismatch sum.
+   * - K1
+     - In the cells rebuilt with dummies on the array's pitch, the extraction
+       coupled the input line nearest the row to the gate through the 0.24 um
+       slot between the bottom plates and the channel's Metal5, about 4 aF per
+       um of line. IN1's line is the longest, so fgmos3's weight spread at tt
+       was 0.55 % against the row's 0.5 %.
+     - MEDIUM
+     - Fixed. A Metal4 line on VDD runs between the slot and the input lines.
+       The extracted input-to-gate wiring is then the same on every input's
+       inner units, and IN1 reads 43 aF less than IN2 and IN3 from the row's
+       ends, 0.2 % of spread.
+     - The rows ``fg2_weight_spread`` and ``fg3_weight_spread``.
+   * - K2
+     - With the cells inside their rings, ngspice's operating point of the fg
+       bench failed at ss_cold after 1000 iterations and fell back to a
+       pseudo-transient start, which left the hold node at 0 V against a
+       drain at 0.80 V, and the refresh error at 13.6 mV.
+     - HIGH
+     - Fixed. The bench allows 10000 iterations, and the operating point
+       converges at every corner.
+     - The row ``fg_bench_start``, and sign-off's note on a pseudo-transient
+       start, which no longer appears.
+   * - K3
+     - The kit's LU.b flags an N+ area only when no part of it comes within
+       20 um of a tie, so a long N+ strip that starts beside a tie and ends
+       30 um away passes the deck.
+     - LOW
+     - The project's own ``rules/lu_b.py`` measures the farthest point of
+       every N+ area in the Euclidean metric.
+     - The cases lu_strip, lu_axis_inside and lu_axis_past of
+       ``tests/rules_test.py``, which run the kit's deck beside the script.
+   * - K4
+     - The FG cells have no N+ Activ in the p-well, so LU.b cannot see a
+       deleted ring there.
+     - LOW
+     - The ring check reads the rings each cell needs from
+       ``rules/rings.toml``, which the fault's patch does not touch.
+     - The fault ``guard_ring_deleted``.
+   * - K5
+     - The ring check counts a contact for the side of the ring's bounding box
+       nearest to it, so a contact in a corner square, or in one much wider
+       side, can count for the neighbouring side, and it accepts any Metal1
+       polygon with a hole that covers the contacts as the strap.
+     - LOW
+     - None. The rings that GuardRing draws have equal sides and a strap over
+       the ring itself, which the library's unit tests hold.
+     - The unit test ring_closes_with_contacts_on_every_side.
+   * - K6
+     - Placement by layer outlines errs on the far side and takes the
+       wide-line spacing for every metal pair, so groups with narrow metal
+       sit farther apart than the rules need.
+     - LOW
+     - None. Area, not a rule, is at stake, and the converter's area row has
+       room ("Elemure architecture, Area").
+     - The unit test groups_keep_the_largest_spacing.

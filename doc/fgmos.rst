@@ -10,15 +10,49 @@ that they answer.
 The cells
 ---------
 
-``FgMos`` in the compose module draws each cell. The device is an sg13_hv_pmos of 4/4 um with
-its source and n-well on VDD. Each input is two 10 fF cap_cmim units of 2.53 um square, so 20 fF
-at the typical corner. The units lie in one row in mirrored order, IN1 IN2 IN2 IN1 in fgmos2 and
-IN1 IN2 IN3 IN3 IN2 IN1 in fgmos3, with their top plates joined on TopMetal1 as the floating
-gate. A ring of dummy units with both plates on VDD surrounds the row. The bottom plates drop on
-Metal3 into a channel under the row, where each input has one Metal4 line under the ring's
-Metal5, so no input wire crosses a gap between units. The reset switch is a 0.3/10 um
-sg13_hv_pmos from the gate to R. hvdevices holds a two-finger hv nMOS and a two-finger hv pMOS
-with their taps.
+``FgMos`` in the compose module draws each cell as two instances, an input array and a core.
+The device is an sg13_hv_pmos of 4/4 um with its source and n-well on VDD. Each input is two
+10 fF cap_cmim units of 2.53 um square, so 20 fF at the typical corner. The reset switch is a
+0.3/10 um sg13_hv_pmos from the gate to R.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Contents
+   * - inputs
+     - fgmos2_inputs, fgmos3_inputs
+     - The active units in one row in mirrored order, IN1 IN2 IN2 IN1 in fgmos2 and IN1 IN2 IN3
+       IN3 IN2 IN1 in fgmos3, their top plates joined on TopMetal1 as the floating gate. A ring of
+       dummy units with both plates on VDD surrounds the row on the row's own pitch. The input
+       lines run on Metal4 in a channel under the bottom dummy row's Metal5.
+   * - core
+     - fgmos_core_w4l4
+     - The FG device and the reset switch inside an n+ ring on VDD in their n-well, and the well
+       inside a p+ ring on VSS. Lines on Metal2 and Metal3 leave the rings. fgmos2 and fgmos3 use
+       this one cell.
+
+The gap between units, MIM edge to MIM edge, is 3.06 um all round the array, so every active
+unit sees a neighbour at the same distance on every side. The gap is the largest of four needs
+that the library computes from the rule table. The one that sets it is the TopMetal1 space from
+the gate plate, which reaches up over the gate strip's TopVia1, to the top dummies' plates. The
+gate plate overhangs the end units by half a gap, as it spans every inner gap.
+
+A Metal4 line on VDD runs above the input lines, between them and the 0.24 um slot that
+separates the bottom plates from the channel's Metal5. Without it the extraction coupled the
+nearest input line to the gate through that slot, by about 4 aF per um of line. Since IN1's
+line is the longest, IN1 read 81 aF above the other inputs in fgmos3, a spread of 0.55 %.
+
+The gate leaves the array on Metal3 under the top dummy row, and the core sits above the array
+with its gate line over the array's. Inside the core the gate's wiring runs below the FG device,
+while RSTB's poly, its Metal1 and its Metal2 line lie above the switch, so the gate's coupling to
+RSTB is the core's alone and the same in both cells.
+
+hvdevices holds a two-finger hv nMOS inside a p+ ring, mirrored so that its drain leaves on the
+left, and a two-finger hv pMOS inside an n+ ring in its well, the well inside a p+ ring. A Metal1
+bridge joins the two p+ rings. It draws and signs off the device primitives and rings that the
+floating-gate cells do not use.
 
 .. list-table::
    :header-rows: 1
@@ -28,23 +62,23 @@ with their taps.
      - Extracted input-to-gate wiring (fF)
      - Extracted gate-to-RSTB wiring (fF)
    * - fgmos2
-     - 606
-     - IN1 1.696, IN2 1.684
-     - 0.046
+     - 803
+     - IN1 2.344, IN2 2.387
+     - 0.0289
    * - fgmos3
-     - 795
-     - IN1 1.712, IN2 1.681, IN3 1.683
-     - 0.092
+     - 1066
+     - IN1 2.344, IN2 2.387, IN3 2.387
+     - 0.0291
    * - hvdevices
-     - 27
+     - 82
      -
      -
 
 The areas are the figures of the sign-off run that "Figures" names, and the wiring capacitors
 come from the extracted netlists of the same run. All three cells pass the kit's KLayout DRC,
 Magic and Netgen LVS, extraction, the LEF check and the rebuilt check in that run, and the kit's
-KLayout LVS in ``make test``. The LEF of each cell obstructs its drawn metal and leaves every
-pin an open path to the outline on its own layer.
+KLayout LVS and the own layout rules in ``make test``. The LEF of each cell obstructs its drawn
+metal and leaves every pin an open path to the outline on its own layer.
 
 The FG bench
 ------------
@@ -94,13 +128,13 @@ Figures
 .. include:: fgmos_figures.rst
 
 The weight error at tt is about 9 %, which is the wiring capacitance that the design value does
-not count, about 7 fF to VDD, 1.4 fF to VSS and 1.7 fF to each input. The spread between inputs
-stays within 0.3 % at every corner.
+not count, about 9 fF to VDD in fgmos2 and 11 fF in fgmos3, 1.3 to 1.5 fF to VSS and 2.3 fF to
+each input. The spread between inputs stays within 0.3 % at every corner.
 
-The release step is 0.31 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3, whose gate couples
-twice the RSTB charge of fgmos2's. fgmos3 misses its 0.36 mV row until its gate wiring keeps
-clear of RSTB, and the row is pending. The first plan's release from -1.0 V in 1 us steps the
-gate by 114 to 144 mV.
+The release step is about 0.23 mV on both cells at every corner, within 0.02 mV of each other,
+since the gate's coupling to RSTB is 0.029 fF in both. Before the cells were rebuilt inside their
+rings, fgmos3's gate ran under the RSTB poly with twice fgmos2's coupling and stepped 0.46 to
+0.49 mV. The first plan's release from -1.0 V in 1 us steps the gate by 114 to 144 mV.
 
 The leakage into either gate is 0.062 fA at tt, 0.0028 fA at ss_cold and 4.6 fA at ff_hot. On
 fgmos2's 75 to 81 fF gate that drifts 0.80, 0.035 and 61 mV/s. At ff_hot the drift reaches

@@ -14,7 +14,7 @@ check() {
     shift
     echo "test $name ..."
     if "$@" > "$scratch/$name.out" 2>&1; then
-        grep -E "^(simulated|table|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices|case|sweep|  every|  worst|  fgmos|  missing|  simulated):? " "$scratch/$name.out" | sed 's/^/    /'
+        grep -E "^(simulated|table|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices|case|sweep|  every|  worst|  fgmos|  missing|  simulated|rules_test|rings tests):? " "$scratch/$name.out" | sed 's/^/    /'
         echo "test $name ... ok"
         passed=$((passed + 1))
     else
@@ -142,18 +142,23 @@ lint_unnamed_gate() {
     lint_case fail unnamed_gate_with_resistor "FAIL gate: reset switch X1, 2 capacitors; DC path through R1 to VSS"
 }
 
-# Lint one case; it must pass or fail as told, and its report or error must hold the text
-lint_case() {
-    local expected=$1 case=$2 text=$3
-    shift 3
-    local out="$scratch/lint_$case.out"
-    if "$elemure" lint "tests/cases/lint/$case.sp" "$@" > "$out" 2>&1; then
+# Run one elemure command on a case of tests/cases/COMMAND; it must pass or fail as told, and its
+# report or error must hold the text
+command_case() {
+    local command=$1 expected=$2 case=$3 text=$4
+    shift 4
+    local out="$scratch/${command}_$case.out"
+    if "$elemure" "$command" "tests/cases/$command/$case.sp" "$@" > "$out" 2>&1; then
         [ "$expected" = pass ] || { echo "$case passed:"; cat "$out"; return 1; }
     else
         [ "$expected" = fail ] || { echo "$case failed:"; cat "$out"; return 1; }
     fi
     grep -q -F -- "$text" "$out" || { echo "$case: no '$text' in:"; cat "$out"; return 1; }
     echo "case $case: ${expected}es as it should" | sed 's/failes/fails/'
+}
+
+lint_case() {
+    command_case lint "$@"
 }
 
 lint_cases() {
@@ -245,6 +250,49 @@ lint_gate_split_by_resistor() {
 
 lint_top_level_supply() {
     expect_failure "$elemure" lint tests/cases/lint/top_level_gate_on_supply.sp
+}
+
+# Coupling report: capacitance from each floating gate to a named net
+
+coupling_case() {
+    command_case coupling "$@"
+}
+
+coupling_cases() {
+    # Sum 30 aF and 20 aF, written in both orders of their nets, and leave out D
+    coupling_case pass two_wiring_caps "fg to RSTB: 0.0500 fF" --net RSTB || return 1
+    coupling_case pass two_wiring_caps "fg to D: 0.1000 fF" --net D || return 1
+    coupling_case pass gate_split_by_wire "fg to RSTB: 0.0200 fF" --net RSTB || return 1
+    coupling_case fail two_wiring_caps "no net NOPE in the netlist" --net NOPE || return 1
+    coupling_case fail kit_capacitor_to_net "capacitor XC1 joins fg and RSTB but has no value to sum" --net RSTB || return 1
+    coupling_case fail no_gate "no floating gate in the netlist" --net B || return 1
+    coupling_case fail garbled "line 3" --net RSTB || return 1
+    coupling_case fail no_such_file "cannot read netlist" --net RSTB
+}
+
+# Equal within 2 % of the larger, as the gate's coupling to RSTB must be in every FG-MOS of a loop
+same_coupling() {
+    awk -v a="$1" -v b="$2" 'BEGIN { high = (a > b ? a : b); low = (a > b ? b : a); exit !(high > 0 && (high - low) <= 0.02 * high) }'
+}
+
+coupling_limit() {
+    same_coupling 0.0500 0.0491 && same_coupling 0.0491 0.0500 || return 1
+    ! same_coupling 0.0500 0.0489 && ! same_coupling 0.0489 0.0500 || return 1
+    ! same_coupling 0 0 || return 1
+    echo "case limit: 1.8 % apart passes and 2.2 % fails, in both orders"
+}
+
+# The extracted gates' coupling to RSTB in fgmos2 and fgmos3, which the release step follows
+coupling_to_reset() {
+    local cell value values=()
+    signoff extract signoff/rmsdc.toml fgmos2 fgmos3 > "$scratch/coupling_extract.log" 2>&1 || { cat "$scratch/coupling_extract.log"; return 1; }
+    for cell in fgmos2 fgmos3; do
+        value=$("$elemure" coupling "build/extracted/$cell.spice" --net RSTB | awk '$1 == "fg" && $2 == "to" { print $4 }') || return 1
+        [ -n "$value" ] || { echo "$cell: no coupling of fg to RSTB"; return 1; }
+        echo "$cell: fg to RSTB $value fF"
+        values+=("$value")
+    done
+    same_coupling "${values[0]}" "${values[1]}"
 }
 
 # The kit's KLayout LVS, the project's own run beside the sign-off's Magic and Netgen
@@ -377,6 +425,11 @@ check_miss lint_wire_to_driven_node miss:lint_wire_to_driven_node lint_wire_to_d
 check_miss lint_reset_to_rail miss:lint_reset_to_rail lint_reset_to_rail
 check_miss lint_gate_split_by_resistor miss:lint_gate_split_by_resistor lint_gate_split_by_resistor
 check_miss lint_top_level_supply miss:lint_top_level_supply lint_top_level_supply
+check coupling_cases coupling_cases
+check coupling_limit coupling_limit
+check coupling_to_reset coupling_to_reset
+check rules_scripts python3 tests/rules_test.py
+check rings_script python3 tests/rings_test.py
 check fg_measure fg_measure
 check fg_drift fg_drift
 check figures_missing_report figures_missing_report

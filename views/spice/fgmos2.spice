@@ -1,5 +1,5 @@
 * fgmos2: written by elemure build from the same object as its GDS and LEF
-.subckt fgmos2 VDD VSS D R RSTB IN1 IN2
+.subckt fgmos2_inputs IN1 IN2 fg VDD
 XC0 fg IN1 cap_cmim w=2.53u l=2.53u
 XC1 fg IN2 cap_cmim w=2.53u l=2.53u
 XC2 fg IN2 cap_cmim w=2.53u l=2.53u
@@ -18,6 +18,12 @@ XD10 VDD VDD cap_cmim w=2.53u l=2.53u
 XD11 VDD VDD cap_cmim w=2.53u l=2.53u
 XD12 VDD VDD cap_cmim w=2.53u l=2.53u
 XD13 VDD VDD cap_cmim w=2.53u l=2.53u
+.ends fgmos2_inputs
+.subckt fgmos_core_w4l4 VDD VSS D R RSTB fg
 XM0 D fg VDD VDD sg13_hv_pmos w=4u l=4u ng=1
 XM1 fg RSTB R VDD sg13_hv_pmos w=0.3u l=10u ng=1
+.ends fgmos_core_w4l4
+.subckt fgmos2 VDD VSS D R RSTB IN1 IN2
+Xinputs IN1 IN2 fg VDD fgmos2_inputs
+Xcore VDD VSS D R RSTB fg fgmos_core_w4l4
 .ends fgmos2

@@ -5,19 +5,22 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use elemure::emit;
+use elemure::kit::Kit;
 use elemure::library;
 use elemure::lint::{self, LintError};
-use elemure::tech::Tech;
 
 const USAGE: &str = "usage:
   elemure build [--out FOLDER] [--kit KIT]      write every view of every cell (default build/, ihp-sg13g2)
-  elemure lint NETLIST [--top CELL] [--min N]   check the floating gates of a SPICE netlist";
+  elemure lint NETLIST [--top CELL] [--min N]   check the floating gates of a SPICE netlist
+  elemure coupling NETLIST --net NET [--top CELL]
+                                                print each floating gate's capacitance to a net";
 
 fn main() -> ExitCode {
     let arguments: Vec<String> = env::args().skip(1).collect();
     let result = match arguments.first().map(String::as_str) {
         Some("build") => build(&arguments[1..]),
         Some("lint") => lint_netlist(&arguments[1..]),
+        Some("coupling") => coupling(&arguments[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             Ok(())
@@ -75,24 +78,24 @@ fn build(arguments: &[String]) -> Result<(), String> {
     }
     let out = PathBuf::from(option(&pairs, "out").unwrap_or("build"));
     let kit = option(&pairs, "kit").unwrap_or("ihp-sg13g2");
-    let tech = Tech::load(kit).map_err(|error| error.to_string())?;
+    let kit = Kit::load(kit).map_err(|error| error.to_string())?;
 
     // Build every view in memory, and lint each SPICE view against the cell's declared gates,
     // before writing any
     let mut cells = Vec::new();
-    for fg in library::floating_gate_cells(&tech).map_err(|error| error.to_string())? {
-        let cell = fg.build(&tech).map_err(|error| error.to_string())?;
+    for fg in library::floating_gate_cells(&kit).map_err(|error| error.to_string())? {
+        let cell = fg.build(&kit).map_err(|error| error.to_string())?;
         let design = emit::design_parameters(&cell.name, &fg.designed_weights());
         cells.push((cell, Some(design)));
     }
     cells.push((
-        library::device_cell(&tech).map_err(|error| error.to_string())?,
+        library::device_cell(&kit).map_err(|error| error.to_string())?,
         None,
     ));
 
     let mut views = Vec::new();
     for (cell, design) in cells {
-        let spice = emit::spice(&cell);
+        let spice = emit::spice(&cell).map_err(|error| error.to_string())?;
         let report = lint::check_cell(&cell).map_err(|error| match error {
             LintError::Declaration { .. } => error.to_string(),
             other => format!("{}: {other}", cell.name),
@@ -103,9 +106,9 @@ fn build(arguments: &[String]) -> Result<(), String> {
                 cell.name
             ));
         }
-        let gds = emit::gds(&cell, &tech).map_err(|error| error.to_string())?;
-        let lef = emit::lef(&cell, &tech).map_err(|error| error.to_string())?;
-        let cdl = emit::cdl(&cell);
+        let gds = emit::gds(&cell, &kit.layers).map_err(|error| error.to_string())?;
+        let lef = emit::lef(&cell, &kit).map_err(|error| error.to_string())?;
+        let cdl = emit::cdl(&cell).map_err(|error| error.to_string())?;
         views.push((cell.name.clone(), spice, gds, lef, cdl, design));
     }
 
@@ -154,4 +157,20 @@ fn lint_netlist(arguments: &[String]) -> Result<(), String> {
     } else {
         Err(format!("{path}: floating-gate check failed"))
     }
+}
+
+fn coupling(arguments: &[String]) -> Result<(), String> {
+    let (positional, pairs) = options(arguments, &["net", "top"])?;
+    let [path] = positional.as_slice() else {
+        return Err(format!("coupling takes one netlist\n{USAGE}"));
+    };
+    let net = option(&pairs, "net").ok_or_else(|| format!("coupling needs --net\n{USAGE}"))?;
+    let text = std::fs::read_to_string(path)
+        .map_err(|error| format!("cannot read netlist {path}: {error}"))?;
+    let gates = lint::coupling(&text, option(&pairs, "top"), net)
+        .map_err(|error| format!("{path}: {error}"))?;
+    for (gate, femtofarads) in gates {
+        println!("{gate} to {net}: {femtofarads:.4} fF");
+    }
+    Ok(())
 }

@@ -2,7 +2,8 @@
 
 use crate::cell::{Cell, Device, MosFlavour};
 use crate::geom::{snap_down, Length, Nm, Point, Rect};
-use crate::tech::{Tech, TechError};
+use crate::kit::Kit;
+use crate::tech::{Metal, Tech, TechError};
 
 #[derive(Debug, thiserror::Error)]
 pub enum DeviceError {
@@ -17,6 +18,14 @@ pub enum DeviceError {
         parameter: &'static str,
         value: Length,
     },
+    #[error("cell {cell}: {ring} {detail}")]
+    Ring {
+        cell: String,
+        ring: String,
+        detail: String,
+    },
+    #[error(transparent)]
+    Cell(#[from] crate::cell::CellError),
     #[error(transparent)]
     Tech(#[from] TechError),
 }
@@ -66,11 +75,16 @@ pub struct Rules {
     pub top_via: Nm,
     pub top_via_metal5: Nm,
     pub top_metal1_width: Nm,
+    pub top_metal1_space: Nm,
     pub top_metal1_top_via: Nm,
     pub mim_metal5: Nm,
     pub mim_top_inset: Nm,
     pub mim_min: Nm,
+    pub metal_space: Nm,
     pub wide_metal_space: Nm,
+    pub tap_well_enclosure: Nm,
+    pub tap_implant_enclosure: Nm,
+    pub implant_min: Nm,
 }
 
 impl Rules {
@@ -103,11 +117,16 @@ impl Rules {
             top_via: tech.rule_nm("TV1_a")?,
             top_via_metal5: tech.rule_nm("TV1_c")?,
             top_metal1_width: tech.rule_nm("TM1_a")?,
+            top_metal1_space: tech.rule_nm("TM1_b")?,
             top_metal1_top_via: tech.rule_nm("TV1_d")?,
             mim_metal5: tech.rule_nm("Mim_c")?,
             mim_top_inset: tech.rule_nm("Mim_d")?,
             mim_min: tech.rule_nm("Mim_a")?,
+            metal_space: tech.rule_nm("Mn_b")?,
             wide_metal_space: tech.rule_nm("Mn_e")?,
+            tap_well_enclosure: tech.rule_nm("NW_e1")?,
+            tap_implant_enclosure: tech.rule_nm("pSD_c1")?,
+            implant_min: tech.rule_nm("pSD_a")?,
         })
     }
 
@@ -125,28 +144,10 @@ impl Rules {
     }
 }
 
-/// Metals from Metal1 to TopMetal1, in stacking order.
-pub const METALS: [&str; 6] = [
-    "Metal1",
-    "Metal2",
-    "Metal3",
-    "Metal4",
-    "Metal5",
-    "TopMetal1",
-];
-const VIAS: [&str; 5] = ["Via1", "Via2", "Via3", "Via4", "TopVia1"];
-
-pub fn metal_index(name: &str) -> usize {
-    METALS
-        .iter()
-        .position(|metal| *metal == name)
-        .unwrap_or_else(|| panic!("unknown metal {name}"))
-}
-
 /// Pad size on a metal, from the vias that land on it or leave it.
-fn pad_size(rules: &Rules, metal: usize, low: usize, high: usize) -> Nm {
-    let top_via_below = metal == METALS.len() - 1 && low < metal;
-    let top_via_above = metal == METALS.len() - 2 && high > metal;
+fn pad_size(rules: &Rules, metal: Metal, low: Metal, high: Metal) -> Nm {
+    let top_via_below = metal == Metal::TopMetal1 && low < metal;
+    let top_via_above = metal == Metal::Metal5 && high > metal;
     if top_via_below {
         (rules.top_via + 2 * rules.top_metal1_top_via).max(rules.top_metal1_width)
     } else if top_via_above {
@@ -156,21 +157,23 @@ fn pad_size(rules: &Rules, metal: usize, low: usize, high: usize) -> Nm {
     }
 }
 
-/// Draw a via stack between two metals at a point, with a landing pad on each metal.
-pub fn via_stack(cell: &mut Cell, rules: &Rules, at: Point, from: &str, to: &str) {
-    let (a, b) = (metal_index(from), metal_index(to));
-    let (low, high) = (a.min(b), a.max(b));
-    for via_layer in &VIAS[low..high] {
-        let via = if *via_layer == "TopVia1" {
+/// Draw a via stack between two metals from Metal1 to TopMetal1 at a point, with a landing pad
+/// on each metal.
+pub fn via_stack(cell: &mut Cell, kit: &Kit, at: Point, from: Metal, to: Metal) {
+    let (low, high) = (from.min(to), from.max(to));
+    assert!(high <= Metal::TopMetal1, "via stacks end at TopMetal1");
+    let rules = &kit.rules;
+    for metal in &Metal::ALL[low.index()..high.index()] {
+        let via = if *metal == Metal::Metal5 {
             rules.top_via
         } else {
             rules.via
         };
-        cell.draw(&format!("{via_layer}.drawing"), Rect::centred(at, via, via));
+        cell.draw(kit.layers.via_above(*metal), Rect::centred(at, via, via));
     }
-    for (metal, name) in METALS.iter().enumerate().take(high + 1).skip(low) {
-        let pad = pad_size(rules, metal, low, high);
-        cell.draw(&format!("{name}.drawing"), Rect::centred(at, pad, pad));
+    for metal in &Metal::ALL[low.index()..=high.index()] {
+        let pad = pad_size(rules, *metal, low, high);
+        cell.draw(kit.layers.metal(*metal), Rect::centred(at, pad, pad));
     }
 }
 
@@ -230,10 +233,11 @@ impl Mos {
     pub fn draw(
         &self,
         cell: &mut Cell,
-        rules: &Rules,
+        kit: &Kit,
         origin: Point,
         gate_below: bool,
     ) -> MosTerminals {
+        let (rules, layers) = (&kit.rules, &kit.layers);
         let width = self.finger_width.as_nm();
         let length = self.length.as_nm();
         let fingers = self.fingers as Nm;
@@ -241,7 +245,7 @@ impl Mos {
         let middle = 2 * rules.cont_gate + rules.cont;
         let activ_width = 2 * end + fingers * length + (fingers - 1) * middle;
         let activ = Rect::new(0, 0, activ_width, width).translate(origin.x, origin.y);
-        cell.draw("Activ.drawing", activ);
+        cell.draw(layers.activ, activ);
 
         // Place source and drain contact columns
         let rows = rules.contact_row(0, width, rules.activ_cont);
@@ -254,7 +258,7 @@ impl Mos {
             };
             for &centre_y in &rows {
                 let at = Point::new(origin.x + centre_x, origin.y + centre_y);
-                cell.draw("Cont.drawing", Rect::centred(at, rules.cont, rules.cont));
+                cell.draw(layers.contact, Rect::centred(at, rules.cont, rules.cont));
             }
             let low = origin.y + rows[0] - rules.cont / 2 - rules.metal1_end;
             let high = origin.y + rows[rows.len() - 1] + rules.cont / 2 + rules.metal1_end;
@@ -264,7 +268,7 @@ impl Mos {
                 origin.x + centre_x + rules.cont / 2,
                 high,
             );
-            cell.draw("Metal1.drawing", strip);
+            cell.draw(layers.metal(Metal::Metal1), strip);
             columns.push(strip);
         }
 
@@ -290,7 +294,7 @@ impl Mos {
             } else {
                 (origin.y - rules.endcap, contact_high + rules.poly_cont)
             };
-            cell.draw("GatPoly.drawing", Rect::new(x0, y0, x0 + length, y1));
+            cell.draw(layers.gate_poly, Rect::new(x0, y0, x0 + length, y1));
         }
         let bar = Rect::new(
             first_gate,
@@ -298,7 +302,7 @@ impl Mos {
             last_gate,
             contact_high + rules.poly_cont,
         );
-        cell.draw("GatPoly.drawing", bar);
+        cell.draw(layers.gate_poly, bar);
         let poly = Rect::new(
             first_gate,
             if gate_below {
@@ -321,26 +325,26 @@ impl Mos {
             for centre_x in rules.contact_row(x0, x0 + length, rules.poly_cont) {
                 let at = Point::new(centre_x, (contact_low + contact_high) / 2);
                 let contact = Rect::centred(at, rules.cont, rules.cont);
-                cell.draw("Cont.drawing", contact);
+                cell.draw(layers.contact, contact);
                 gate_contacts.push(contact);
             }
         }
         let first = gate_contacts[0];
         let last = gate_contacts[gate_contacts.len() - 1];
         let gate = first.union(&last).grow(rules.metal1_end);
-        cell.draw("Metal1.drawing", gate);
+        cell.draw(layers.metal(Metal::Metal1), gate);
 
         // Add implant, well and thick oxide
         let oxide = activ
             .grow(rules.well_enclosure)
             .union(&poly.grow(rules.oxide_gate));
-        cell.draw("ThickGateOx.drawing", oxide);
+        cell.draw(layers.thick_oxide, oxide);
         if self.flavour == MosFlavour::HvPmos {
             let implant = activ
                 .grow_xy(rules.psd_enclosure, rules.psd_gate)
                 .union(&poly.grow_xy(0, rules.psd_enclosure));
-            cell.draw("pSD.drawing", implant);
-            cell.draw("NWell.drawing", oxide);
+            cell.draw(layers.p_implant, implant);
+            cell.draw(layers.n_well, oxide);
         }
 
         MosTerminals {
@@ -421,14 +425,15 @@ impl MimCap {
     }
 
     /// Draw with the lower left of the MIM layer at `origin`.
-    pub fn draw(&self, cell: &mut Cell, rules: &Rules, origin: Point) -> MimTerminals {
+    pub fn draw(&self, cell: &mut Cell, kit: &Kit, origin: Point) -> MimTerminals {
+        let (rules, layers) = (&kit.rules, &kit.layers);
         let mim =
             Rect::new(0, 0, self.width.as_nm(), self.length.as_nm()).translate(origin.x, origin.y);
         let bottom = mim.grow(rules.mim_metal5);
         let top = mim.grow(-rules.mim_top_inset);
-        cell.draw("MIM.drawing", mim);
-        cell.draw("Metal5.drawing", bottom);
-        cell.draw("TopMetal1.drawing", top);
+        cell.draw(layers.mim, mim);
+        cell.draw(layers.metal(Metal::Metal5), bottom);
+        cell.draw(layers.metal(Metal::TopMetal1), top);
 
         // Fill the top plate with Vmim at the TopVia1 pitch
         let area = top.grow(-rules.top_metal1_top_via);
@@ -445,7 +450,7 @@ impl MimCap {
                     centre.y - span_y / 2 + index_y * pitch,
                 );
                 cell.draw(
-                    "Vmim.drawing",
+                    layers.mim_via,
                     Rect::centred(snap(at), rules.top_via, rules.top_via),
                 );
             }
@@ -477,70 +482,46 @@ pub enum TapKind {
     Substrate,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq)]
+/// A straight tap: diffusion contacted along its length under a Metal1 strip.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Tap {
     pub kind: TapKind,
-    pub width: Length,
-    pub length: Length,
 }
 
 impl Tap {
-    pub fn new(kind: TapKind, width: Length, length: Length) -> Result<Tap, DeviceError> {
-        let least = Length::nm(300);
-        check_range("tap W", width, least, Length::nm(1_000_000))?;
-        check_range("tap L", length, least, Length::nm(1_000_000))?;
-        Ok(Tap {
-            kind,
-            width,
-            length,
-        })
+    pub fn new(kind: TapKind) -> Tap {
+        Tap { kind }
     }
 
-    /// Draw with the lower left of the diffusion at `origin`; returns the Metal1 over it.
-    pub fn draw(
-        &self,
-        cell: &mut Cell,
-        rules: &Rules,
-        tech: &Tech,
-        origin: Point,
-    ) -> Result<Rect, TechError> {
-        let activ =
-            Rect::new(0, 0, self.width.as_nm(), self.length.as_nm()).translate(origin.x, origin.y);
-        cell.draw("Activ.drawing", activ);
-        let columns = rules.contact_row(activ.x0, activ.x1, rules.activ_cont);
-        let rows = rules.contact_row(activ.y0, activ.y1, rules.activ_cont);
-        for &x in &columns {
-            for &y in &rows {
+    /// Draw the diffusion `activ` with contacts filling `contacts`, a part of it, and the
+    /// implant or well that the kind needs; returns the Metal1 over the diffusion.
+    pub fn draw(&self, cell: &mut Cell, kit: &Kit, activ: Rect, contacts: Rect) -> Rect {
+        let (rules, layers) = (&kit.rules, &kit.layers);
+        cell.draw(layers.activ, activ);
+        for x in rules.contact_row(contacts.x0, contacts.x1, 0) {
+            for y in rules.contact_row(contacts.y0, contacts.y1, 0) {
                 cell.draw(
-                    "Cont.drawing",
+                    layers.contact,
                     Rect::centred(Point::new(x, y), rules.cont, rules.cont),
                 );
             }
         }
-        let metal = Rect::new(
-            columns[0] - rules.cont / 2,
-            rows[0] - rules.cont / 2,
-            columns[columns.len() - 1] + rules.cont / 2,
-            rows[rows.len() - 1] + rules.cont / 2,
-        )
-        .grow(rules.metal1_end);
-        cell.draw("Metal1.drawing", metal);
+        cell.draw(layers.metal(Metal::Metal1), activ);
         match self.kind {
             TapKind::Well => {
-                cell.draw("NWell.drawing", activ.grow(tech.rule_nm("NW_e1")?));
+                cell.draw(layers.n_well, activ.grow(rules.tap_well_enclosure));
             }
             TapKind::Substrate => {
-                let implant = activ.grow(tech.rule_nm("pSD_c1")?);
-                let least = tech.rule_nm("pSD_a")?;
+                let implant = activ.grow(rules.tap_implant_enclosure);
                 let implant = implant.grow_xy(
-                    ((least - implant.width()).max(0) + 1) / 2,
-                    ((least - implant.height()).max(0) + 1) / 2,
+                    ((rules.implant_min - implant.width()).max(0) + 1) / 2,
+                    ((rules.implant_min - implant.height()).max(0) + 1) / 2,
                 );
-                cell.draw("pSD.drawing", implant);
-                cell.draw("Substrate.drawing", activ);
+                cell.draw(layers.p_implant, implant);
+                cell.draw(layers.substrate, activ);
             }
         }
-        Ok(metal)
+        activ
     }
 }
 
@@ -595,23 +576,22 @@ mod tests {
     #[test]
     fn pmos_draws_contacts_inside_its_diffusion() {
         eprintln!("device: pMOS drawing");
-        let tech = Tech::load("ihp-sg13g2").expect("kit");
-        let rules = Rules::from_tech(&tech).unwrap();
+        let kit = Kit::load("ihp-sg13g2").expect("kit");
         let mos = Mos::new(MosFlavour::HvPmos, Length::um(0.3), Length::um(10.0), 1).unwrap();
         let mut cell = Cell::new("probe");
-        let terminals = mos.draw(&mut cell, &rules, Point::new(0, 0), false);
+        let terminals = mos.draw(&mut cell, &kit, Point::new(0, 0), false);
         assert_eq!(terminals.columns.len(), 2);
         assert_eq!(terminals.activ.width(), 10_680);
         for (layer, rect) in &cell.shapes {
             assert!(rect.on_grid(), "{layer} {rect:?} off grid");
-            if layer == "Cont.drawing" && rect.y1 <= terminals.activ.y1 {
+            if *layer == kit.layers.contact && rect.y1 <= terminals.activ.y1 {
                 assert!(terminals.activ.grow(-70).contains(rect), "{rect:?}");
             }
         }
         let oxide = cell
             .shapes
             .iter()
-            .filter(|(layer, _)| layer == "ThickGateOx.drawing")
+            .filter(|(layer, _)| *layer == kit.layers.thick_oxide)
             .count();
         assert_eq!(oxide, 1);
     }

@@ -4,20 +4,26 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem,
+    GdsUnits,
+};
 use lef21::{
     LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
     LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
 };
 
-use crate::cell::{Cell, Device, Direction};
+use crate::cell::{Cell, CellError, Device, Direction};
 use crate::geom::{format_um, Nm, Rect};
-use crate::tech::{Tech, TechError};
+use crate::kit::Kit;
+use crate::tech::{Layers, Metal, TechError};
 
 #[derive(Debug, thiserror::Error)]
 pub enum EmitError {
     #[error(transparent)]
     Tech(#[from] TechError),
+    #[error(transparent)]
+    Hierarchy(#[from] CellError),
     #[error("cell {cell}: {detail}")]
     Cell { cell: String, detail: String },
     #[error("writing {path}: {detail}")]
@@ -37,8 +43,8 @@ enum Dialect {
     Cdl,
 }
 
-/// The schematic subcircuit of a cell.
-pub fn spice(cell: &Cell) -> String {
+/// The schematic of a cell: a subcircuit for it and for each cell below it that holds devices.
+pub fn spice(cell: &Cell) -> Result<String, EmitError> {
     netlist(cell, Dialect::Spice)
 }
 
@@ -46,11 +52,13 @@ pub fn spice(cell: &Cell) -> String {
 ///
 /// A capacitor with both plates on one net is left out, as the kit's extraction leaves out the
 /// shorted dummy units of a capacitor array.
-pub fn cdl(cell: &Cell) -> String {
+pub fn cdl(cell: &Cell) -> Result<String, EmitError> {
     netlist(cell, Dialect::Cdl)
 }
 
-fn netlist(cell: &Cell, dialect: Dialect) -> String {
+/// Cells without devices, such as guard rings, are left out with their instances: they are
+/// wires of the nets that their ports name, which the parent joins in its own layout.
+fn netlist(top: &Cell, dialect: Dialect) -> Result<String, EmitError> {
     let (purpose, subckt, ends, mos, mim, size) = match dialect {
         Dialect::Spice => (
             "from the same object as its GDS and LEF",
@@ -70,57 +78,73 @@ fn netlist(cell: &Cell, dialect: Dialect) -> String {
         ),
     };
     let mut text = String::new();
-    let _ = writeln!(text, "* {}: written by elemure build {purpose}", cell.name);
-    let _ = writeln!(
-        text,
-        "{subckt} {} {}",
-        cell.name,
-        cell.port_names().join(" ")
-    );
-    for device in &cell.devices {
-        match device {
-            Device::Mos {
-                name,
-                flavour,
-                drain,
-                gate,
-                source,
-                bulk,
-                total_width,
-                length,
-                fingers,
-            } => {
-                let _ = writeln!(
-                    text,
-                    "{mos}{name} {drain} {gate} {source} {bulk} {} {}={} {}={} ng={fingers}",
-                    flavour.model(),
-                    size.0,
-                    metres(total_width.as_nm()),
-                    size.1,
-                    metres(length.as_nm()),
-                );
-            }
-            Device::Mim {
-                name,
-                top,
-                bottom,
-                width,
-                length,
-            } => {
-                if dialect == Dialect::Cdl && top == bottom {
-                    continue;
+    let _ = writeln!(text, "* {}: written by elemure build {purpose}", top.name);
+    for cell in top.hierarchy()? {
+        if !cell.has_devices() {
+            continue;
+        }
+        let _ = writeln!(
+            text,
+            "{subckt} {} {}",
+            cell.name,
+            cell.port_names().join(" ")
+        );
+        for device in &cell.devices {
+            match device {
+                Device::Mos {
+                    name,
+                    flavour,
+                    drain,
+                    gate,
+                    source,
+                    bulk,
+                    total_width,
+                    length,
+                    fingers,
+                } => {
+                    let _ = writeln!(
+                        text,
+                        "{mos}{name} {drain} {gate} {source} {bulk} {} {}={} {}={} ng={fingers}",
+                        flavour.model(),
+                        size.0,
+                        metres(total_width.as_nm()),
+                        size.1,
+                        metres(length.as_nm()),
+                    );
                 }
+                Device::Mim {
+                    name,
+                    top,
+                    bottom,
+                    width,
+                    length,
+                } => {
+                    if dialect == Dialect::Cdl && top == bottom {
+                        continue;
+                    }
+                    let _ = writeln!(
+                        text,
+                        "{mim}{name} {top} {bottom} cap_cmim w={} l={}",
+                        metres(width.as_nm()),
+                        metres(length.as_nm()),
+                    );
+                }
+            }
+        }
+        for instance in &cell.instances {
+            if instance.cell.has_devices() {
                 let _ = writeln!(
                     text,
-                    "{mim}{name} {top} {bottom} cap_cmim w={} l={}",
-                    metres(width.as_nm()),
-                    metres(length.as_nm()),
+                    "X{} {} {}",
+                    instance.name,
+                    instance.nets.join(" "),
+                    instance.cell.name
                 );
             }
         }
+        let _ = writeln!(text, "{ends} {}", cell.name);
     }
-    let _ = writeln!(text, "{ends} {}", cell.name);
-    text
+    Ok(text)
 }
 
 /// Parameters that the benches read: the designed weight of each floating-gate input.
@@ -132,13 +156,20 @@ pub fn design_parameters(name: &str, weights: &[f64]) -> String {
     text
 }
 
-fn pin_layer(metal: &str) -> String {
-    format!("{metal}.pin")
+/// The GDS library of a cell and every cell below it, on a 1 nm database unit.
+pub fn gds(top: &Cell, layers: &Layers) -> Result<GdsLibrary, EmitError> {
+    let mut library = GdsLibrary::new(top.name.clone());
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.dates = fixed_dates();
+    for cell in top.hierarchy()? {
+        library.structs.push(structure(cell, layers));
+    }
+    Ok(library)
 }
 
-/// The GDS library holding one cell, on a 1 nm database unit.
-pub fn gds(cell: &Cell, tech: &Tech) -> Result<GdsLibrary, EmitError> {
+fn structure(cell: &Cell, layers: &Layers) -> GdsStruct {
     let mut structure = GdsStruct::new(cell.name.clone());
+    structure.dates = fixed_dates();
     let boundary = |layer: (i16, i16), rect: &Rect| {
         GdsElement::GdsBoundary(GdsBoundary {
             layer: layer.0,
@@ -156,15 +187,15 @@ pub fn gds(cell: &Cell, tech: &Tech) -> Result<GdsLibrary, EmitError> {
 
     // Write shapes, then each pin with its label on the pin purpose
     for (layer, rect) in &cell.shapes {
-        structure.elems.push(boundary(tech.layer(layer)?, rect));
+        structure.elems.push(boundary(layer.number, rect));
     }
     for port in &cell.ports {
         for (metal, rect) in &port.pins {
-            let layer = tech.layer(&pin_layer(metal))?;
-            structure.elems.push(boundary(layer, rect));
+            let pin = layers.pin(*metal).number;
+            structure.elems.push(boundary(pin, rect));
             // Label the pin on the pin purpose for Magic and on the text purpose for KLayout
             let centre = rect.centre();
-            for purpose in [layer, tech.layer(&format!("{metal}.text"))?] {
+            for purpose in [pin, layers.text(*metal).number] {
                 structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
                     string: port.name.clone(),
                     layer: purpose.0,
@@ -176,12 +207,24 @@ pub fn gds(cell: &Cell, tech: &Tech) -> Result<GdsLibrary, EmitError> {
         }
     }
 
-    let mut library = GdsLibrary::new(cell.name.clone());
-    library.units = GdsUnits::new(1e-3, 1e-9);
-    library.dates = fixed_dates();
-    structure.dates = fixed_dates();
-    library.structs.push(structure);
-    Ok(library)
+    // Reference each instance with its reflection and rotation
+    for instance in &cell.instances {
+        let orientation = instance.transform.orientation;
+        let turns = orientation.quarter_turns();
+        let strans = (orientation.reflected() || turns != 0).then(|| GdsStrans {
+            reflected: orientation.reflected(),
+            angle: (turns != 0).then_some(90.0 * turns as f64),
+            ..Default::default()
+        });
+        let offset = instance.transform.offset;
+        structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: instance.cell.name.clone(),
+            xy: GdsPoint::new(offset.x as i32, offset.y as i32),
+            strans,
+            ..Default::default()
+        }));
+    }
+    structure
 }
 
 /// Fixed time stamps, so that a rebuilt GDS equals the last one byte for byte.
@@ -207,7 +250,7 @@ fn lef_rect(rect: &Rect) -> LefGeometry {
 }
 
 /// The LEF abstract of a cell whose outline starts at the origin.
-pub fn lef(cell: &Cell, tech: &Tech) -> Result<String, EmitError> {
+pub fn lef(cell: &Cell, kit: &Kit) -> Result<String, EmitError> {
     let outline = cell.bounding_box().ok_or_else(|| EmitError::Cell {
         cell: cell.name.clone(),
         detail: "nothing is drawn".into(),
@@ -233,10 +276,13 @@ pub fn lef(cell: &Cell, tech: &Tech) -> Result<String, EmitError> {
     for port in &cell.ports {
         let mut layers: Vec<LefLayerGeometries> = Vec::new();
         for (metal, rect) in &port.pins {
-            match layers.iter_mut().find(|group| &group.layer_name == metal) {
+            match layers
+                .iter_mut()
+                .find(|group| group.layer_name == metal.name())
+            {
                 Some(group) => group.geometries.push(lef_rect(rect)),
                 None => layers.push(LefLayerGeometries {
-                    layer_name: metal.clone(),
+                    layer_name: metal.name().to_string(),
                     geometries: vec![lef_rect(rect)],
                     ..Default::default()
                 }),
@@ -264,9 +310,9 @@ pub fn lef(cell: &Cell, tech: &Tech) -> Result<String, EmitError> {
         });
     }
 
-    for (metal, rects) in obstructions(cell, tech, &outline)? {
+    for (metal, rects) in obstructions(cell, kit, &outline)? {
         abstract_view.obs.push(LefLayerGeometries {
-            layer_name: metal,
+            layer_name: metal.name().to_string(),
             geometries: rects.iter().map(lef_rect).collect(),
             ..Default::default()
         });
@@ -290,24 +336,20 @@ pub fn lef(cell: &Cell, tech: &Tech) -> Result<String, EmitError> {
 /// cut out of both. A metal that carries no pin is blocked over the whole outline.
 fn obstructions(
     cell: &Cell,
-    tech: &Tech,
+    kit: &Kit,
     outline: &Rect,
-) -> Result<Vec<(String, Vec<Rect>)>, EmitError> {
-    let mut metals: Vec<String> = Vec::new();
-    for (layer, _) in &cell.shapes {
-        if let Some(metal) = layer.strip_suffix(".drawing") {
-            if (metal.starts_with("Metal") || metal.starts_with("TopMetal"))
-                && !metals.iter().any(|m| m == metal)
-            {
-                metals.push(metal.to_string());
-            }
-        }
-    }
+) -> Result<Vec<(Metal, Vec<Rect>)>, EmitError> {
+    let shapes = cell.flat_shapes();
+    let mut metals: Vec<Metal> = shapes
+        .iter()
+        .filter_map(|(layer, _)| kit.layers.metal_of(*layer))
+        .collect();
     // Block TopMetal2 too over a cell that draws TopMetal1, so that no wire couples to a gate plate
-    if metals.iter().any(|metal| metal == "TopMetal1") {
-        metals.push("TopMetal2".to_string());
+    if metals.contains(&Metal::TopMetal1) {
+        metals.push(Metal::TopMetal2);
     }
     metals.sort();
+    metals.dedup();
 
     let mut layers = Vec::new();
     for metal in metals {
@@ -322,11 +364,10 @@ fn obstructions(
             layers.push((metal, vec![*outline]));
             continue;
         }
-        let (_, space) = tech.metal_rules(&metal)?;
-        let drawn: Vec<Rect> = cell
-            .shapes
+        let (_, space) = kit.tech.metal_rules(metal)?;
+        let drawn: Vec<Rect> = shapes
             .iter()
-            .filter(|(layer, _)| layer.strip_suffix(".drawing") == Some(metal.as_str()))
+            .filter(|(layer, _)| *layer == kit.layers.metal(metal))
             .map(|(_, rect)| *rect)
             .collect();
 
@@ -448,20 +489,26 @@ mod tests {
     use crate::geom::Length;
     use crate::library;
 
-    fn tech() -> Tech {
-        Tech::load("ihp-sg13g2").expect("kit under $PDK_ROOT")
+    fn kit() -> Kit {
+        Kit::load("ihp-sg13g2").expect("kit under $PDK_ROOT")
     }
 
     fn small_cell() -> Cell {
+        let kit = kit();
         let mut cell = Cell::new("pair");
-        cell.add_port("A", Direction::Input, "Metal1", Rect::new(0, 0, 400, 400));
+        cell.add_port(
+            "A",
+            Direction::Input,
+            Metal::Metal1,
+            Rect::new(0, 0, 400, 400),
+        );
         cell.add_port(
             "VDD",
             Direction::Power,
-            "Metal1",
+            Metal::Metal1,
             Rect::new(600, 0, 1000, 400),
         );
-        cell.draw("Metal1.drawing", Rect::new(0, 0, 1000, 400));
+        cell.draw(kit.layers.metal(Metal::Metal1), Rect::new(0, 0, 1000, 400));
         cell.add_device(Device::Mos {
             name: "M0".into(),
             flavour: MosFlavour::HvPmos,
@@ -493,7 +540,7 @@ mod tests {
     #[test]
     fn spice_keeps_every_device_as_a_subcircuit_call() {
         eprintln!("emit: SPICE view");
-        let text = spice(&small_cell());
+        let text = spice(&small_cell()).unwrap();
         assert!(text.contains(".subckt pair A VDD"));
         assert!(text.contains("XM0 A A VDD VDD sg13_hv_pmos w=2u l=0.5u ng=2"));
         assert!(text.contains("XC0 A VDD cap_cmim w=2.53u l=2.53u"));
@@ -503,24 +550,160 @@ mod tests {
     #[test]
     fn cdl_uses_elements_and_drops_shorted_capacitors() {
         eprintln!("emit: netlist for the kit's LVS");
-        let text = cdl(&small_cell());
+        let text = cdl(&small_cell()).unwrap();
         assert!(text.contains("MM0 A A VDD VDD sg13_hv_pmos W=2u L=0.5u ng=2"));
         assert!(text.contains("CC0 A VDD cap_cmim w=2.53u l=2.53u"));
         assert!(!text.contains("D0"));
     }
 
+    /// A parent with an L-shaped child in each of the eight orientations, and a ring cell
+    /// without devices.
+    fn hierarchical_cell(kit: &Kit) -> Cell {
+        use crate::cell::{Orientation, Transform};
+        use crate::geom::Point;
+        use std::sync::Arc;
+
+        let metal1 = kit.layers.metal(Metal::Metal1);
+        let mut child = Cell::new("child");
+        child.draw(metal1, Rect::new(0, 0, 1000, 200));
+        child.draw(kit.layers.activ, Rect::new(0, 0, 200, 600));
+        child.add_port(
+            "A",
+            Direction::InOut,
+            Metal::Metal1,
+            Rect::new(0, 0, 200, 200),
+        );
+        child.add_device(Device::Mim {
+            name: "C0".into(),
+            top: "A".into(),
+            bottom: "A".into(),
+            width: Length::um(2.0),
+            length: Length::um(2.0),
+        });
+        let child = Arc::new(child);
+        let mut wire = Cell::new("wire");
+        wire.draw(metal1, Rect::new(0, 0, 300, 300));
+        wire.add_port(
+            "B",
+            Direction::InOut,
+            Metal::Metal1,
+            Rect::new(0, 0, 300, 300),
+        );
+        let wire = Arc::new(wire);
+
+        let mut parent = Cell::new("parent");
+        for (index, orientation) in Orientation::ALL.into_iter().enumerate() {
+            let at = Point::new(3000 * index as i64, 1000 * (index as i64 % 3));
+            parent
+                .place(
+                    &format!("x{index}"),
+                    child.clone(),
+                    Transform::new(orientation, at),
+                    &["n"],
+                )
+                .unwrap();
+        }
+        parent
+            .place("ring", wire, Transform::translation(0, -2000), &["n"])
+            .unwrap();
+        parent
+    }
+
+    #[test]
+    fn spice_writes_each_cell_once_without_layout_only_cells() {
+        eprintln!("emit: hierarchical SPICE view");
+        let kit = kit();
+        let text = spice(&hierarchical_cell(&kit)).unwrap();
+        assert_eq!(text.matches(".subckt child A").count(), 1);
+        assert!(text.contains("Xx7 n child"));
+        assert!(!text.contains("wire"));
+        let child_at = text.find(".subckt child").unwrap();
+        let parent_at = text.find(".subckt parent").unwrap();
+        assert!(child_at < parent_at);
+    }
+
+    /// Flatten a written GDS with KLayout and list its boxes as layer, datatype and corners.
+    fn klayout_boxes(path: &std::path::Path) -> Vec<(i16, i16, Rect)> {
+        let script = "import sys, klayout.db as db\n\
+            layout = db.Layout(); layout.read(sys.argv[1])\n\
+            top = layout.top_cell(); top.flatten(True)\n\
+            for index in layout.layer_indexes():\n\
+            \x20   info = layout.get_info(index)\n\
+            \x20   for shape in top.shapes(index).each():\n\
+            \x20       if shape.is_box() or shape.is_polygon():\n\
+            \x20           box = shape.bbox()\n\
+            \x20           print(info.layer, info.datatype, box.left, box.bottom, box.right, box.top)\n";
+        let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
+        let output = std::process::Command::new(python)
+            .args(["-c", script])
+            .arg(path)
+            .output()
+            .expect("python runs");
+        assert!(
+            output.status.success(),
+            "KLayout could not read the GDS: {}",
+            String::from_utf8_lossy(&output.stderr)
+        );
+        let mut boxes: Vec<(i16, i16, Rect)> = String::from_utf8(output.stdout)
+            .unwrap()
+            .lines()
+            .map(|line| {
+                let words: Vec<i64> = line.split(' ').map(|word| word.parse().unwrap()).collect();
+                (
+                    words[0] as i16,
+                    words[1] as i16,
+                    Rect::new(words[2], words[3], words[4], words[5]),
+                )
+            })
+            .collect();
+        boxes.sort_by_key(|(layer, datatype, rect)| {
+            (*layer, *datatype, rect.x0, rect.y0, rect.x1, rect.y1)
+        });
+        boxes
+    }
+
+    #[test]
+    fn gds_orientations_flatten_as_klayout_reads_them() {
+        eprintln!("emit: eight orientations against KLayout's flattening");
+        let kit = kit();
+        let cell = hierarchical_cell(&kit);
+        let library = gds(&cell, &kit.layers).unwrap();
+        assert_eq!(library.structs.len(), 3);
+        let folder = std::env::temp_dir().join(format!("elemure-gds-{}", std::process::id()));
+        let path = folder.join("parent.gds");
+        write_gds(&path, &library).unwrap();
+
+        // Compare drawn shapes and pins, as the library flattens them, with KLayout's boxes
+        let mut expected: Vec<(i16, i16, Rect)> = cell
+            .flat_shapes()
+            .iter()
+            .map(|(layer, rect)| (layer.number.0, layer.number.1, *rect))
+            .collect();
+        let pin = kit.layers.pin(Metal::Metal1).number;
+        for instance in &cell.instances {
+            for (_, rect) in instance.pins(&instance.cell.ports[0].name) {
+                expected.push((pin.0, pin.1, rect));
+            }
+        }
+        expected.sort_by_key(|(layer, datatype, rect)| {
+            (*layer, *datatype, rect.x0, rect.y0, rect.x1, rect.y1)
+        });
+        assert_eq!(klayout_boxes(&path), expected);
+        let _ = fs::remove_dir_all(&folder);
+    }
+
     #[test]
     fn lef_needs_an_outline_at_the_origin() {
         eprintln!("emit: LEF view");
-        let tech = tech();
+        let kit = kit();
         let cell = small_cell();
-        let text = lef(&cell, &tech).unwrap();
+        let text = lef(&cell, &kit).unwrap();
         assert!(text.contains("MACRO pair"));
         assert!(text.contains("PIN VDD"));
         let mut moved = small_cell();
         moved.shapes[0].1 = Rect::new(100, 100, 1000, 400);
         moved.ports.clear();
-        assert!(lef(&moved, &tech)
+        assert!(lef(&moved, &kit)
             .unwrap_err()
             .to_string()
             .contains("origin"));
@@ -629,11 +812,12 @@ mod tests {
     }
 
     /// Pins of a cell's LEF that no wire of their layer's least width reaches from the outline.
-    fn buried_pins(cell: &Cell, tech: &Tech) -> Vec<String> {
-        let view = read_back(&lef(cell, tech).unwrap());
+    fn buried_pins(cell: &Cell, kit: &Kit) -> Vec<String> {
+        let view = read_back(&lef(cell, kit).unwrap());
         let mut buried = Vec::new();
         for (name, layer, pin) in &view.pins {
-            let (width, space) = tech.metal_rules(layer).unwrap();
+            let metal = Metal::from_name(layer).expect("a metal");
+            let (width, space) = kit.tech.metal_rules(metal).unwrap();
 
             // Take the layer's obstructions and the other nets' pins, a space apart
             let mut obstacles: Vec<Rect> = view
@@ -655,22 +839,22 @@ mod tests {
         buried
     }
 
-    fn built_cells(tech: &Tech) -> Vec<Cell> {
-        let mut cells: Vec<Cell> = library::floating_gate_cells(tech)
+    fn built_cells(kit: &Kit) -> Vec<Cell> {
+        let mut cells: Vec<Cell> = library::floating_gate_cells(kit)
             .unwrap()
             .iter()
-            .map(|fg| fg.build(tech).unwrap())
+            .map(|fg| fg.build(kit).unwrap())
             .collect();
-        cells.push(library::device_cell(tech).unwrap());
+        cells.push(library::device_cell(kit).unwrap());
         cells
     }
 
     #[test]
     fn every_pin_reaches_the_outline_on_its_layer() {
-        let tech = tech();
-        for cell in built_cells(&tech) {
+        let kit = kit();
+        for cell in built_cells(&kit) {
             eprintln!("emit: flood from each pin of {}", cell.name);
-            let buried = buried_pins(&cell, &tech);
+            let buried = buried_pins(&cell, &kit);
             assert!(buried.is_empty(), "pins walled in: {buried:?}");
         }
     }
@@ -678,13 +862,15 @@ mod tests {
     /// A pin in the middle of a Metal1 ring of another net, with the ring's right side left out
     /// when `open` is set.
     fn ringed_cell(open: bool) -> Cell {
+        let kit = kit();
+        let metal1 = kit.layers.metal(Metal::Metal1);
         let mut cell = Cell::new("ringed");
-        cell.draw("Activ.drawing", Rect::new(0, 0, 4000, 4000));
-        cell.draw("Metal1.drawing", Rect::new(1800, 1800, 2200, 2200));
+        cell.draw(kit.layers.activ, Rect::new(0, 0, 4000, 4000));
+        cell.draw(metal1, Rect::new(1800, 1800, 2200, 2200));
         cell.add_port(
             "A",
             Direction::Input,
-            "Metal1",
+            Metal::Metal1,
             Rect::new(1800, 1800, 2200, 2200),
         );
         let mut ring = vec![
@@ -696,7 +882,7 @@ mod tests {
             ring.push(Rect::new(2800, 1000, 3000, 3000));
         }
         for rect in ring {
-            cell.draw("Metal1.drawing", rect);
+            cell.draw(metal1, rect);
         }
         cell
     }
@@ -704,16 +890,16 @@ mod tests {
     #[test]
     fn a_walled_in_pin_fails_the_flood() {
         eprintln!("emit: flood from a pin inside a closed ring");
-        let tech = tech();
-        assert_eq!(buried_pins(&ringed_cell(true), &tech), Vec::<String>::new());
-        assert_eq!(buried_pins(&ringed_cell(false), &tech), vec!["ringed/A"]);
+        let kit = kit();
+        assert_eq!(buried_pins(&ringed_cell(true), &kit), Vec::<String>::new());
+        assert_eq!(buried_pins(&ringed_cell(false), &kit), vec!["ringed/A"]);
     }
 
     #[test]
     fn obstructions_follow_the_drawn_metal() {
         eprintln!("emit: obstructions of the ringed cell");
-        let tech = tech();
-        let view = read_back(&lef(&ringed_cell(false), &tech).unwrap());
+        let kit = kit();
+        let view = read_back(&lef(&ringed_cell(false), &kit).unwrap());
         let metal1: Vec<Rect> = view
             .obstructions
             .iter()

@@ -1,75 +1,187 @@
 //! The cells that `elemure build` writes
 
-use crate::cell::{Cell, Direction, MosFlavour};
-use crate::compose::FgMos;
-use crate::device::{via_stack, DeviceError, Mos, MosTerminals, Rules, Tap, TapKind};
+use std::sync::Arc;
+
+use crate::cell::{Cell, Direction, MosFlavour, Orientation, Transform};
+use crate::compose::{FgMos, GuardRing, RingKind};
+use crate::device::{via_stack, DeviceError, Mos, MosTerminals};
 use crate::geom::{Length, Point, Rect};
-use crate::tech::Tech;
+use crate::kit::Kit;
+use crate::place::{beside, Footprint, Side};
+use crate::tech::Metal;
+
+/// Width of the Metal2 lines that leave the rings, and the length of their pins.
+const LINE: i64 = 300;
+const PIN: i64 = 400;
 
 /// Every floating-gate cell of the library, by name.
-pub fn floating_gate_cells(tech: &Tech) -> Result<Vec<FgMos>, DeviceError> {
+pub fn floating_gate_cells(kit: &Kit) -> Result<Vec<FgMos>, DeviceError> {
     let um = Length::um;
     Ok(vec![
         // Signal-path size of the plan: 4/4 um device, 20 fF inputs
-        FgMos::new(tech, "fgmos2", 2, 2, um(2.53), um(4.0), um(4.0))?,
-        FgMos::new(tech, "fgmos3", 3, 2, um(2.53), um(4.0), um(4.0))?,
+        FgMos::new(&kit.tech, "fgmos2", 2, 2, um(2.53), um(4.0), um(4.0))?,
+        FgMos::new(&kit.tech, "fgmos3", 3, 2, um(2.53), um(4.0), um(4.0))?,
     ])
 }
 
-/// A cell of single hv transistors with several fingers and their taps, so that sign-off draws,
-/// checks and matches every device primitive that the floating-gate cells do not use.
-pub fn device_cell(tech: &Tech) -> Result<Cell, DeviceError> {
-    let rules = Rules::from_tech(tech)?;
-    let mut cell = Cell::new("hvdevices");
+/// A cell of single hv transistors with several fingers, each inside its guard rings, so that
+/// sign-off draws, checks and matches the device primitives that the floating-gate cells do
+/// not use: the nMOS inside a p+ ring, the pMOS inside an n+ ring in its well and the well
+/// inside a p+ ring.
+pub fn device_cell(kit: &Kit) -> Result<Cell, DeviceError> {
     let um = Length::um;
-
-    // Draw a two-finger nMOS with a substrate tap beside it
     let nmos = Mos::new(MosFlavour::HvNmos, um(1.0), um(0.45), 2)?;
-    let n = nmos.draw(&mut cell, &rules, Point::new(0, 0), false);
-    let (n_source, n_drain) = strap_fingers(&mut cell, &rules, &n);
-    cell.add_device(nmos.device("MN", "ND", "NG", "NS", "VSS"));
-    let substrate = Tap::new(TapKind::Substrate, um(0.5), um(1.0))?;
-    let substrate_metal =
-        substrate.draw(&mut cell, &rules, tech, Point::new(n.activ.x0 - 1_500, 0))?;
-    cell.add_port("NS", Direction::InOut, "Metal1", n_source);
-    cell.add_port("ND", Direction::InOut, "Metal1", n_drain);
-    cell.add_port("NG", Direction::Input, "Metal1", n.gate);
-    cell.add_port("VSS", Direction::Ground, "Metal1", substrate_metal);
-
-    // Draw a two-finger pMOS in its own well with a well tap
     let pmos = Mos::new(MosFlavour::HvPmos, um(1.0), um(0.4), 2)?;
-    let p_origin = Point::new(n.outline.x1 + 3_000, 0);
-    let p = pmos.draw(&mut cell, &rules, p_origin, false);
-    let (p_source, p_drain) = strap_fingers(&mut cell, &rules, &p);
-    cell.add_device(pmos.device("MP", "PD", "PG", "PS", "VDD"));
-    let well = Tap::new(TapKind::Well, um(0.5), um(1.0))?;
-    let well_metal = well.draw(&mut cell, &rules, tech, Point::new(p.activ.x1 + 800, 0))?;
-    let group = p.outline.union(&well_metal.grow(rules.well_enclosure));
-    cell.draw("NWell.drawing", group);
-    cell.draw("ThickGateOx.drawing", group);
-    cell.add_port("PS", Direction::InOut, "Metal1", p_source);
-    cell.add_port("PD", Direction::InOut, "Metal1", p_drain);
-    cell.add_port("PG", Direction::Input, "Metal1", p.gate);
-    cell.add_port("VDD", Direction::Power, "Metal1", well_metal);
+    let nmos = Arc::new(ringed_transistor(kit, "hvdevices_nmos", &nmos)?);
+    let pmos = Arc::new(ringed_transistor(kit, "hvdevices_pmos", &pmos)?);
+    let mut cell = Cell::new("hvdevices");
 
+    // Mirror the nMOS, so that its drain leaves on the left, and place the pMOS right of it
+    let mirror = Transform::new(Orientation::MY, Point::new(0, 0));
+    let n_print = Footprint::of_cell(&nmos).transformed(&mirror);
+    let p_print = Footprint::of_cell(&pmos);
+    let shift = beside(&n_print, &p_print, Side::Right, &kit.spacing);
+    let low = n_print.outline().expect("nMOS").y0 - p_print.outline().expect("pMOS").y0;
+    let n = cell.place("nmos", nmos.clone(), mirror, &["NS", "ND", "NG", "VSS"])?;
+    let p = cell.place(
+        "pmos",
+        pmos.clone(),
+        Transform::translation(shift, low),
+        &["PS", "PD", "PG", "VDD", "VSS"],
+    )?;
+
+    // Bridge the two p+ rings on Metal1 where their facing sides overlap
+    let facing = |pins: Vec<(Metal, Rect)>, right: bool| {
+        pins.into_iter()
+            .map(|(_, rect)| rect)
+            .max_by_key(|rect| if right { rect.x1 } else { -rect.x0 })
+            .expect("ring sides")
+    };
+    let n_side = facing(n.pins("VSS"), true);
+    let p_side = facing(p.pins("VSS"), false);
+    let (low, high) = (n_side.y0.max(p_side.y0), n_side.y1.min(p_side.y1));
+    let middle = (low + high) / 2;
+    cell.draw(
+        kit.layers.metal(Metal::Metal1),
+        Rect::new(n_side.x0, middle - LINE, p_side.x1, middle + LINE),
+    );
+
+    // Promote the pins, in the order of the first cell's subcircuit
+    for (instance, prefix) in [(&n, "N"), (&p, "P")] {
+        for terminal in ["S", "D", "G"] {
+            let (metal, rect) = instance.pin(terminal).expect("terminal pin");
+            cell.add_port(
+                &format!("{prefix}{terminal}"),
+                Direction::InOut,
+                metal,
+                rect,
+            );
+        }
+        if prefix == "N" {
+            let (metal, rect) = instance.pin("VSS").expect("ring pin");
+            cell.add_port("VSS", Direction::Ground, metal, rect);
+        }
+    }
+    let (metal, rect) = p.pin("VDD").expect("well pin");
+    cell.add_port("VDD", Direction::Power, metal, rect);
     cell.normalise();
     Ok(cell)
 }
 
+/// One transistor with its fingers strapped, inside its rings, with its terminals on Metal2
+/// lines that leave the rings: the source down, the drain right and the gate up.
+fn ringed_transistor(kit: &Kit, name: &str, mos: &Mos) -> Result<Cell, DeviceError> {
+    let layers = &kit.layers;
+    let mut cell = Cell::new(name);
+    let terminals = mos.draw(&mut cell, kit, Point::new(0, 0), false);
+    let (source, drain) = strap_fingers(&mut cell, kit, &terminals);
+    let bulk = match mos.flavour {
+        MosFlavour::HvNmos => "VSS",
+        MosFlavour::HvPmos => "VDD",
+    };
+    cell.add_device(mos.device("M0", "D", "G", "S", bulk));
+
+    // Land the three terminals on Metal2
+    let source_via = Point::new(source.x0 + kit.rules.via_pad / 2, source.centre().y);
+    let drain_via = drain.centre();
+    let gate_via = terminals.gate.centre();
+    for at in [source_via, drain_via, gate_via] {
+        via_stack(&mut cell, kit, at, Metal::Metal1, Metal::Metal2);
+    }
+
+    // Ring the device, in n+ and then p+ for a pMOS
+    let mut bulk_pin = None;
+    if mos.flavour == MosFlavour::HvPmos {
+        let well = GuardRing::new("well_ring", RingKind::Well, "VDD").surround(kit, &mut cell)?;
+        bulk_pin = Some(well.pins("VDD")[0].1);
+    }
+    let substrate =
+        GuardRing::new("substrate_ring", RingKind::Substrate, "VSS").surround(kit, &mut cell)?;
+    let outline = substrate.outline().expect("substrate ring");
+
+    // Run each terminal out past the rings
+    let metal2 = layers.metal(Metal::Metal2);
+    let lines = [
+        (
+            "S",
+            Rect::new(
+                source_via.x,
+                outline.y0 + LINE / 2,
+                source_via.x,
+                source_via.y,
+            ),
+        ),
+        (
+            "D",
+            Rect::new(drain_via.x, drain_via.y, outline.x1 - LINE / 2, drain_via.y),
+        ),
+        (
+            "G",
+            Rect::new(gate_via.x, gate_via.y, gate_via.x, outline.y1 - LINE / 2),
+        ),
+    ];
+    for (terminal, line) in lines {
+        let line = line.grow(LINE / 2);
+        cell.draw(metal2, line);
+        let pin = match terminal {
+            "S" => Rect::new(line.x0, line.y0, line.x1, line.y0 + PIN),
+            "D" => Rect::new(line.x1 - PIN, line.y0, line.x1, line.y1),
+            _ => Rect::new(line.x0, line.y1 - PIN, line.x1, line.y1),
+        };
+        cell.add_port(terminal, Direction::InOut, Metal::Metal2, pin);
+    }
+
+    // Take the well's VDD up past the p+ ring, left of the gate line
+    if let Some(top) = bulk_pin {
+        let at = Point::new(top.x0 + kit.rules.via_pad, top.centre().y);
+        via_stack(&mut cell, kit, at, Metal::Metal1, Metal::Metal2);
+        let line = Rect::new(at.x, at.y, at.x, outline.y1 - LINE / 2).grow(LINE / 2);
+        cell.draw(metal2, line);
+        cell.add_port(
+            "VDD",
+            Direction::Power,
+            Metal::Metal2,
+            Rect::new(line.x0, line.y1 - PIN, line.x1, line.y1),
+        );
+    }
+    for (_, side) in substrate.pins("VSS") {
+        cell.add_port("VSS", Direction::Ground, Metal::Metal1, side);
+    }
+    Ok(cell)
+}
+
 /// Join the even columns of a drawn transistor on Metal1 under it, and the odd ones on Metal2 over it.
-fn strap_fingers(cell: &mut Cell, rules: &Rules, terminals: &MosTerminals) -> (Rect, Rect) {
+fn strap_fingers(cell: &mut Cell, kit: &Kit, terminals: &MosTerminals) -> (Rect, Rect) {
+    let metal1 = kit.layers.metal(Metal::Metal1);
     let strap_gap = 400;
     let low = terminals.activ.y0 - strap_gap;
     let sources: Vec<&Rect> = terminals.columns.iter().step_by(2).collect();
     let drains: Vec<&Rect> = terminals.columns.iter().skip(1).step_by(2).collect();
     for column in &sources {
-        cell.draw(
-            "Metal1.drawing",
-            Rect::new(column.x0, low, column.x1, column.y1),
-        );
+        cell.draw(metal1, Rect::new(column.x0, low, column.x1, column.y1));
     }
     let source = Rect::new(sources[0].x0, low - 300, sources[sources.len() - 1].x1, low);
-    cell.draw("Metal1.drawing", source);
+    cell.draw(metal1, source);
     let drain = if drains.len() == 1 {
         *drains[0]
     } else {
@@ -77,10 +189,10 @@ fn strap_fingers(cell: &mut Cell, rules: &Rules, terminals: &MosTerminals) -> (R
         for column in &drains {
             via_stack(
                 cell,
-                rules,
+                kit,
                 Point::new(column.centre().x, high),
-                "Metal1",
-                "Metal2",
+                Metal::Metal1,
+                Metal::Metal2,
             );
         }
         let strap = Rect::new(
@@ -89,7 +201,7 @@ fn strap_fingers(cell: &mut Cell, rules: &Rules, terminals: &MosTerminals) -> (R
             drains[drains.len() - 1].x1,
             high + 150,
         );
-        cell.draw("Metal2.drawing", strap);
+        cell.draw(kit.layers.metal(Metal::Metal2), strap);
         strap
     };
     (source, drain)

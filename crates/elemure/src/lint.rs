@@ -26,6 +26,10 @@ pub enum LintError {
     },
     #[error(transparent)]
     Netlist(#[from] NetlistError),
+    #[error(transparent)]
+    Emit(#[from] emit::EmitError),
+    #[error("coupling: {0}")]
+    Coupling(String),
     #[error("cell {cell}: {}", join(.mismatches))]
     Declaration {
         cell: String,
@@ -311,6 +315,52 @@ pub fn check_floating_gates_min(
     })
 }
 
+/// Capacitance in fF from each floating gate to one named net.
+///
+/// It sums the C cards that join the gate's node to the net's node, which in an extracted
+/// netlist are the wiring and overlap capacitors. A kit capacitor between the two has no value
+/// to sum, and is an error rather than a silent zero, as is a net that the netlist lacks.
+pub fn coupling(text: &str, top: Option<&str>, net: &str) -> Result<Vec<(String, f64)>, LintError> {
+    let flat = netlist::parse(text)?.flatten(top)?;
+    let circuit = Circuit::new(&flat);
+    let target = circuit
+        .nodes
+        .iter()
+        .position(|node| node.names.iter().any(|name| name.eq_ignore_ascii_case(net)))
+        .ok_or_else(|| LintError::Coupling(format!("no net {net} in the netlist")))?;
+
+    // Sum the capacitors between each gate and the net
+    let mut gates: Vec<(String, f64)> = Vec::new();
+    for node in (0..circuit.nodes.len()).filter(|&node| circuit.is_candidate(node)) {
+        let mut farads = 0.0;
+        for (index, device) in flat.devices.iter().enumerate() {
+            let nodes = &circuit.node_of[index];
+            let joins = nodes.contains(&node) && nodes.contains(&target) && node != target;
+            if !joins {
+                continue;
+            }
+            match (device.kind, device.value) {
+                (DeviceKind::Capacitor, Some(value)) => farads += value,
+                (DeviceKind::KitCapacitor | DeviceKind::Capacitor, _) => {
+                    return Err(LintError::Coupling(format!(
+                        "capacitor {} joins {} and {net} but has no value to sum",
+                        device.name, circuit.nodes[node].name
+                    )))
+                }
+                _ => {}
+            }
+        }
+        gates.push((circuit.nodes[node].name.clone(), farads * 1e15));
+    }
+    if gates.is_empty() {
+        return Err(LintError::Coupling(
+            "no floating gate in the netlist".into(),
+        ));
+    }
+    gates.sort_by(|a, b| natural(&a.0, &b.0));
+    Ok(gates)
+}
+
 /// Read and check a netlist file
 pub fn check_file(path: impl AsRef<Path>, top: Option<&str>) -> Result<LintReport, LintError> {
     let path = path.as_ref();
@@ -340,7 +390,7 @@ pub fn compare_declared(report: &LintReport, declared: &[String]) -> Vec<GateMis
 
 /// Lint a cell's SPICE view and compare its gates with the declared ones
 pub fn check_cell(cell: &Cell) -> Result<LintReport, LintError> {
-    let spice = emit::spice(cell);
+    let spice = emit::spice(cell)?;
     let report = check_floating_gates_min(&spice, Some(&cell.name), cell.floating_gates.len())?;
     let mismatches = compare_declared(&report, &cell.floating_gates);
     if !mismatches.is_empty() {
@@ -1529,7 +1579,7 @@ mod tests {
             ("RSTB", Direction::Input),
             ("IN1", Direction::Input),
         ] {
-            cell.add_port(name, direction, "Metal1", pin);
+            cell.add_port(name, direction, crate::tech::Metal::Metal1, pin);
         }
         let mos = |name: &str, drain: &str, gate: &str, source: &str, width: f64, length: f64| {
             Device::Mos {

@@ -29,12 +29,187 @@ pub enum TechError {
     MissingRule(String),
     #[error("rule '{name}' in the kit's rule table is not a number: {value}")]
     RuleNotNumber { name: String, value: String },
-    #[error("'{0}' is not a routing metal of the kit")]
-    NotMetal(String),
 }
 
 /// GDS layer and datatype.
 pub type LayerNumber = (i16, i16);
+
+/// A layer of the kit's layer table: its name there and its GDS numbers.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Layer {
+    pub number: LayerNumber,
+    pub name: &'static str,
+}
+
+impl std::fmt::Display for Layer {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        formatter.write_str(self.name)
+    }
+}
+
+/// The routing metals, in stacking order.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Metal {
+    Metal1,
+    Metal2,
+    Metal3,
+    Metal4,
+    Metal5,
+    TopMetal1,
+    TopMetal2,
+}
+
+impl Metal {
+    pub const ALL: [Metal; 7] = [
+        Metal::Metal1,
+        Metal::Metal2,
+        Metal::Metal3,
+        Metal::Metal4,
+        Metal::Metal5,
+        Metal::TopMetal1,
+        Metal::TopMetal2,
+    ];
+
+    pub fn name(self) -> &'static str {
+        [
+            "Metal1",
+            "Metal2",
+            "Metal3",
+            "Metal4",
+            "Metal5",
+            "TopMetal1",
+            "TopMetal2",
+        ][self.index()]
+    }
+
+    pub fn index(self) -> usize {
+        self as usize
+    }
+
+    pub fn from_name(name: &str) -> Option<Metal> {
+        Metal::ALL.into_iter().find(|metal| metal.name() == name)
+    }
+}
+
+impl std::fmt::Display for Metal {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        formatter.write_str(self.name())
+    }
+}
+
+const METAL_LAYERS: [&str; 7] = [
+    "Metal1.drawing",
+    "Metal2.drawing",
+    "Metal3.drawing",
+    "Metal4.drawing",
+    "Metal5.drawing",
+    "TopMetal1.drawing",
+    "TopMetal2.drawing",
+];
+const PIN_LAYERS: [&str; 7] = [
+    "Metal1.pin",
+    "Metal2.pin",
+    "Metal3.pin",
+    "Metal4.pin",
+    "Metal5.pin",
+    "TopMetal1.pin",
+    "TopMetal2.pin",
+];
+const TEXT_LAYERS: [&str; 7] = [
+    "Metal1.text",
+    "Metal2.text",
+    "Metal3.text",
+    "Metal4.text",
+    "Metal5.text",
+    "TopMetal1.text",
+    "TopMetal2.text",
+];
+const VIA_LAYERS: [&str; 6] = [
+    "Via1.drawing",
+    "Via2.drawing",
+    "Via3.drawing",
+    "Via4.drawing",
+    "TopVia1.drawing",
+    "TopVia2.drawing",
+];
+
+/// Every layer that Elemure draws, looked up once in the kit's layer table.
+///
+/// Primitives draw on these fields only, so a layer that the code misspells does not compile
+/// and a layer that the kit's table lacks fails when the cell is built.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Layers {
+    pub activ: Layer,
+    pub gate_poly: Layer,
+    pub contact: Layer,
+    pub p_implant: Layer,
+    pub n_well: Layer,
+    pub thick_oxide: Layer,
+    pub substrate: Layer,
+    pub mim: Layer,
+    pub mim_via: Layer,
+    metals: [Layer; 7],
+    pins: [Layer; 7],
+    texts: [Layer; 7],
+    vias: [Layer; 6],
+}
+
+impl Layers {
+    pub fn from_tech(tech: &Tech) -> Result<Layers, TechError> {
+        let get = |name: &'static str| -> Result<Layer, TechError> {
+            Ok(Layer {
+                number: tech.layer(name)?,
+                name,
+            })
+        };
+        let table = |names: &[&'static str]| -> Result<Vec<Layer>, TechError> {
+            names.iter().map(|name| get(name)).collect()
+        };
+        let array7 = |names: [&'static str; 7]| -> Result<[Layer; 7], TechError> {
+            Ok(table(&names)?.try_into().expect("seven layers"))
+        };
+        Ok(Layers {
+            activ: get("Activ.drawing")?,
+            gate_poly: get("GatPoly.drawing")?,
+            contact: get("Cont.drawing")?,
+            p_implant: get("pSD.drawing")?,
+            n_well: get("NWell.drawing")?,
+            thick_oxide: get("ThickGateOx.drawing")?,
+            substrate: get("Substrate.drawing")?,
+            mim: get("MIM.drawing")?,
+            mim_via: get("Vmim.drawing")?,
+            metals: array7(METAL_LAYERS)?,
+            pins: array7(PIN_LAYERS)?,
+            texts: array7(TEXT_LAYERS)?,
+            vias: table(&VIA_LAYERS)?.try_into().expect("six vias"),
+        })
+    }
+
+    /// Drawing layer of a metal.
+    pub fn metal(&self, metal: Metal) -> Layer {
+        self.metals[metal.index()]
+    }
+
+    pub fn pin(&self, metal: Metal) -> Layer {
+        self.pins[metal.index()]
+    }
+
+    pub fn text(&self, metal: Metal) -> Layer {
+        self.texts[metal.index()]
+    }
+
+    /// The via from a metal to the one above it.
+    pub fn via_above(&self, metal: Metal) -> Layer {
+        self.vias[metal.index()]
+    }
+
+    /// The metal that a drawing layer is, if it is one.
+    pub fn metal_of(&self, layer: Layer) -> Option<Metal> {
+        Metal::ALL
+            .into_iter()
+            .find(|metal| self.metal(*metal) == layer)
+    }
+}
 
 /// The layers and rule values of one kit.
 #[derive(Debug, Clone)]
@@ -106,14 +281,13 @@ impl Tech {
         Ok(snap_up((self.rule(name)? * 1000.0).round() as Nm))
     }
 
-    /// Least width and least spacing of a routing metal ("Metal1" to "TopMetal2"), in nanometres.
-    pub fn metal_rules(&self, metal: &str) -> Result<(Nm, Nm), TechError> {
+    /// Least width and least spacing of a routing metal, in nanometres.
+    pub fn metal_rules(&self, metal: Metal) -> Result<(Nm, Nm), TechError> {
         let (width, space) = match metal {
-            "Metal1" => ("M1_a", "M1_b"),
-            "Metal2" | "Metal3" | "Metal4" | "Metal5" => ("Mn_a", "Mn_b"),
-            "TopMetal1" => ("TM1_a", "TM1_b"),
-            "TopMetal2" => ("TM2_a", "TM2_b"),
-            other => return Err(TechError::NotMetal(other.to_string())),
+            Metal::Metal1 => ("M1_a", "M1_b"),
+            Metal::Metal2 | Metal::Metal3 | Metal::Metal4 | Metal::Metal5 => ("Mn_a", "Mn_b"),
+            Metal::TopMetal1 => ("TM1_a", "TM1_b"),
+            Metal::TopMetal2 => ("TM2_a", "TM2_b"),
         };
         Ok((self.rule_nm(width)?, self.rule_nm(space)?))
     }
@@ -247,6 +421,15 @@ mod tests {
     }
 
     #[test]
+    fn a_missing_layer_is_named() {
+        eprintln!("tech: layer table without Activ");
+        let (layer_file, rule_file) = write_kit("partial", LAYERS, RULES);
+        let tech = Tech::from_files(&layer_file, &rule_file).unwrap();
+        let error = Layers::from_tech(&tech).unwrap_err().to_string();
+        assert!(error.contains("'Activ.drawing'"), "{error}");
+    }
+
+    #[test]
     fn unknown_kit_fails() {
         eprintln!("tech: kit nokit");
         let error = Tech::load_from(Path::new("/nonexistent"), "nokit").unwrap_err();
@@ -295,9 +478,19 @@ mod tests {
         assert_eq!(tech.layer("MIM.drawing").unwrap(), (36, 0));
         assert_eq!(tech.rule_nm("Cnt_a").unwrap(), 160);
         assert_eq!(tech.rule_nm("TM1_a").unwrap(), 1640);
-        assert_eq!(tech.metal_rules("Metal1").unwrap(), (160, 180));
-        assert_eq!(tech.metal_rules("Metal4").unwrap(), (200, 210));
-        assert_eq!(tech.metal_rules("TopMetal2").unwrap(), (2000, 2000));
-        assert!(tech.metal_rules("Via1").is_err());
+        assert_eq!(tech.metal_rules(Metal::Metal1).unwrap(), (160, 180));
+        assert_eq!(tech.metal_rules(Metal::Metal4).unwrap(), (200, 210));
+        assert_eq!(tech.metal_rules(Metal::TopMetal2).unwrap(), (2000, 2000));
+        assert_eq!(Metal::from_name("Via1"), None);
+
+        // Look up every drawn layer, and name the one a kit lacks
+        let layers = Layers::from_tech(&tech).unwrap();
+        assert_eq!(layers.metal(Metal::TopMetal2).number, (134, 0));
+        assert_eq!(layers.via_above(Metal::Metal5).name, "TopVia1.drawing");
+        assert_eq!(
+            layers.metal_of(layers.metal(Metal::Metal3)),
+            Some(Metal::Metal3)
+        );
+        assert_eq!(layers.metal_of(layers.activ), None);
     }
 }

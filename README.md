@@ -7,8 +7,10 @@ an EMG patch: a current-mode true RMS-to-DC converter (rmsdc) made of sg13_hv fl
 transistors in weak inversion, followed by a low-noise biopotential preamp (preamp) whose
 voltage-to-current output feeds it.
 
-What exists now is the library core and the first floating-gate cells, fgmos2 and fgmos3, laid out
-and signed off. The converter, the preamp and the monitor are open items in `signoff/pending`.
+What exists now is the library core with cell hierarchy and guard rings, and the first
+floating-gate cells, fgmos2 and fgmos3, laid out inside their rings and signed off. The converter,
+the preamp and the monitor are open items in `signoff/pending`. doc/library.rst describes the
+library, doc/fgmos.rst the cells and doc/rules.rst the project's own layout rules.
 
 ## Set-up and use
 
@@ -17,7 +19,7 @@ On a fresh machine, from the root of a clone, two commands do the whole set-up:
 | Command | What it does |
 |---|---|
 | `make` | Compiles the library and the `elemure` command, writes every view of every cell under `build/`, and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | Runs the unit tests (`cargo test`) and the script tests in `tests/run.sh`, among them the kit's KLayout LVS on every cell |
+| `make test` | Runs the unit tests (`cargo test`), the own layout rules on every built layout (`make rules`) and the script tests in `tests/run.sh`, among them the kit's KLayout LVS on every cell |
 
 Both need these tools on PATH, which the machine provides: Rust with cargo, ngspice, Magic, Netgen,
 KLayout, and `signoff`, the project's sign-off command. `signoff` is a tool the project needs and
@@ -54,6 +56,14 @@ everything that the run read.
 `.ci/run` is what CI runs on a clean clone. It builds, runs `make test`, runs `signoff run` on
 `signoff/rmsdc.toml` and prints `signoff/pending`.
 
+## Planted faults
+
+`signoff run` plants each `[[fault]]` of `signoff/rmsdc.toml` in a copy of the project and
+counts it as caught when a check fails there that passes here. The fault `guard_ring_deleted`
+(`tests/faults/guard_ring_deleted.patch`) builds the FG-MOS core without its n+ ring, and
+`make rules` must then print `rings: FAIL`. A patch's first lines say that it is a deliberate
+test bug.
+
 ## The signal-path study
 
 `make study` runs the schematic-level study of the converter's loop under `study/` and writes one
@@ -68,6 +78,7 @@ choices that the study made.
 |---|---|
 | `elemure build [--out build] [--kit ihp-sg13g2]` | Writes `spice/`, `gds/`, `lef/`, `cdl/` (the netlist for the kit's KLayout LVS) and `design/` (designed coupling weights for the benches) under the output folder. It checks every emitted netlist for floating gates first, compares the gates found with those each cell declares, and writes nothing if any cell or view fails. |
 | `elemure lint NETLIST [--top CELL] [--min N]` | Finds every floating gate of a SPICE netlist by its structure and fails on any DC path other than its one reset switch, on a netlist line it cannot read, or on fewer than N gates. The rules are in doc/rmsdc.rst, section Floating-gate lint. |
+| `elemure coupling NETLIST --net NET [--top CELL]` | Prints the capacitance in fF between each floating gate of a netlist and one net, from its C cards. doc/library.rst, section The coupling report, gives its errors. |
 
 ## Layout of the repository
 
@@ -78,8 +89,9 @@ choices that the study made.
 | `benches` | ngspice decks that `signoff` runs on the extracted netlists |
 | `signoff` | Configurations, the locked limits and the pending list |
 | `views` | Committed LEF and SPICE views, which sign-off compares with the rebuilt ones |
-| `tests` | Script tests (`run.sh`), their cases in `tests/cases` |
-| `doc` | The design review table, the cell report and the CI time count |
+| `rules` | The KLayout Python scripts for LU.b, the wide-metal spacing and the guard rings, and `rings.toml`, the rings that each cell needs |
+| `tests` | Script tests (`run.sh` and the Python tests it calls), their cases in `tests/cases` and the planted-fault patches in `tests/faults` |
+| `doc` | The library and cell guides, the rule scripts' guide, the design review table, the study's rules and the CI time count |
 
 Run `make update-views` after a change that alters a cell, and commit `views/`.
 
