@@ -127,18 +127,18 @@ Figures
 
 .. include:: fgmos_figures.rst
 
-The weight error at tt is about 9 %, which is the wiring capacitance that the design value does
-not count, about 9 fF to VDD in fgmos2 and 11 fF in fgmos3, 1.3 to 1.5 fF to VSS and 2.3 fF to
-each input. The spread between inputs stays within 0.3 % at every corner.
+The weight error at tt is 9.5 to 9.9 %, which is the wiring capacitance that the design value
+does not count, about 9 fF to VDD in fgmos2 and 11 fF in fgmos3, 1.3 to 1.5 fF to VSS and 2.3 fF
+to each input. The spread between inputs stays within 0.2 % at every corner.
 
-The release step is about 0.23 mV on both cells at every corner, within 0.02 mV of each other,
+The release step is 0.22 to 0.27 mV on both cells, within 0.02 mV of each other at every corner,
 since the gate's coupling to RSTB is 0.029 fF in both. Before the cells were rebuilt inside their
 rings, fgmos3's gate ran under the RSTB poly with twice fgmos2's coupling and stepped 0.46 to
-0.49 mV. The first plan's release from -1.0 V in 1 us steps the gate by 114 to 144 mV.
+0.49 mV. The first plan's release from -1.0 V in 1 us steps the gate by 109 to 139 mV.
 
 The leakage into either gate is 0.062 fA at tt, 0.0028 fA at ss_cold and 4.6 fA at ff_hot. On
-fgmos2's 75 to 81 fF gate that drifts 0.80, 0.035 and 61 mV/s. At ff_hot the drift reaches
-0.36 mV, or 1 % of the device current, in 5.9 ms. Equal drift on every gate of a loop cancels, so
+fgmos2's 78 to 84 fF gate that drifts 0.77, 0.034 and 59 mV/s. At ff_hot the drift reaches
+0.36 mV, or 1 % of the device current, in 6.1 ms. Equal drift on every gate of a loop cancels, so
 the refresh interval comes from the spread of leakage between gates, which the signal-path study
 measures.
 
@@ -152,7 +152,7 @@ Second measurements
 
    * - Test
      - What it compares
-     - Result in the run of ``make test`` on 4174dbc
+     - Result in the run of ``tests/run.sh`` on 96e089b
    * - fg_measure
      - Every figure that the bench prints, on stand-in gates with known voltages and currents,
        against its hand value, each own row just inside and just past its limit, and the
@@ -161,9 +161,17 @@ Second measurements
    * - fg_drift
      - The slope of each free gate with 1 pA injected, against (1 pA + leakage) / capacitance
        from the bench, and the switch alone against the bench's leakage, at tt and ff_hot
-     - Slope 12.89 V/s against 12.89 V/s on fgmos2 at tt, within 0.1 % on both cells at both
+     - Slope 12.44 V/s against 12.44 V/s on fgmos2 at tt, within 0.1 % on both cells at both
        corners. The switch alone leaks 0.06209 fA at tt and 4.557 fA at ff_hot, as the bench's
        gate does
    * - fg_weight_hand
      - The weight of IN1 of fgmos2 on its schematic at tt, against the design value
      - 0.3001 against 0.3072
+   * - coupling_cases
+     - The coupling report on small netlists, against the sum of their capacitors: 30 aF and
+       20 aF to RSTB, written in both orders of their nets, and 10 aF on each piece of a gate
+       split by a wire resistor
+     - 0.0500 fF and 0.0200 fF, as summed
+   * - coupling_to_reset
+     - The extracted gate-to-RSTB coupling of fgmos2 against fgmos3, within 2 %
+     - 0.0289 fF against 0.0291 fF
