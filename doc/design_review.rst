@@ -22,7 +22,10 @@ who had not worked on them, made on the loop of commit 0180eec. Rows H1 to H6 ar
 a second such review of the study's last changes (commit 7ccd878), made by
 reading and by four short runs of the study's decks, which are not kept.
 Rows K1 to K6 were found while the library gained hierarchy and guard rings and
-the FG cells were rebuilt inside their rings (issue 9).
+the FG cells were rebuilt inside their rings (issue 9), and rows J1 to J9 are a
+review of that change by a reviewer who had not worked on it, made on commit
+96e089b by reading, by measuring the layouts and the extracted netlists, and by
+probe layouts that are not kept.
 "Signal-path and
 reset study" gives the figures of the study's runs. Where the
 covering test comes with a later part of the work, the row
@@ -761,3 +764,77 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
      - None. Area, not a rule, is at stake, and the converter's area row has
        room ("Elemure architecture, Area").
      - The unit test groups_keep_the_largest_spacing.
+   * - J1
+     - The ring check passed an n+ ring in an n-well of its own around a pMOS
+       in a separate well, so that the ring tied nothing.
+     - MEDIUM
+     - Fixed. An n+ ring holds only targets in its own merged n-well.
+     - The ring case of that layout in ``tests/rings_test.py``, which must
+       fail.
+   * - J2
+     - The end units of the row see a dummy whose top plate is on VDD where
+       every inner unit sees an active neighbour on the gate, and IN1, the
+       input at the ends, has 2.344 fF of wiring to the gate against 2.387 fF
+       on the inner inputs in both cells, a systematic 0.19 % of weight, about
+       two thirds of the mismatch budget's share for capacitor ratios.
+     - MEDIUM
+     - None yet. Putting the end dummies' top plates on the gate adds about
+       20 fF to it and lowers every weight, so the choice comes with the
+       CapArray primitive, from which FgMos is to take its input array
+       (issue 10). The weight spread rows hold it at 0.2 % meanwhile.
+     - The rows ``fg2_weight_spread`` and ``fg3_weight_spread``.
+   * - J3
+     - The input lines loaded their drive nodes unequally, 10.9 to 20.4 fF
+       beside their MIM units, and coupled to each other by 4.1 fF in fgmos2
+       and 6.3 fF in fgmos3, about 1.4 % of a neighbour's swing at 1 nA and
+       10 kHz by a hand estimate.
+     - MEDIUM
+     - Fixed in part. A VDD shield runs on each side of every input line and
+       every line is as long as the row. The lines now couple by 0.32 to
+       0.34 fF and load each input equally within 1.2 %, but with more wiring
+       than before, 16.2 fF per input in fgmos2 and 21.2 to 21.4 fF in fgmos3.
+       The sizing module is to count it in each drive node's budget.
+     - The extracted netlists of the sign-off run; the splitter's bench, when
+       it comes, measures the drive nodes.
+   * - J4
+     - The strap check took any Metal1 polygon with any hole, so a strap cut
+       open at a corner passed where an unrelated hole lay elsewhere.
+     - LOW
+     - Fixed. The strap must have a hole that holds every target of its
+       ring.
+     - The ring case of a cut strap with a stray hole in
+       ``tests/rings_test.py``.
+   * - J5
+     - The Spacing table kept 0.24 um between two Metal5 plates wider than
+       10 um, which M5.f sets at 0.6 um.
+     - LOW
+     - Fixed. Two outlines of one metal keep the plate spacing where either
+       is wider than the plate width on both axes.
+     - The unit test groups_keep_the_largest_spacing.
+   * - J6
+     - The fault's expected text ``rings: FAIL`` also matched a check that
+       could not run, or a failure in another cell.
+     - LOW
+     - Fixed. The fault expects ``sits outside every ntap ring``, the ring
+       check's line for a pMOS outside its ring.
+     - The fault ``guard_ring_deleted`` in the sign-off run.
+   * - J7
+     - LU.b counted a p+ tie without a contact, as the kit's deck does, so a
+       ring with its contacts removed still passed.
+     - LOW
+     - Fixed. ``rules/lu_b.py`` counts only ties that touch a contact, and
+       "Own layout rules" says how this differs from the kit's deck.
+     - The LU.b case of an uncontacted tie in ``tests/rules_test.py``.
+   * - J8
+     - ``elemure coupling`` stops at a kit capacitor between the gate and the
+       net, so it cannot report an input's wiring to the gate.
+     - LOW
+     - None yet. The report is to list kit capacitors beside the summed C
+       cards when the input weights get a check of their own (J2).
+     - None yet.
+   * - J9
+     - ``tests/run.sh`` ran the rule tests under ``python3`` where the
+       Makefile uses ``$PYTHON_EXE``.
+     - LOW
+     - Fixed. Both use ``${PYTHON_EXE:-python3}``.
+     - ``tests/run.sh``.

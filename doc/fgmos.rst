@@ -26,7 +26,7 @@ The device is an sg13_hv_pmos of 4/4 um with its source and n-well on VDD. Each 
      - The active units in one row in mirrored order, IN1 IN2 IN2 IN1 in fgmos2 and IN1 IN2 IN3
        IN3 IN2 IN1 in fgmos3, their top plates joined on TopMetal1 as the floating gate. A ring of
        dummy units with both plates on VDD surrounds the row on the row's own pitch. The input
-       lines run on Metal4 in a channel under the bottom dummy row's Metal5.
+       lines run on Metal4 between VDD shields in a channel under the bottom dummy row's Metal5.
    * - core
      - fgmos_core_w4l4
      - The FG device and the reset switch inside an n+ ring on VDD in their n-well, and the well
@@ -39,10 +39,12 @@ that the library computes from the rule table. The one that sets it is the TopMe
 the gate plate, which reaches up over the gate strip's TopVia1, to the top dummies' plates. The
 gate plate overhangs the end units by half a gap, as it spans every inner gap.
 
-A Metal4 line on VDD runs above the input lines, between them and the 0.24 um slot that
-separates the bottom plates from the channel's Metal5. Without it the extraction coupled the
-nearest input line to the gate through that slot, by about 4 aF per um of line. Since IN1's
-line is the longest, IN1 read 81 aF above the other inputs in fgmos3, a spread of 0.55 %.
+A Metal4 shield on VDD runs on each side of every input line, and every line is as long as the
+row. The first shield lies between the lines and the 0.24 um slot that separates the bottom
+plates from the channel's Metal5. Without it the extraction coupled the nearest input line to the
+gate through that slot, by about 4 aF per um of line, and IN1, whose line was the longest, read
+81 aF above the other inputs in fgmos3, a spread of 0.55 %. The shields between the lines keep
+each input's load equal and its coupling to the next input near 0.3 fF.
 
 The gate leaves the array on Metal3 under the top dummy row, and the core sits above the array
 with its gate line over the array's. Inside the core the gate's wiring runs below the FG device,

@@ -88,6 +88,9 @@ layer, the result errs on the far side.
    * - Metal1, Metal2 to Metal5, each with itself
      - M1.e and Mn.e, the wide-line spacings, since an outline does not tell a wide line from a
        narrow one
+   * - Metal1, Metal2 to Metal5, each with itself, where either outline is wider than 10 um on
+       both axes
+     - M1.f and Mn.f, the spacing beside plates
    * - TopMetal1, TopMetal2, each with itself
      - TM1.b, TM2.b. TM2.bR is left to ``rules/wide_metal.py``
    * - Each via with itself

@@ -10,7 +10,7 @@ prints its cases with their coordinates in um, and ends with one verdict line.
 
 ``make rules`` runs all three on every layout under ``build/gds``, and ``make test`` runs it.
 
-Both scripts take layer numbers from the kit's layer table
+The scripts take layer numbers from the kit's layer table
 ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`` and rule values from
 ``drc/rule_decks/sg13g2_tech_default.json`` beside it, at run time. The values below are the
 kit's present ones.
@@ -46,7 +46,7 @@ LU.b
 The script derives its layers as the kit's ``ihp-sg13g2.drc`` does. N+ Activ is Activ outside
 pSD and nSD.block. The p-well is everything outside NWell, within the layout's extent grown by
 LU_b on each side. The N+ area to measure is N+ Activ in the p-well, and the ties are Activ under
-pSD in the p-well. PWell.block and DigiSub, which the kit also takes out of the p-well, are
+pSD in the p-well that a contact (Cont.drawing) overlaps. PWell.block and DigiSub, which the kit also takes out of the p-well, are
 ignored, so an N+ area over either of them is still measured.
 
 The script finds the largest distance from any point of the N+ area to the nearest tie, in the
@@ -88,6 +88,12 @@ tie and ends 30 um away passes the deck. The script fails it, since the far end 
 the tie. The deck also grows the ties in steps of 0.5 um with cut corners, where the script uses
 the Euclidean distance.
 
+The kit's deck counts any p+ Activ in the p-well as a tie, even one without a contact. The script
+counts a tie only where a contact overlaps it, because the project relies on LU.b to catch a
+guard ring that was removed or lost its contacts. N+ Activ 6 um from an uncontacted tie passes
+the deck, and the script fails it with an infinite distance when no contacted tie is in the
+layout.
+
 The kit's deck checks the wide-metal rules with ``metal.sep(wide, space,
 projection_limits(run + 0.001))`` in KLayout's default shielded form. The edges of a wide line are
 also edges of the metal, and they shield the gap between two wide lines from the check. The deck
@@ -121,10 +127,13 @@ so a layout that loses a ring cannot also lose the requirement.
 
 A ring is a merged tap polygon with a hole. It holds a target that lies inside its outer edge
 without touching it. The ring must have a contact wholly on it along each of its four sides,
-each contact counting for the side of the ring's bounding box nearest to it, and one Metal1
-polygon with a hole must cover all its contacts. The check fails when a target lies in no ring,
-when a ring that holds a target is open, lacks a side's contact or its strap, or when the cell
-has no target of the kind that an entry names. A top cell that the file does not name, or an
+each contact counting for the side of the ring's bounding box nearest to it. One Metal1 polygon
+must cover all its contacts and have a hole that encloses every target the ring holds. A hole
+elsewhere in the metal does not count, so a strap cut open beside a slotted stretch still fails.
+An ntap ring must lie in the same merged n-well as every target it holds, since a ring in a well
+of its own ties nothing. The check fails when a target lies in no ring, when a ring that holds a
+target is open, lacks a side's contact or its strap, or does not share the target's n-well, or
+when the cell has no target of the kind that an entry names. A top cell that the file does not name, or an
 entry with an unknown key, kind or target, stops the check with exit 2.
 
 For fgmos2 and fgmos3 the file asks for an ntap ring around the pMOS devices and a ptap ring
@@ -184,8 +193,8 @@ Run the tests with::
 
 The test writes the cases of ``tests/cases/rules/make_cases.py`` into a scratch folder under
 ``/tmp``, runs both scripts on each and checks the exit code and the printed figures. It runs the
-kit's DRC four times, with only the latchup or the metal1 table. The four runs took 12.4 s
-together, and the whole test took 38 s on 116 cases. Add ``--keep`` to keep the scratch folder.
+kit's DRC five times, with only the latchup or the metal1 table. The five runs took 16.2 s
+together, and the whole test took 46 s on 122 cases. Add ``--keep`` to keep the scratch folder.
 
 The wide-metal cases draw two lines side by side on the rule's layer. The line width w, the run cr
 and the space s are the rule's, and a wide line is 2w wide.
@@ -218,6 +227,17 @@ and the space s are the rule's, and a wide line is 2w wide.
    * - lu_two_tops_named
      - Two top cells, with ``--top``
      - 19.416 um
+   * - lu_tie_without_contact, lu_tie_with_contact
+     - N+ (5, 0) to (6, 1) beside a tie (-1, 0) to (0, 1) with no contact, and with a contact at
+       its centre
+     - Fail with an infinite distance, since no contacted tie is in reach. The kit's deck passes
+       the first. Pass at 6.000 um with the contact.
+   * - lu_contact_beside_tie, lu_contact_5nm_on_tie
+     - The same tie with a contact that abuts its right edge from outside, or overlaps it by 5 nm
+     - Fail with an infinite distance, and pass at 6.000 um
+   * - lu_nearer_tie_uncontacted
+     - The same N+ 6 um from the uncontacted tie and 25 um from a contacted tie at (30, 0)
+     - Fail at 25.000 um from (5, 0) to (30, 0)
    * - wide_RULE_gap_inside, wide_RULE_gap_past
      - Two wide lines at s + 5 nm and s - 5 nm over 2cr, for each of the 11 rules
      - Pass and fail, with the gap and the run
@@ -256,7 +276,7 @@ and the space s are the rule's, and a wide line is 2w wide.
      - Exit 2 with a message
 
 The ring cases of ``tests/cases/rings/make_cases.py`` come with a rules file of their own, so
-that they do not follow the real entries. ``tests/rings_test.py`` runs 49 cases in about 10 s.
+that they do not follow the real entries. ``tests/rings_test.py`` runs 54 cases in about 14 s.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +297,12 @@ that they do not follow the real entries. ``tests/rings_test.py`` runs 49 cases 
      - Fail, and pass with the contact flush with the ring's edge
    * - The Metal1 strap cut open, or cut by 1 nm
      - Fail, and pass where 1 nm of the strap is left
+   * - A widened bottom strap with a 200 nm slot away from the contacts, the strap closed, and
+       the same strap cut open at a corner
+     - Pass when closed, and fail when cut, as the slot encloses no target
+   * - The n+ ring in an annular n-well of its own and the pMOS in a separate well in its hole;
+       the two wells joined by an n-well bridge, or by a bridge that stops 1 nm short
+     - Fail, pass when the bridge joins the wells, and fail when it stops 1 nm short
    * - Two pMOS, one outside the ring, written in both orders
      - Fail, naming the outside one in both
    * - Two top cells with and without ``--top``, a top cell not in the GDS or not in the rules,

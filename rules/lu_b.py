@@ -3,7 +3,8 @@
 Usage: lu_b.py GDS [--top CELL]
 
 Finds the point of N+ Activ in the p-well that lies farthest from every p+ substrate tie, in the
-Euclidean metric, and fails when that distance is above LU_b. The distance comes from a bisection
+Euclidean metric, and fails when that distance is above LU_b. A tie counts only where a contact
+overlaps it. The distance comes from a bisection
 on the radius of a polygon inscribed in a circle: the N+ area left outside the ties grown by that
 polygon is empty once the radius reaches the worst distance. Exit 0 within the limit, 1 past it,
 2 when the script cannot run.
@@ -21,6 +22,7 @@ ACTIV = "Activ.drawing"
 PSD = "pSD.drawing"
 NSD_BLOCK = "nSD.block"
 NWELL = "NWell.drawing"
+CONT = "Cont.drawing"
 
 # Measuring grid and accuracy, in um
 GRID = 0.0001
@@ -65,7 +67,7 @@ def nearest_tie(ties, x, y):
 
 def measure():
     arguments = parse_arguments(NAME, "Measure rule LU.b, the distance of N+ Activ from the nearest p+ tie.")
-    layer_table, layers = read_layers([ACTIV, PSD, NSD_BLOCK, NWELL])
+    layer_table, layers = read_layers([ACTIV, PSD, NSD_BLOCK, NWELL, CONT])
     rule_table, rules = read_rules(["LU_b"])
     limit_um = rules["LU_b"]
     print(f"{NAME}: layer table {layer_table}", flush=True)
@@ -79,8 +81,9 @@ def measure():
     psd = flat_region(layout, top, layers[PSD])
     nsd_block = flat_region(layout, top, layers[NSD_BLOCK])
     nwell = flat_region(layout, top, layers[NWELL])
+    cont = flat_region(layout, top, layers[CONT])
     print(f"{NAME}: flattened {top.name}: Activ {activ.count()}, pSD {psd.count()}, "
-          f"nSD.block {nsd_block.count()}, NWell {nwell.count()} shapes", flush=True)
+          f"nSD.block {nsd_block.count()}, NWell {nwell.count()}, Cont {cont.count()} shapes", flush=True)
 
     # Derive N+ Activ in the p-well and the p+ ties as the kit's deck does
     limit_dbu = to_units(limit_um, dbu, "LU_b")
@@ -88,8 +91,13 @@ def measure():
     pwell = chip - nwell
     nactiv = activ - (psd + nsd_block)
     n_plus = (nactiv & pwell).merged()
-    ties = (activ & psd & pwell).merged()
-    print(f"{NAME}: N+ Activ in the p-well {n_plus.count()} areas, p+ ties {ties.count()} areas", flush=True)
+    p_plus = (activ & psd & pwell).merged()
+
+    # Keep only the ties that a contact overlaps. The kit's deck also counts a tie without one,
+    # which would hide a ring whose contacts were removed.
+    ties = p_plus.overlapping(cont)
+    print(f"{NAME}: N+ Activ in the p-well {n_plus.count()} areas, p+ Activ {p_plus.count()} areas, "
+          f"{ties.count()} of them contacted ties", flush=True)
 
     def summary(worst, verdict):
         print(f"{NAME}: summary", flush=True)
@@ -107,10 +115,13 @@ def measure():
     if ties.is_empty():
         box = min((polygon.bbox() for polygon in n_plus.each()), key=lambda box: (box.left, box.bottom))
         x, y = box.center().x * dbu, box.center().y * dbu
-        print(f"{NAME}: no p+ tie in the layout, the distance from N+ Activ at ({x:.3f}, {y:.3f}) is infinite",
+        missing = "no p+ tie" if p_plus.is_empty() else "no contacted p+ tie"
+        print(f"{NAME}: {missing} in the layout, the distance from N+ Activ at ({x:.3f}, {y:.3f}) is infinite",
               flush=True)
+        if not p_plus.is_empty():
+            print(f"{NAME}: {p_plus.count()} p+ Activ areas without a contact are not ties", flush=True)
         summary("infinite", "FAIL")
-        print(f"{NAME}: FAIL worst infinite, no p+ tie for N+ Activ at ({x:.3f}, {y:.3f})", flush=True)
+        print(f"{NAME}: FAIL worst infinite, {missing} for N+ Activ at ({x:.3f}, {y:.3f})", flush=True)
         return FAILED
 
     # Move to a measuring grid finer than the database unit

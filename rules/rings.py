@@ -9,8 +9,10 @@ strapped ring of the kind named.
 A ring is a merged ntap or ptap polygon with a hole, taken from Activ less the Activ under
 GatPoly. It holds a target that lies inside its outer edge and does not overlap it. Each contact
 wholly on the ring counts for the side of the ring's bounding box nearest to it, and every side
-needs one. A Metal1 polygon with a hole must cover all the ring's contacts. Every ring that
-holds a target must pass, so a faulty inner ring fails even inside a sound outer one.
+needs one. One Metal1 polygon must cover all the ring's contacts and have a hole around every
+target that the ring holds. An ntap ring must also share its merged n-well with each target it
+holds. Every ring that holds a target must pass, so a faulty inner ring fails even inside a
+sound outer one.
 
 Exit 0 when every requirement holds, 1 when a ring is missing, open or faulty or a target lies
 outside, 2 when the check cannot run.
@@ -134,11 +136,16 @@ def nearest_side(box, point):
     return min(SIDES, key=lambda side: distances[side])
 
 
+def encloses(outline, target):
+    return (db.Region(target) - db.Region(outline)).is_empty()
+
+
 class Ring:
     def __init__(self, polygon, contacts, metal):
         self.polygon = polygon
         self.region = db.Region(polygon)
         self.hull = db.Region(hull(polygon))
+        self.metal = metal
 
         # Count the contacts wholly on the ring by the side of its bounding box nearest each.
         # The nearest side rather than a band cut at the hole's bounding box keeps a notch in
@@ -148,24 +155,41 @@ class Ring:
         for contact in self.contacts.each():
             self.sides[nearest_side(polygon.bbox(), contact.bbox().center())] += 1
 
-        # Look for a closed Metal1 polygon over every contact of the ring
         self.strap = None
-        if not self.contacts.is_empty():
-            for piece in metal.each():
-                if piece.holes() and (self.contacts - db.Region(piece)).is_empty():
-                    self.strap = piece
-                    break
-
-        # Collect the faults
         self.faults = [f"no contact on the {side} side" for side in SIDES if self.sides[side] == 0]
-        if self.contacts.is_empty():
-            self.faults.append("no Metal1 strap, as it has no contact")
-        elif self.strap is None:
-            self.faults.append("no closed Metal1 strap over all its contacts")
 
     def holds(self, target):
         shape = db.Region(target)
         return (shape - self.hull).is_empty() and (shape & self.region).is_empty()
+
+    def find_strap(self, targets):
+        # Take only a hole that encloses every target the ring holds. A hole elsewhere in the
+        # metal, such as a slot in a widened strap, says nothing about whether the strap is closed.
+        if self.contacts.is_empty():
+            self.faults.append("no Metal1 strap, as it has no contact")
+            return
+        for piece in self.metal.each():
+            if not (self.contacts - db.Region(piece)).is_empty():
+                continue
+            for number in range(piece.holes()):
+                hole = db.Polygon(list(piece.each_point_hole(number)))
+                if all(encloses(hole, target) for target in targets):
+                    self.strap = piece
+                    return
+        self.faults.append("no closed Metal1 strap over all its contacts and around what it holds")
+
+    def check_well(self, targets, wells, around, dbu):
+        # Find the merged n-well that the ring lies in
+        well = next((piece for piece in wells.each()
+                     if (self.region - db.Region(piece)).is_empty()), None)
+        if well is None:
+            self.faults.append("lies in no single n-well")
+            return
+        for target in targets:
+            if not encloses(well, target):
+                self.faults.append(f"{around} {microns(target.bbox(), dbu)} lies outside"
+                                   f" the ring's n-well {microns(well.bbox(), dbu)}, so the ring"
+                                   f" does not tie it")
 
 
 # The check of one requirement
@@ -186,6 +210,15 @@ def check_requirement(cell_name, kind, around, shapes, dbu):
 
     # Assign each target to the rings that hold it
     holders = [[ring for ring in rings if ring.holds(target)] for target in targets]
+
+    # Check the strap and the well of each ring that holds a target
+    for ring in rings:
+        inside = [target for target, held in zip(targets, holders) if ring in held]
+        if not inside:
+            continue
+        ring.find_strap(inside)
+        if kind == "ntap":
+            ring.check_well(inside, shapes["nwell"], around, dbu)
 
     # Report each ring that holds a target
     for ring in rings:

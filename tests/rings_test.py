@@ -26,7 +26,9 @@ NWELL = "nwell (-7.000, -7.000; 7.000, 7.000) um"
 NTAP = "ntap ring (-4.000, -4.000; 4.000, 4.000) um"
 PTAP = "ptap ring (-9.600, -9.600; 9.600, 9.600) um"
 ALL_CONTACTS = "contacts bottom 3, top 3, left 3, right 3, Metal1 strapped"
-OPEN_STRAP = "no closed Metal1 strap over all its contacts"
+OPEN_STRAP = "no closed Metal1 strap over all its contacts and around what it holds"
+OTHER_WELL = (f"{PMOS} lies outside the ring's n-well (-7.000, -7.000; 7.000, 7.000) um,"
+              f" so the ring does not tie it")
 OPEN_NTAP = "the ntap shape (-4.000, -4.000; 4.000, 4.000) um around it is open (it has no hole)"
 
 # Name, GDS, exit code, texts the output must hold, texts it must not, options
@@ -91,6 +93,23 @@ CASES = [
      ["Metal1 not strapped", OPEN_STRAP, "rings: FAIL"], [], {}),
     ("strap_leaves_1nm", "strap_leaves_1nm", 0,
      [f"ok   {NTAP}: {ALL_CONTACTS}", "rings: PASS"], [], {}),
+    ("strap_slotted_closed", "strap_slotted_closed", 0,
+     [f"ok   {NTAP}: {ALL_CONTACTS}", "rings: PASS"], [], {}),
+    ("strap_cut_with_slot", "strap_cut_with_slot", 1,
+     ["Metal1 not strapped", OPEN_STRAP,
+      "rings: FAIL strap_cut_with_slot: 1 of 2 requirements failed (ntap around pmos)"], [], {}),
+
+    # The ring's n-well against the pMOS's
+    ("ntap_ring_other_well", "ntap_ring_other_well", 1,
+     [f"FAIL {NTAP}: {ALL_CONTACTS}; holds {PMOS}", OTHER_WELL,
+      "rings: FAIL ntap_ring_other_well: 1 of 2 requirements failed (ntap around pmos)"],
+     [], {}),
+    ("ntap_wells_bridged", "ntap_wells_bridged", 0,
+     [f"ok   {NTAP}: {ALL_CONTACTS}; holds {PMOS}", "rings: PASS ntap_wells_bridged"],
+     ["lies outside the ring's n-well"], {}),
+    ("ntap_wells_bridge_1nm_short", "ntap_wells_bridge_1nm_short", 1,
+     [OTHER_WELL, "rings: FAIL ntap_wells_bridge_1nm_short: 1 of 2 requirements failed"],
+     [], {}),
 
     # Devices outside the ring, alone and beside one inside in both orders
     ("pmos_outside_ring", "pmos_outside_ring", 1,

@@ -3,7 +3,7 @@
 Writes the cases of tests/cases/rules/make_cases.py into a scratch folder, runs rules/lu_b.py and
 rules/wide_metal.py on each, and compares the exit code and the printed figures with hand
 calculations. The kit's own DRC runs on the LU.b axis cases, whose verdicts must agree with the
-script's, and on the two cases where the kit's deck and the scripts are known to differ, whose
+script's, and on the three cases where the kit's deck and the scripts are known to differ, whose
 kit verdicts are printed. A kit DRC that cannot run fails the test.
 
 Usage: rules_test.py [--keep]   (--keep leaves the scratch folder in place)
@@ -187,6 +187,16 @@ def lu_against_kit(gds, scratch):
 def lu_known_difference(gds, scratch):
     """lu_b.py fails the long strip; the kit's not_interacting form is printed beside it."""
     notes = lu_distance_case(gds, 1, 30.0, (30.0, 0.0), tie=(0.0, 0.0))
+    markers, elapsed = kit_markers(gds, "latchup", "LU.b", scratch)
+    kit = "FAIL" if markers else "PASS"
+    known = "known difference" if kit == "PASS" else "no difference on this kit"
+    notes.append(f"kit DRC (latchup table) {markers} LU.b markers, {kit}, in {elapsed:.1f} s ({known})")
+    return notes
+
+
+def lu_kit_uncontacted(gds, scratch):
+    """lu_b.py fails N+ beside a tie without a contact; the kit's verdict is printed beside it."""
+    notes = lu_text_case(gds, 1, "no contacted p+ tie")
     markers, elapsed = kit_markers(gds, "latchup", "LU.b", scratch)
     kit = "FAIL" if markers else "PASS"
     known = "known difference" if kit == "PASS" else "no difference on this kit"
@@ -385,6 +395,18 @@ def main():
                 (100 - 1, 100 - 1))
     tally.check("lu_order_first", lu_distance_case, cases / "lu_order_first.gds", 1, 30.0, (31.0, 0.0), (1.0, 0.0))
     tally.check("lu_order_last", lu_distance_case, cases / "lu_order_last.gds", 1, 30.0, (131.0, 0.0), (101.0, 0.0))
+
+    # Ties with and without a contact
+    tally.check("lu_tie_without_contact", lu_text_case, cases / "lu_tie_without_contact.gds", 1,
+                "worst infinite, no contacted p+ tie")
+    tally.check("lu_tie_with_contact", lu_distance_case, cases / "lu_tie_with_contact.gds", 0, 6.0, (6.0, 0.0),
+                (0.0, 0.0))
+    tally.check("lu_contact_beside_tie", lu_text_case, cases / "lu_contact_beside_tie.gds", 1,
+                "worst infinite, no contacted p+ tie")
+    tally.check("lu_contact_5nm_on_tie", lu_distance_case, cases / "lu_contact_5nm_on_tie.gds", 0, 6.0,
+                (6.0, 0.0), (0.0, 0.0))
+    tally.check("lu_nearer_tie_uncontacted", lu_distance_case, cases / "lu_nearer_tie_uncontacted.gds", 1, 25.0,
+                (5.0, 0.0), (30.0, 0.0))
     tally.check("lu_two_tops_named", lu_distance_case, cases / "two_tops.gds", 0, diagonal, (17.0, 12.0), (1.0, 1.0),
                 ("--top", "diagonal"))
 
@@ -392,6 +414,7 @@ def main():
     tally.check("lu_kit_axis_inside", lu_against_kit, cases / "lu_axis_inside.gds", scratch)
     tally.check("lu_kit_axis_past", lu_against_kit, cases / "lu_axis_past.gds", scratch)
     tally.check("lu_kit_strip", lu_known_difference, cases / "lu_strip.gds", scratch)
+    tally.check("lu_kit_tie_without_contact", lu_kit_uncontacted, cases / "lu_tie_without_contact.gds", scratch)
 
     # Wide metal at each threshold
     wide_rule_cases(tally, cases, rules)

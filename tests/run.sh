@@ -428,8 +428,8 @@ check_miss lint_top_level_supply miss:lint_top_level_supply lint_top_level_suppl
 check coupling_cases coupling_cases
 check coupling_limit coupling_limit
 check coupling_to_reset coupling_to_reset
-check rules_scripts python3 tests/rules_test.py
-check rings_script python3 tests/rings_test.py
+check rules_scripts "${PYTHON_EXE:-python3}" tests/rules_test.py
+check rings_script "${PYTHON_EXE:-python3}" tests/rings_test.py
 check fg_measure fg_measure
 check fg_drift fg_drift
 check figures_missing_report figures_missing_report

@@ -7,11 +7,14 @@ use crate::tech::{Layer, Layers, Metal, Tech, TechError};
 /// Least spacing between shapes of two layers, from the kit's rule table.
 ///
 /// Metal pairs take the wide-line spacing, since an outline does not tell a wide line from a
-/// narrow one, and two n-wells take the spacing of different nets. TopMetal2 takes its least
-/// spacing; the 5 um of TM2.bR beside long wide lines is left to the wide-metal script.
+/// narrow one, and the spacing beside plates where an outline is a plate on both axes. Two
+/// n-wells take the spacing of different nets. TopMetal2 takes its least spacing; the 5 um of
+/// TM2.bR beside long wide lines is left to the wide-metal script.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Spacing {
     pairs: Vec<(Layer, Layer, Nm)>,
+    /// Metal layers with the width past which a line is a plate, and the plate's spacing
+    plates: Vec<(Layer, Nm, Nm)>,
 }
 
 impl Spacing {
@@ -43,6 +46,20 @@ impl Spacing {
             };
             pairs.push((layers.metal(metal), layers.metal(metal), space));
         }
+        let mut plates = Vec::new();
+        for metal in [
+            Metal::Metal1,
+            Metal::Metal2,
+            Metal::Metal3,
+            Metal::Metal4,
+            Metal::Metal5,
+        ] {
+            let (width, space) = match metal {
+                Metal::Metal1 => ("M1_f_w", "M1_f"),
+                _ => ("Mn_f_w", "Mn_f"),
+            };
+            plates.push((layers.metal(metal), rule(width)?, rule(space)?));
+        }
         for (metal, name) in [
             (Metal::Metal1, "V1_b"),
             (Metal::Metal2, "Vn_b"),
@@ -54,7 +71,7 @@ impl Spacing {
             let via = layers.via_above(metal);
             pairs.push((via, via, rule(name)?));
         }
-        Ok(Spacing { pairs })
+        Ok(Spacing { pairs, plates })
     }
 
     /// The spacing between two layers, if the kit has a rule for the pair.
@@ -65,6 +82,23 @@ impl Spacing {
                 (*first == a && *second == b) || (*first == b && *second == a)
             })
             .map(|(_, _, space)| *space)
+    }
+
+    /// The spacing between two outlines of two layers: the plate spacing where both are one
+    /// metal and either outline is wider than the plate width on both axes.
+    pub fn between_outlines(&self, a: Layer, first: &Rect, b: Layer, second: &Rect) -> Option<Nm> {
+        let space = self.between(a, b)?;
+        let plate = self
+            .plates
+            .iter()
+            .find(|(layer, _, _)| *layer == a && a == b)
+            .filter(|(_, width, _)| {
+                [first, second]
+                    .iter()
+                    .any(|rect| rect.width() > *width && rect.height() > *width)
+            })
+            .map(|(_, _, plate_space)| *plate_space);
+        Some(plate.map_or(space, |plate_space| plate_space.max(space)))
     }
 }
 
@@ -176,7 +210,7 @@ pub fn beside(fixed: &Footprint, moving: &Footprint, side: Side, spacing: &Spaci
     let mut shift: Option<Nm> = None;
     for (a, fixed_rect) in fixed.layers() {
         for (b, moving_rect) in moving.layers() {
-            if let Some(space) = spacing.between(*a, *b) {
+            if let Some(space) = spacing.between_outlines(*a, fixed_rect, *b, moving_rect) {
                 let need = far(fixed_rect) + space - near(moving_rect);
                 shift = Some(shift.map_or(need, |known| known.max(need)));
             }
@@ -250,6 +284,12 @@ mod tests {
         // Drop the well, and the Activ rule sets the gap
         let bare = fixed.without(&[layers.n_well]);
         assert_eq!(beside(&bare, &moving, Side::Right, &spacing), 1000 + 210);
+
+        // Keep a plate's 0.6 um beside a Metal5 plate wider than 10 um both ways
+        let plate = Footprint::of(&[(layers.metal(Metal::Metal5), Rect::new(0, 0, 12000, 12000))]);
+        let narrow = Footprint::of(&[(layers.metal(Metal::Metal5), Rect::new(0, 0, 12000, 10000))]);
+        assert_eq!(beside(&plate, &plate, Side::Right, &spacing), 12000 + 600);
+        assert_eq!(beside(&narrow, &narrow, Side::Right, &spacing), 12000 + 240);
 
         // Abut outlines that share no rule
         let metal = Footprint::of(&[(layers.metal(Metal::Metal4), Rect::new(0, 0, 300, 300))]);

@@ -199,6 +199,50 @@ def strap_leaves_1nm():
     return drawing
 
 
+def widened_strap(drawing):
+    # Widen the bottom strap outward and slot it 200 nm square, away from every contact
+    drawing.add("Metal1", (-4000, -4800, 4000, -3400))
+    drawing.cut("Metal1", (-100, -4700, 100, -4500))
+    return drawing
+
+
+def strap_slotted_closed():
+    return widened_strap(guarded_pmos())
+
+
+def strap_cut_with_slot():
+    drawing = widened_strap(guarded_pmos())
+    drawing.cut("Metal1", (3300, 3300, 4100, 4100))
+    return drawing
+
+
+# Wells: the n+ ring in an annular n-well, the pMOS in a well of its own in the hole
+
+def split_wells(bridge=None):
+    drawing = Drawing()
+    drawing.pmos()
+    drawing.layers["NWell"] += db.Region(db.Box(-NWELL, -NWELL, NWELL, NWELL)) - db.Region(
+        db.Box(-3000, -3000, 3000, 3000))
+    drawing.add("NWell", (-2000, -2000, 2000, 2000))
+    if bridge is not None:
+        drawing.add("NWell", (-500, 2000, 500, bridge))
+    drawing.ntap()
+    drawing.ptap()
+    return drawing
+
+
+def ntap_ring_other_well():
+    return split_wells()
+
+
+def ntap_wells_bridged():
+    return split_wells(bridge=3000)
+
+
+def ntap_wells_bridge_1nm_short():
+    return split_wells(bridge=2999)
+
+
 # Devices outside the ring, and rings inside rings
 
 def pmos_outside_ring():
@@ -299,7 +343,8 @@ FLAT = [
     ntap_gap, ntap_gap_1nm, ntap_notch_leaves_1nm,
     psd_across_ntap, psd_leaves_1nm_of_ntap, poly_across_ntap,
     ntap_no_left_contact, ntap_left_contact_flush, ntap_left_contact_1nm_out,
-    strap_open, strap_gap_1nm, strap_leaves_1nm,
+    strap_open, strap_gap_1nm, strap_leaves_1nm, strap_slotted_closed, strap_cut_with_slot,
+    ntap_ring_other_well, ntap_wells_bridged, ntap_wells_bridge_1nm_short,
     pmos_outside_ring, two_pmos_inside_first, two_pmos_outside_first,
     nested_ntap_rings, nested_inner_ring_faulty,
     nmos_ring_ok, nmos_ring_on_nwell, nmos_ring_no_pmos, mixed_devices, stranger,

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "rules"))
 
 from layout import CannotRun, read_layers, read_rules  # noqa: E402
 
-LAYER_NAMES = ["Activ.drawing", "pSD.drawing", "NWell.drawing", "IND.drawing", "Metal1.drawing",
+LAYER_NAMES = ["Activ.drawing", "pSD.drawing", "NWell.drawing", "Cont.drawing", "IND.drawing", "Metal1.drawing",
                "Metal2.drawing", "Metal3.drawing", "Metal4.drawing", "Metal5.drawing", "TopMetal2.drawing"]
 
 # Wide-metal rules: case name, layer, rule key in the kit's table
@@ -61,10 +61,15 @@ class Case:
         return path
 
 
-def tie(case, left, bottom, cell=None):
-    """A 1 um p+ tie with its lower-left corner at (left, bottom), pSD 0.1 um around it."""
+def tie(case, left, bottom, cell=None, contact=True):
+    """A 1 um p+ tie with its lower-left corner at (left, bottom), pSD 0.1 um around it.
+
+    A contacted tie has a 0.16 um contact at its centre.
+    """
     case.box("Activ.drawing", left, bottom, left + 1, bottom + 1, cell)
     case.box("pSD.drawing", left - 0.1, bottom - 0.1, left + 1.1, bottom + 1.1, cell)
+    if contact:
+        case.box("Cont.drawing", left + 0.42, bottom + 0.42, left + 0.58, bottom + 0.58, cell)
 
 
 def n_plus(case, left, bottom, right, top, cell=None):
@@ -128,6 +133,29 @@ def latchup_cases(folder, layers):
             tie(case, left, 0)
             n_plus(case, left + 21, 0, left + 1 + distance, 1)
         case.write(folder, name)
+
+    # N+ 6 um from a tie without a contact, with one at its centre, with one that abuts the tie's
+    # right edge from outside, and with one that overlaps that edge by 5 nm
+    contacts = {
+        "lu_tie_without_contact": None,
+        "lu_tie_with_contact": (-0.58, 0.42),
+        "lu_contact_beside_tie": (0, 0.42),
+        "lu_contact_5nm_on_tie": (-0.005, 0.42),
+    }
+    for name, corner in contacts.items():
+        case = Case(layers)
+        tie(case, -1, 0, contact=False)
+        if corner is not None:
+            case.box("Cont.drawing", corner[0], corner[1], corner[0] + 0.16, corner[1] + 0.16)
+        n_plus(case, 5, 0, 6, 1)
+        case.write(folder, name)
+
+    # N+ 6 um from a tie without a contact and 25 um from a contacted one
+    case = Case(layers)
+    tie(case, -1, 0, contact=False)
+    tie(case, 30, 0)
+    n_plus(case, 5, 0, 6, 1)
+    case.write(folder, "lu_nearer_tie_uncontacted")
 
     # Two top cells: the diagonal case and a second cell beside it
     case = Case(layers, top="diagonal")

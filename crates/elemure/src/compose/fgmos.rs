@@ -147,8 +147,8 @@ impl FgMos {
         -(kit.rules.mim_metal5 + kit.rules.wide_metal_space)
     }
 
-    /// Centre of a Metal4 line in the shielded channel under the row: slot 0 holds a VDD shield
-    /// and input k slot k.
+    /// Centre of a Metal4 line in the shielded channel under the row: the even slots hold VDD
+    /// shields and input k slot 2k + 1, so a shield runs on each side of every input line.
     ///
     /// The lines lie a Metal4 space apart from each other's via pads.
     fn channel_slot(kit: &Kit, slot: usize) -> Nm {
@@ -159,7 +159,7 @@ impl FgMos {
     }
 
     fn input_line_centre(kit: &Kit, input: usize) -> Nm {
-        Self::channel_slot(kit, input + 1)
+        Self::channel_slot(kit, 2 * input + 1)
     }
 
     /// Left edges of the active units.
@@ -266,7 +266,7 @@ impl FgMos {
         let top_row = pitch;
         let bottom_row = -pitch;
         let channel_top = Self::channel_top(kit);
-        let lowest_line = Self::input_line_centre(kit, self.inputs - 1) - INPUT_LINE / 2;
+        let lowest_line = Self::channel_slot(kit, 2 * self.inputs) - INPUT_LINE / 2;
         let band_bottom = (bottom_row - enclosure).min(lowest_line - INPUT_LINE);
 
         // Place the active units, bottom plate on the input and top plate on the gate
@@ -302,17 +302,12 @@ impl FgMos {
             );
         }
 
-        // Run one Metal4 line per input in the shielded channel, out to the left edge
+        // Run one Metal4 line per input in the shielded channel, out to the left edge, every
+        // line as long as the row so that each input carries the same wiring
         let edge = left_column - enclosure;
+        let last = positions[positions.len() - 1] + side / 2 + rules.via_pad / 2;
         for input in 0..self.inputs {
             let line = Self::input_line_centre(kit, input);
-            let last = positions
-                .iter()
-                .zip(&order)
-                .filter(|(_, &owner)| owner == input)
-                .map(|(&x, _)| x + side / 2 + rules.via_pad / 2)
-                .max()
-                .unwrap_or(0);
             let rect = Rect::new(edge, line - INPUT_LINE / 2, last, line + INPUT_LINE / 2);
             cell.draw(metal(Metal::Metal4), rect);
             let pin = Rect::new(edge, rect.y0, edge + PIN, rect.y1);
@@ -324,27 +319,30 @@ impl FgMos {
             );
         }
 
-        // Shield the input lines from the slot between the bottom plates and the channel's
-        // Metal5, through which the extraction couples the nearest line to the gate plate
-        let shield_y = Self::channel_slot(kit, 0);
+        // Shield the input lines from each other and from the slot between the bottom plates
+        // and the channel's Metal5, through which the extraction couples the nearest line to the
+        // gate plate, and tie each shield to the channel's Metal5 at both ends
         let shield_end = right_column + side + enclosure;
-        cell.draw(
-            metal(Metal::Metal4),
-            Rect::new(
-                edge,
-                shield_y - INPUT_LINE / 2,
-                shield_end,
-                shield_y + INPUT_LINE / 2,
-            ),
-        );
-        for x in [left_column, right_column] {
-            via_stack(
-                &mut cell,
-                kit,
-                Point::new(x + side / 2, shield_y),
-                Metal::Metal4,
-                Metal::Metal5,
+        for slot in (0..=2 * self.inputs).step_by(2) {
+            let shield_y = Self::channel_slot(kit, slot);
+            cell.draw(
+                metal(Metal::Metal4),
+                Rect::new(
+                    edge,
+                    shield_y - INPUT_LINE / 2,
+                    shield_end,
+                    shield_y + INPUT_LINE / 2,
+                ),
             );
+            for x in [left_column, right_column] {
+                via_stack(
+                    &mut cell,
+                    kit,
+                    Point::new(x + side / 2, shield_y),
+                    Metal::Metal4,
+                    Metal::Metal5,
+                );
+            }
         }
 
         // Run a Metal5 gate strip above the row and the gate plate over it, both overhanging
