@@ -423,7 +423,7 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
      - MEDIUM
      - Fixed. fgmos2 and fgmos3 share one core cell, whose gate wiring runs
        below the FG device and away from RSTB, and the extracted coupling is
-       0.0289 fF in fgmos2 and 0.0291 fF in fgmos3.
+       0.0285 fF in both cells in the sign-off run on ab5aae8.
      - The rows ``fg2_release_step`` and ``fg3_release_step``, and the script
        test coupling_to_reset, which fails when the two differ by more than
        2 %.

@@ -64,13 +64,13 @@ floating-gate cells do not use.
      - Extracted input-to-gate wiring (fF)
      - Extracted gate-to-RSTB wiring (fF)
    * - fgmos2
-     - 803
+     - 815
      - IN1 2.344, IN2 2.387
-     - 0.0289
+     - 0.0285
    * - fgmos3
-     - 1066
+     - 1081
      - IN1 2.344, IN2 2.387, IN3 2.387
-     - 0.0291
+     - 0.0285
    * - hvdevices
      - 82
      -
@@ -130,11 +130,11 @@ Figures
 .. include:: fgmos_figures.rst
 
 The weight error at tt is 9.5 to 9.9 %, which is the wiring capacitance that the design value
-does not count, about 9 fF to VDD in fgmos2 and 11 fF in fgmos3, 1.3 to 1.5 fF to VSS and 2.3 fF
-to each input. The spread between inputs stays within 0.2 % at every corner.
+does not count, about 9 fF to VDD in fgmos2 and 11 fF in fgmos3, 1.3 to 1.6 fF to VSS and 2.3 fF
+to each input. The spread between inputs stays within 0.26 % at every corner.
 
-The release step is 0.22 to 0.27 mV on both cells, within 0.02 mV of each other at every corner,
-since the gate's coupling to RSTB is 0.029 fF in both. Before the cells were rebuilt inside their
+The release step is 0.22 to 0.26 mV on both cells, within 0.02 mV of each other at every corner,
+since the gate's coupling to RSTB is 0.0285 fF in both. Before the cells were rebuilt inside their
 rings, fgmos3's gate ran under the RSTB poly with twice fgmos2's coupling and stepped 0.46 to
 0.49 mV. The first plan's release from -1.0 V in 1 us steps the gate by 109 to 139 mV.
 
@@ -154,7 +154,7 @@ Second measurements
 
    * - Test
      - What it compares
-     - Result in the run of ``tests/run.sh`` on 96e089b
+     - Result in the run of ``tests/run.sh`` on ab5aae8
    * - fg_measure
      - Every figure that the bench prints, on stand-in gates with known voltages and currents,
        against its hand value, each own row just inside and just past its limit, and the
@@ -163,7 +163,7 @@ Second measurements
    * - fg_drift
      - The slope of each free gate with 1 pA injected, against (1 pA + leakage) / capacitance
        from the bench, and the switch alone against the bench's leakage, at tt and ff_hot
-     - Slope 12.44 V/s against 12.44 V/s on fgmos2 at tt, within 0.1 % on both cells at both
+     - Slope 12.44 V/s against 12.43 V/s on fgmos2 at tt, within 0.1 % on both cells at both
        corners. The switch alone leaks 0.06209 fA at tt and 4.557 fA at ff_hot, as the bench's
        gate does
    * - fg_weight_hand
@@ -176,4 +176,4 @@ Second measurements
      - 0.0500 fF and 0.0200 fF, as summed
    * - coupling_to_reset
      - The extracted gate-to-RSTB coupling of fgmos2 against fgmos3, within 2 %
-     - 0.0289 fF against 0.0291 fF
+     - 0.0285 fF against 0.0285 fF
