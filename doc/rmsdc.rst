@@ -51,9 +51,11 @@ Two cells exist now, fgmos2 with two inputs and fgmos3 with three. Each is an hv
 pMOS of W/L = 4/4 um with its source and n-well on VDD. Each input is 20 fF,
 made of two 10 fF cap_cmim units. The units of all inputs sit in one row in
 mirrored order, so that fgmos2 reads IN1, IN2, IN2, IN1, inside a ring of dummy
-units. The input lines run in a channel under the row, shielded by the dummy
-ring, so that the wiring couples the same charge from every input to the gate. A
-0.3/10 um pMOS switch joins the floating gate to R. The gate has no other DC
+units. The input lines run between VDD shields in a channel under the row,
+shielded by the dummy ring, so that the wiring couples the same charge from every
+input to the gate. A 0.3/10 um pMOS switch joins the floating gate to R. The
+device and the switch sit inside an n+ ring on VDD in their n-well, and the well
+inside a p+ ring on VSS ("Floating-gate cells, The cells"). The gate has no other DC
 path, and ``elemure build`` refuses a netlist that gives it one.
 
 For the offset-storing reset you tie R to D and draw I_R from that node while
@@ -283,6 +285,9 @@ and those rows name the pending rows.
    study's Monte Carlo samples, and it enters the sizing module's mismatch
    sum.
 
-6. **Node capacitance (N12).** The 80 fF rule of a drive node counts the
-   coupling to neighbouring inputs, which is 4 to 5.5 fF per pair in these
-   cells, so a drive node feeds at most two 20 fF inputs.
+6. **Node capacitance (N12).** The 80 fF rule of a drive node counts each
+   input's line wiring beside its 20 fF of MIM. With a VDD shield on each side
+   of every input line it is 16.2 fF per input in fgmos2 and 21.2 to 21.4 fF in
+   fgmos3, and two neighbouring inputs couple by 0.3 fF (extracted netlists of
+   the sign-off run on ab5aae8). A drive node therefore feeds two fgmos2 inputs
+   within 80 fF, but two fgmos3 inputs come to 83 fF (review J3).
