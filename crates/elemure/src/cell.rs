@@ -373,7 +373,7 @@ impl Cell {
             instance.cell.collect(order, top)?;
         }
         match order.iter().find(|seen| seen.name == self.name) {
-            Some(seen) if *seen == self => Ok(()),
+            Some(seen) if std::ptr::eq(*seen, self) || *seen == self => Ok(()),
             Some(_) => Err(CellError::CellName {
                 parent: top.to_string(),
                 child: self.name.clone(),

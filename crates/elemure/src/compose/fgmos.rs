@@ -216,8 +216,7 @@ impl FgMos {
         );
 
         // Drop the core's VDD to the dummies' Metal5
-        let (_, supply) = core.cell.port("VDD").expect("core VDD").pins[1];
-        let supply = core.transform.apply_rect(&supply);
+        let (_, supply) = core.pins("VDD")[1];
         let (_, band) = array.pin("VDD").expect("array VDD");
         let landing = Point::new(supply.centre().x, band.centre().y);
         via_stack(&mut cell, kit, landing, Metal::Metal2, Metal::Metal5);
@@ -228,14 +227,9 @@ impl FgMos {
 
         // Promote the core's outer pins and the array's inputs
         for name in ["VDD", "VSS", "D", "R", "RSTB"] {
-            let port = core.cell.port(name).expect("core port");
-            let (metal, rect) = port.pins[0];
-            cell.add_port(
-                name,
-                port.direction,
-                metal,
-                core.transform.apply_rect(&rect),
-            );
+            let direction = core.cell.port(name).expect("core port").direction;
+            let (metal, rect) = core.pin(name).expect("core pin");
+            cell.add_port(name, direction, metal, rect);
         }
         for input in 1..=self.inputs {
             let name = format!("IN{input}");
@@ -462,35 +456,33 @@ impl FgMos {
         cell.draw(layers.thick_oxide, group);
         cell.draw(layers.n_well, group);
 
-        // Join the device's gate and the switch's drain on a Metal2 bus below the device
+        // Join the device's gate and the switch's drain on a Metal2 bus below the device, and
+        // bring the switch's source down to the bus's level
         let bus_y = device.gate.centre().y;
         let gate_via = Point::new(device.gate.centre().x, bus_y);
         via_stack(&mut cell, kit, gate_via, Metal::Metal1, Metal::Metal3);
-        let drain = switch.columns[0];
-        cell.draw(
-            metal(Metal::Metal1),
-            Rect::new(drain.x0, bus_y, drain.x1, drain.y1),
-        );
-        let drain_via = Point::new(drain.centre().x, bus_y);
-        via_stack(&mut cell, kit, drain_via, Metal::Metal1, Metal::Metal2);
+        let to_bus = |cell: &mut Cell, column: Rect| -> Point {
+            cell.draw(
+                metal(Metal::Metal1),
+                Rect::new(column.x0, bus_y, column.x1, column.y1),
+            );
+            let via = Point::new(column.centre().x, bus_y);
+            via_stack(cell, kit, via, Metal::Metal1, Metal::Metal2);
+            via
+        };
+        let drain_via = to_bus(&mut cell, switch.columns[0]);
         cell.draw(
             metal(Metal::Metal2),
             Rect::new(gate_via.x, bus_y - LINE / 2, drain_via.x, bus_y + LINE / 2),
         );
 
-        // Land the device drain, the switch gate and the switch source on Metal2
+        // Land the device drain and the switch gate on Metal2
         let device_drain = device.columns[1];
         let drain_top = Point::new(device_drain.centre().x, device_drain.y1 - rules.via_pad / 2);
         via_stack(&mut cell, kit, drain_top, Metal::Metal1, Metal::Metal2);
         let reset_gate = switch.gate.centre();
         via_stack(&mut cell, kit, reset_gate, Metal::Metal1, Metal::Metal2);
-        let source = switch.columns[1];
-        cell.draw(
-            metal(Metal::Metal1),
-            Rect::new(source.x0, bus_y, source.x1, source.y1),
-        );
-        let source_via = Point::new(source.centre().x, bus_y);
-        via_stack(&mut cell, kit, source_via, Metal::Metal1, Metal::Metal2);
+        let source_via = to_bus(&mut cell, switch.columns[1]);
 
         // Ring the devices in n+ on VDD, then the well in p+ on VSS
         let inner = GuardRing::new("well_ring", RingKind::Well, "VDD").surround(kit, &mut cell)?;

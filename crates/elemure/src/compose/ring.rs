@@ -234,11 +234,12 @@ mod tests {
         Kit::load("ihp-sg13g2").expect("kit under $PDK_ROOT")
     }
 
-    fn count(cell: &Cell, layer: Layer, within: &Rect) -> usize {
+    fn on_layer(cell: &Cell, layer: Layer) -> Vec<Rect> {
         cell.shapes
             .iter()
-            .filter(|(known, rect)| *known == layer && within.contains(rect))
-            .count()
+            .filter(|(known, _)| *known == layer)
+            .map(|(_, rect)| *rect)
+            .collect()
     }
 
     #[test]
@@ -256,16 +257,15 @@ mod tests {
         assert_eq!(cell.port_names(), vec!["VSS"]);
 
         // Keep the Activ space from the diffusion and the wide-line space from the metal
-        let activ: Vec<Rect> = cell
-            .shapes
-            .iter()
-            .filter(|(layer, _)| *layer == layers.activ)
-            .map(|(_, rect)| *rect)
-            .collect();
+        let activ = on_layer(&cell, layers.activ);
+        let contacts = on_layer(&cell, layers.contact);
         let opening = Rect::new(activ[2].x1, activ[0].y1, activ[3].x0, activ[1].y0);
         assert_eq!(opening, Rect::new(-210, -210, 2210, 1210));
         for side in &activ {
-            assert!(count(&cell, layers.contact, side) > 0, "{side:?}");
+            assert!(
+                contacts.iter().any(|contact| side.contains(contact)),
+                "{side:?}"
+            );
         }
 
         // Check the four sides join into one closed loop
@@ -274,12 +274,6 @@ mod tests {
         assert!(activ[0].x0 == activ[2].x0 && activ[0].x1 == activ[3].x1);
 
         // Keep every pair of contacts a contact space apart
-        let contacts: Vec<Rect> = cell
-            .shapes
-            .iter()
-            .filter(|(layer, _)| *layer == layers.contact)
-            .map(|(_, rect)| *rect)
-            .collect();
         for (index, first) in contacts.iter().enumerate() {
             for second in &contacts[index + 1..] {
                 let gap_x = (second.x0 - first.x1).max(first.x0 - second.x1);
@@ -304,14 +298,8 @@ mod tests {
         ];
         let ring = GuardRing::new("well", RingKind::Well, "VDD");
         let cell = ring.around(&kit, "probe", &contents).unwrap();
-        let wells: Vec<&Rect> = cell
-            .shapes
-            .iter()
-            .filter(|(layer, _)| *layer == layers.n_well)
-            .map(|(_, rect)| rect)
-            .collect();
         let outline = cell.bounding_box().unwrap();
-        assert!(wells.iter().any(|well| **well == outline));
+        assert!(on_layer(&cell, layers.n_well).contains(&outline));
         assert!(outline.contains(&contents[2].1));
     }
 
