@@ -2,7 +2,8 @@
 
 Reads which guard rings each cell needs from a rules file, flattens the top cell of a GDS and
 checks that every target of each requirement lies in the hole of a closed, contacted and
-strapped ring of the kind named.
+strapped ring of the kind named. A target is a pMOS or nMOS gate, a merged n-well or a merged
+MIM plate.
 
     python3 rules/rings.py GDS --rules rules/rings.toml [--top CELL]
 
@@ -30,7 +31,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from layout import CannotRun, FAILED, PASSED, flat_region, load, parse_arguments, read_layers, run
 
 NAME = "rings"
-LAYERS = ["Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1"]
+LAYERS = ["Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "MIM"]
 KINDS = {
     "ntap": "Activ without pSD inside NWell",
     "ptap": "Activ with pSD outside NWell",
@@ -39,6 +40,7 @@ TARGETS = {
     "pmos": "GatPoly over Activ with pSD inside NWell",
     "nmos": "GatPoly over Activ without pSD outside NWell",
     "nwell": "NWell",
+    "mim": "MIM",
 }
 RULE_KEYS = {"cell", "kind", "around"}
 SIDES = ["bottom", "top", "left", "right"]
@@ -85,7 +87,8 @@ def read_rules(path):
         if entry["kind"] not in KINDS:
             raise CannotRun(f"{where}: unknown kind '{entry['kind']}' (ntap or ptap)")
         if entry["around"] not in TARGETS:
-            raise CannotRun(f"{where}: unknown target '{entry['around']}' (pmos, nmos or nwell)")
+            raise CannotRun(f"{where}: unknown target '{entry['around']}'"
+                            " (pmos, nmos, nwell or mim)")
         rule = (entry["cell"], entry["kind"], entry["around"])
         if rule in rules:
             raise CannotRun(f"{where}: {rule[1]} around {rule[2]} of {rule[0]} is listed twice")
@@ -112,6 +115,7 @@ def derive(layout, cell, sources):
         "pmos": ((gate & psd) & nwell).merged(),
         "nmos": ((gate - psd) - nwell).merged(),
         "nwell": nwell,
+        "mim": layers["MIM"],
         "Cont": layers["Cont"],
         "Metal1": layers["Metal1"],
     }

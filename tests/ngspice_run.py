@@ -14,6 +14,10 @@ def run(folder, deck):
     """Run one deck in its folder with the kit's .spiceinit beside it, and return the log."""
     folder = Path(folder)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+
+    # Hold ngspice to one thread, which OMP_NUM_THREADS alone does not
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("set num_threads=1\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(
         ["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True,

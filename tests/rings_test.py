@@ -30,6 +30,8 @@ OPEN_STRAP = "no closed Metal1 strap over all its contacts and around what it ho
 OTHER_WELL = (f"{PMOS} lies outside the ring's n-well (-7.000, -7.000; 7.000, 7.000) um,"
               f" so the ring does not tie it")
 OPEN_NTAP = "the ntap shape (-4.000, -4.000; 4.000, 4.000) um around it is open (it has no hole)"
+MIM = "mim (-1.000, -1.000; 1.000, 1.000) um"
+OUTSIDE_MIM = "mim (4.500, -1.000; 6.500, 1.000) um"
 
 # Name, GDS, exit code, texts the output must hold, texts it must not, options
 CASES = [
@@ -135,6 +137,23 @@ CASES = [
     ("no_left_contact_rotated", "no_left_contact_rotated", 1,
      ["contacts bottom 0, top 3, left 3, right 3", "no contact on the bottom side"], [], {}),
 
+    # MIM capacitors in a p+ ring, beside it, flush with it and 1 nm over it
+    ("mim_ring_ok", "mim_ring_ok", 0,
+     [f"ok   ptap ring (-4.000, -4.000; 4.000, 4.000) um: {ALL_CONTACTS}; holds {MIM}",
+      "rings: PASS mim_ring_ok: 1 requirement holds"], [], {}),
+    ("mim_outside_ring", "mim_outside_ring", 1,
+     ["1 mim, 1 closed ptap ring", f"FAIL {OUTSIDE_MIM} sits outside every ptap ring",
+      "rings: FAIL mim_outside_ring: 1 of 1 requirements failed (ptap around mim)"],
+     ["holds mim"], {}),
+    ("mim_flush_with_ptap", "mim_flush_with_ptap", 0,
+     ["holds mim (1.400, -1.000; 3.400, 1.000) um", "rings: PASS"], [], {}),
+    ("mim_over_ptap_1nm", "mim_over_ptap_1nm", 1,
+     ["FAIL mim (1.401, -1.000; 3.401, 1.000) um sits outside every ptap ring", "rings: FAIL"],
+     ["holds mim"], {}),
+    ("nmos_ring_no_mim", "nmos_ring_no_mim", 1,
+     ["FAIL nmos_ring_no_mim has no mim", f"holds {NMOS}",
+      "rings: FAIL nmos_ring_no_mim: 1 of 2 requirements failed (ptap around mim)"], [], {}),
+
     # Top cell choice
     ("two_tops_chosen", "two_tops", 0, ["rings: PASS pmos_ring_ok"], [], {"top": "pmos_ring_ok"}),
     ("two_tops", "two_tops", 2,
@@ -153,7 +172,8 @@ CASES = [
      {"rules": "unknown_key.toml"}),
     ("rules_unknown_kind", "pmos_ring_ok", 2, ["unknown kind 'ptab'"], [],
      {"rules": "unknown_kind.toml"}),
-    ("rules_unknown_target", "pmos_ring_ok", 2, ["unknown target 'pmos_hv'"], [],
+    ("rules_unknown_target", "pmos_ring_ok", 2,
+     ["unknown target 'pmos_hv' (pmos, nmos, nwell or mim)"], [],
      {"rules": "unknown_target.toml"}),
     ("rules_without_entries", "pmos_ring_ok", 2, ["has no [[ring]] entries"], [],
      {"rules": "no_entries.toml"}),
@@ -222,7 +242,9 @@ def check_real_rules():
     with open(path, "rb") as stream:
         entries = tomllib.load(stream)["ring"]
     cells = {entry["cell"] for entry in entries}
-    problems = [] if cells == {"fgmos2", "fgmos3", "hvdevices"} else [f"cells {sorted(cells)}"]
+    expected = {"fgmos2", "fgmos3", "hvdevices", "reset_mirror", "output_mirror", "input_pair",
+                "cap_array"}
+    problems = [] if cells == expected else [f"cells {sorted(cells)}"]
 
     specification = importlib.util.spec_from_file_location("rings", SCRIPT)
     rings = importlib.util.module_from_spec(specification)
@@ -230,8 +252,10 @@ def check_real_rules():
     rules = rings.read_rules(path)
     print(f"    {len(rules)} requirements: "
           + ", ".join(f"{cell} {kind} around {around}" for cell, kind, around in rules))
-    if len(rules) != 7:
-        problems.append(f"{len(rules)} requirements, expected 7")
+    if len(rules) != 12:
+        problems.append(f"{len(rules)} requirements, expected 12")
+    if ("cap_array", "ptap", "mim") not in rules:
+        problems.append("no ptap ring around the MIM of cap_array")
     return problems
 
 

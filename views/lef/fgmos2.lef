@@ -49,7 +49,7 @@ MACRO fgmos2 ;
         USE ANALOG ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0.000 4.290 0.400 4.590 ; 
+                RECT 0.000 3.790 0.400 4.090 ; 
         END 
     END IN1 
     PIN IN2 
@@ -57,7 +57,7 @@ MACRO fgmos2 ;
         USE ANALOG ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0.000 3.190 0.400 3.490 ; 
+                RECT 0.000 2.690 0.400 2.990 ; 
         END 
     END IN2 
     OBS 
@@ -102,26 +102,26 @@ MACRO fgmos2 ;
             RECT 0.000 0.000 32.290 25.230 ; 
         LAYER Metal4 ;
             RECT 13.100 12.645 13.900 13.445 ; 
-            RECT 7.055 5.380 7.855 6.180 ; 
-            RECT 7.265 4.250 7.645 4.630 ; 
-            RECT 12.645 5.380 13.445 6.180 ; 
-            RECT 12.855 3.150 13.235 3.530 ; 
-            RECT 18.235 5.380 19.035 6.180 ; 
-            RECT 18.445 3.150 18.825 3.530 ; 
-            RECT 23.825 5.380 24.625 6.180 ; 
-            RECT 24.035 4.250 24.415 4.630 ; 
-            RECT 0.400 4.290 24.415 4.590 ; 
-            RECT 0.400 3.190 24.415 3.490 ; 
-            RECT 0.000 4.630 31.890 5.350 ; 
-            RECT 1.465 4.590 2.265 5.390 ; 
-            RECT 29.415 4.590 30.215 5.390 ; 
-            RECT 0.000 3.530 31.890 4.250 ; 
-            RECT 1.465 3.490 2.265 4.290 ; 
-            RECT 29.415 3.490 30.215 4.290 ; 
-            RECT 0.000 2.430 31.890 3.150 ; 
-            RECT 1.465 2.390 2.265 3.190 ; 
-            RECT 29.415 2.390 30.215 3.190 ; 
-            RECT 15.440 9.470 16.240 10.270 ; 
+            RECT 7.055 4.640 7.855 5.440 ; 
+            RECT 7.265 3.750 7.645 4.130 ; 
+            RECT 12.645 4.640 13.445 5.440 ; 
+            RECT 12.855 2.650 13.235 3.030 ; 
+            RECT 18.235 4.640 19.035 5.440 ; 
+            RECT 18.445 2.650 18.825 3.030 ; 
+            RECT 23.825 4.640 24.625 5.440 ; 
+            RECT 24.035 3.750 24.415 4.130 ; 
+            RECT 0.400 3.790 24.415 4.090 ; 
+            RECT 0.400 2.690 24.415 2.990 ; 
+            RECT 0.000 4.130 31.890 4.850 ; 
+            RECT 1.465 4.090 2.265 4.890 ; 
+            RECT 29.415 4.090 30.215 4.890 ; 
+            RECT 0.000 3.030 31.890 3.750 ; 
+            RECT 1.465 2.990 2.265 3.790 ; 
+            RECT 29.415 2.990 30.215 3.790 ; 
+            RECT 0.000 1.930 31.890 2.650 ; 
+            RECT 1.465 1.890 2.265 2.690 ; 
+            RECT 29.415 1.890 30.215 2.690 ; 
+            RECT 15.440 8.730 16.240 9.530 ; 
         LAYER Metal5 ;
             RECT 0.000 0.000 32.290 25.230 ; 
         LAYER TopMetal1 ;

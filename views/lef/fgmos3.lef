@@ -49,7 +49,7 @@ MACRO fgmos3 ;
         USE ANALOG ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0.000 4.290 0.400 4.590 ; 
+                RECT 0.000 3.790 0.400 4.090 ; 
         END 
     END IN1 
     PIN IN2 
@@ -57,7 +57,7 @@ MACRO fgmos3 ;
         USE ANALOG ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0.000 3.190 0.400 3.490 ; 
+                RECT 0.000 2.690 0.400 2.990 ; 
         END 
     END IN2 
     PIN IN3 
@@ -65,7 +65,7 @@ MACRO fgmos3 ;
         USE ANALOG ; 
         PORT 
             LAYER Metal4 ;
-                RECT 0.000 2.090 0.400 2.390 ; 
+                RECT 0.000 1.590 0.400 1.890 ; 
         END 
     END IN3 
     OBS 
@@ -110,34 +110,34 @@ MACRO fgmos3 ;
             RECT 0.000 0.000 42.860 25.230 ; 
         LAYER Metal4 ;
             RECT 18.690 12.645 19.490 13.445 ; 
-            RECT 7.055 5.380 7.855 6.180 ; 
-            RECT 7.265 4.250 7.645 4.630 ; 
-            RECT 12.645 5.380 13.445 6.180 ; 
-            RECT 12.855 3.150 13.235 3.530 ; 
-            RECT 18.235 5.380 19.035 6.180 ; 
-            RECT 18.445 2.050 18.825 2.430 ; 
-            RECT 23.825 5.380 24.625 6.180 ; 
-            RECT 24.035 2.050 24.415 2.430 ; 
-            RECT 29.415 5.380 30.215 6.180 ; 
-            RECT 29.625 3.150 30.005 3.530 ; 
-            RECT 35.005 5.380 35.805 6.180 ; 
-            RECT 35.215 4.250 35.595 4.630 ; 
-            RECT 0.400 4.290 35.595 4.590 ; 
-            RECT 0.400 3.190 35.595 3.490 ; 
-            RECT 0.400 2.090 35.595 2.390 ; 
-            RECT 0.000 4.630 42.860 5.350 ; 
-            RECT 1.465 4.590 2.265 5.390 ; 
-            RECT 40.595 4.590 41.395 5.390 ; 
-            RECT 0.000 3.530 42.860 4.250 ; 
-            RECT 1.465 3.490 2.265 4.290 ; 
-            RECT 40.595 3.490 41.395 4.290 ; 
-            RECT 0.000 2.430 42.860 3.150 ; 
-            RECT 1.465 2.390 2.265 3.190 ; 
-            RECT 40.595 2.390 41.395 3.190 ; 
-            RECT 0.000 1.330 42.860 2.050 ; 
-            RECT 1.465 1.290 2.265 2.090 ; 
-            RECT 40.595 1.290 41.395 2.090 ; 
-            RECT 21.030 9.470 21.830 10.270 ; 
+            RECT 7.055 4.640 7.855 5.440 ; 
+            RECT 7.265 3.750 7.645 4.130 ; 
+            RECT 12.645 4.640 13.445 5.440 ; 
+            RECT 12.855 2.650 13.235 3.030 ; 
+            RECT 18.235 4.640 19.035 5.440 ; 
+            RECT 18.445 1.550 18.825 1.930 ; 
+            RECT 23.825 4.640 24.625 5.440 ; 
+            RECT 24.035 1.550 24.415 1.930 ; 
+            RECT 29.415 4.640 30.215 5.440 ; 
+            RECT 29.625 2.650 30.005 3.030 ; 
+            RECT 35.005 4.640 35.805 5.440 ; 
+            RECT 35.215 3.750 35.595 4.130 ; 
+            RECT 0.400 3.790 35.595 4.090 ; 
+            RECT 0.400 2.690 35.595 2.990 ; 
+            RECT 0.400 1.590 35.595 1.890 ; 
+            RECT 0.000 4.130 42.860 4.850 ; 
+            RECT 1.465 4.090 2.265 4.890 ; 
+            RECT 40.595 4.090 41.395 4.890 ; 
+            RECT 0.000 3.030 42.860 3.750 ; 
+            RECT 1.465 2.990 2.265 3.790 ; 
+            RECT 40.595 2.990 41.395 3.790 ; 
+            RECT 0.000 1.930 42.860 2.650 ; 
+            RECT 1.465 1.890 2.265 2.690 ; 
+            RECT 40.595 1.890 41.395 2.690 ; 
+            RECT 0.000 0.830 42.860 1.550 ; 
+            RECT 1.465 0.790 2.265 1.590 ; 
+            RECT 40.595 0.790 41.395 1.590 ; 
+            RECT 21.030 8.730 21.830 9.530 ; 
         LAYER Metal5 ;
             RECT 0.000 0.000 42.860 25.230 ; 
         LAYER TopMetal1 ;

@@ -1,11 +1,11 @@
 * fgmos3: written by elemure build from the same object as its GDS and LEF
 .subckt fgmos3_inputs IN1 IN2 IN3 fg VDD
-XC0 fg IN1 cap_cmim w=2.53u l=2.53u
-XC1 fg IN2 cap_cmim w=2.53u l=2.53u
-XC2 fg IN3 cap_cmim w=2.53u l=2.53u
-XC3 fg IN3 cap_cmim w=2.53u l=2.53u
-XC4 fg IN2 cap_cmim w=2.53u l=2.53u
-XC5 fg IN1 cap_cmim w=2.53u l=2.53u
+XC0 IN1 fg cap_cmim w=2.53u l=2.53u
+XC1 IN2 fg cap_cmim w=2.53u l=2.53u
+XC2 IN3 fg cap_cmim w=2.53u l=2.53u
+XC3 IN3 fg cap_cmim w=2.53u l=2.53u
+XC4 IN2 fg cap_cmim w=2.53u l=2.53u
+XC5 IN1 fg cap_cmim w=2.53u l=2.53u
 XD0 VDD VDD cap_cmim w=2.53u l=2.53u
 XD1 VDD VDD cap_cmim w=2.53u l=2.53u
 XD2 VDD VDD cap_cmim w=2.53u l=2.53u

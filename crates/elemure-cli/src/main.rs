@@ -92,6 +92,9 @@ fn build(arguments: &[String]) -> Result<(), String> {
         library::device_cell(&kit).map_err(|error| error.to_string())?,
         None,
     ));
+    for cell in library::matched_cells(&kit).map_err(|error| error.to_string())? {
+        cells.push((cell, None));
+    }
 
     let mut views = Vec::new();
     for (cell, design) in cells {

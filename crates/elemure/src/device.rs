@@ -68,6 +68,8 @@ pub struct Rules {
     pub metal1_end: Nm,
     pub psd_enclosure: Nm,
     pub psd_gate: Nm,
+    /// Space from p+ implant to an nMOS gate in thick oxide.
+    pub psd_nfet_gate: Nm,
     pub well_enclosure: Nm,
     pub oxide_gate: Nm,
     pub via: Nm,
@@ -110,6 +112,7 @@ impl Rules {
             metal1_end: tech.rule_nm("M1_c1")?,
             psd_enclosure: tech.rule_nm("pSD_c")?,
             psd_gate: tech.rule_nm("pSD_i1")?,
+            psd_nfet_gate: tech.rule_nm("pSD_j1")?,
             well_enclosure: tech.rule_nm("NW_c1")?,
             oxide_gate: tech.rule_nm("TGO_c")?,
             via,
@@ -198,6 +201,29 @@ pub struct MosTerminals {
     pub poly: Rect,
     /// Well and thick-oxide outline that the device needs.
     pub outline: Rect,
+}
+
+impl MosTerminals {
+    /// Tie the gate strip to a source or drain column with an L of Metal1 from the column's
+    /// end on the gate side, as a dummy needs; `gate_below` tells on which side the gate was
+    /// drawn.
+    pub fn tie_gate(&self, cell: &mut Cell, kit: &Kit, column: usize, gate_below: bool) {
+        let metal1 = kit.layers.metal(Metal::Metal1);
+        let strip = self.columns[column];
+        let (low, high) = if gate_below {
+            (self.gate.y0, strip.y1)
+        } else {
+            (strip.y0, self.gate.y1)
+        };
+        cell.draw(metal1, Rect::new(strip.x0, low, strip.x1, high));
+        let reach = Rect::new(
+            strip.x0.min(self.gate.x0),
+            self.gate.y0,
+            strip.x1.max(self.gate.x1),
+            self.gate.y1,
+        );
+        cell.draw(metal1, reach);
+    }
 }
 
 impl Mos {
@@ -424,13 +450,26 @@ impl MimCap {
         MIM_AREA_FF_PER_UM2 * width * length + MIM_FRINGE_FF_PER_UM * 2.0 * (width + length)
     }
 
+    /// How far the top plate lies inside the MIM on an axis of the given size: the Vmim
+    /// enclosure, less where TopMetal1's least width needs more.
+    pub fn top_inset(kit: &Kit, size: Nm) -> Nm {
+        let rules = &kit.rules;
+        rules
+            .mim_top_inset
+            .min(snap_down((size - rules.top_metal1_width) / 2))
+    }
+
     /// Draw with the lower left of the MIM layer at `origin`.
     pub fn draw(&self, cell: &mut Cell, kit: &Kit, origin: Point) -> MimTerminals {
         let (rules, layers) = (&kit.rules, &kit.layers);
         let mim =
             Rect::new(0, 0, self.width.as_nm(), self.length.as_nm()).translate(origin.x, origin.y);
         let bottom = mim.grow(rules.mim_metal5);
-        let top = mim.grow(-rules.mim_top_inset);
+
+        let top = mim.grow_xy(
+            -Self::top_inset(kit, mim.width()),
+            -Self::top_inset(kit, mim.height()),
+        );
         cell.draw(layers.mim, mim);
         cell.draw(layers.metal(Metal::Metal5), bottom);
         cell.draw(layers.metal(Metal::TopMetal1), top);

@@ -102,6 +102,12 @@ fn netlist(top: &Cell, dialect: Dialect) -> Result<String, EmitError> {
                     length,
                     fingers,
                 } => {
+                    // Leave out a dummy with every terminal on one net, which the kit's LVS
+                    // drops from the layout
+                    let shorted = [gate, source, bulk].iter().all(|net| *net == drain);
+                    if dialect == Dialect::Cdl && shorted {
+                        continue;
+                    }
                     let _ = writeln!(
                         text,
                         "{mos}{name} {drain} {gate} {source} {bulk} {} {}={} {}={} ng={fingers}",
@@ -554,6 +560,26 @@ mod tests {
         assert!(text.contains("MM0 A A VDD VDD sg13_hv_pmos W=2u L=0.5u ng=2"));
         assert!(text.contains("CC0 A VDD cap_cmim w=2.53u l=2.53u"));
         assert!(!text.contains("D0"));
+
+        // Drop a dummy transistor shorted on VDD, keep one whose bulk differs
+        let mut cell = small_cell();
+        for (name, bulk) in [("MD", "VDD"), ("MK", "VSS")] {
+            cell.add_device(Device::Mos {
+                name: name.into(),
+                flavour: MosFlavour::HvPmos,
+                drain: "VDD".into(),
+                gate: "VDD".into(),
+                source: "VDD".into(),
+                bulk: bulk.into(),
+                total_width: Length::um(2.0),
+                length: Length::um(0.5),
+                fingers: 2,
+            });
+        }
+        let text = cdl(&cell).unwrap();
+        assert!(!text.contains("MMD "), "{text}");
+        assert!(text.contains("MMK VDD VDD VDD VSS"), "{text}");
+        assert!(spice(&cell).unwrap().contains("XMD VDD VDD VDD VDD"));
     }
 
     /// A parent with an L-shaped child in each of the eight orientations, and a ring cell
@@ -846,6 +872,7 @@ mod tests {
             .map(|fg| fg.build(kit).unwrap())
             .collect();
         cells.push(library::device_cell(kit).unwrap());
+        cells.extend(library::matched_cells(kit).unwrap());
         cells
     }
 

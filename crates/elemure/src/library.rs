@@ -3,7 +3,7 @@
 use std::sync::Arc;
 
 use crate::cell::{Cell, Direction, MosFlavour, Orientation, Transform};
-use crate::compose::{FgMos, GuardRing, RingKind};
+use crate::compose::{CapArray, CommonCentroidMirror, FgMos, GuardRing, MatchedPair, RingKind};
 use crate::device::{via_stack, DeviceError, Mos, MosTerminals};
 use crate::geom::{Length, Point, Rect};
 use crate::kit::Kit;
@@ -22,6 +22,94 @@ pub fn floating_gate_cells(kit: &Kit) -> Result<Vec<FgMos>, DeviceError> {
         FgMos::new(&kit.tech, "fgmos2", 2, 2, um(2.53), um(4.0), um(4.0))?,
         FgMos::new(&kit.tech, "fgmos3", 3, 2, um(2.53), um(4.0), um(4.0))?,
     ])
+}
+
+/// The matched cells, at the signal-path study's sizes where it chose them: the nMOS reference
+/// of the reset current with its six copies, the output filter's pMOS diode with the IOUT copy
+/// of twice its size, the nMOS input pair of a switch-well buffer at the plan's 8 um2 a device,
+/// and a 1:2:4 array of the loop's capacitor unit.
+pub fn matched_cells(kit: &Kit) -> Result<Vec<Cell>, DeviceError> {
+    let um = Length::um;
+    let reset = CommonCentroidMirror::new(
+        "reset_mirror",
+        MosFlavour::HvNmos,
+        um(5.0),
+        um(10.0),
+        &[1; 7],
+        10,
+        14,
+        5,
+    )?;
+    let output = CommonCentroidMirror::new(
+        "output_mirror",
+        MosFlavour::HvPmos,
+        um(5.0),
+        um(10.0),
+        &[1, 2],
+        10,
+        10,
+        3,
+    )?;
+    let pair = MatchedPair::new("input_pair", MosFlavour::HvNmos, um(2.0), um(1.0), 2)?;
+    let capacitors = CapArray::new(&kit.tech, "cap_array_units", um(2.0), &[1, 2, 4], 1, "COM")?;
+    Ok(vec![
+        reset.build(kit)?,
+        output.build(kit)?,
+        pair.build(kit)?,
+        ringed_array(kit, "cap_array", &capacitors)?,
+    ])
+}
+
+/// A capacitor array inside a p+ ring on VSS, which gives the substrate under it a tie.
+fn ringed_array(kit: &Kit, name: &str, array: &CapArray) -> Result<Cell, DeviceError> {
+    let inner = Arc::new(array.build(kit)?);
+    let mut cell = Cell::new(name);
+    let nets = inner.port_names();
+    let placed = cell.place("array", inner.clone(), Transform::IDENTITY, &nets)?;
+    let ring =
+        GuardRing::new("substrate_ring", RingKind::Substrate, "VSS").surround(kit, &mut cell)?;
+    let outline = ring.outline().expect("substrate ring");
+
+    // Run each pin across the ring to the nearest edge of the outline
+    for port in &inner.ports {
+        let (metal, pin) = placed.pin(&port.name).expect("array pin");
+        let reach = [
+            (
+                pin.x0 - outline.x0,
+                Rect::new(outline.x0, pin.y0, pin.x1, pin.y1),
+            ),
+            (
+                outline.x1 - pin.x1,
+                Rect::new(pin.x0, pin.y0, outline.x1, pin.y1),
+            ),
+            (
+                pin.y0 - outline.y0,
+                Rect::new(pin.x0, outline.y0, pin.x1, pin.y1),
+            ),
+            (
+                outline.y1 - pin.y1,
+                Rect::new(pin.x0, pin.y0, pin.x1, outline.y1),
+            ),
+        ];
+        let (index, (_, line)) = reach
+            .iter()
+            .enumerate()
+            .min_by_key(|(_, (distance, _))| *distance)
+            .expect("four sides");
+        cell.draw(kit.layers.metal(metal), *line);
+        let end = match index {
+            0 => Rect::new(line.x0, line.y0, line.x0 + PIN, line.y1),
+            1 => Rect::new(line.x1 - PIN, line.y0, line.x1, line.y1),
+            2 => Rect::new(line.x0, line.y0, line.x1, line.y0 + PIN),
+            _ => Rect::new(line.x0, line.y1 - PIN, line.x1, line.y1),
+        };
+        cell.add_port(&port.name, port.direction, metal, end);
+    }
+    for (_, side) in ring.pins("VSS") {
+        cell.add_port("VSS", Direction::Ground, Metal::Metal1, side);
+    }
+    cell.normalise();
+    Ok(cell)
 }
 
 /// A cell of single hv transistors with several fingers, each inside its guard rings, so that

@@ -7,7 +7,8 @@ rules.toml naming the rings that each case cell needs, and a few broken rules an
 
 Lengths are in nm on a 1 nm database unit. The pMOS cases share one plan: a pMOS at the
 origin, an n+ ring of 600 nm width from 3.4 to 4.0 um out, the n-well to 7.0 um and a p+ ring
-from 9.0 to 9.6 um out. A pMOS placed outside the n+ ring sits at x = 5.5 um.
+from 9.0 to 9.6 um out. A pMOS placed outside the n+ ring sits at x = 5.5 um. The nMOS and MIM
+cases put an nMOS or a 2 um square of MIM at the origin in a p+ ring from 3.4 to 4.0 um out.
 """
 
 import os
@@ -18,9 +19,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = ["Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1"]
+LAYERS = ["Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "MIM"]
 CONTACT = 160
 OUTSIDE_X = 5500
+MIM = 2000
 
 NTAP = {"outer": 4000, "width": 600, "contacts": [-2000, 0, 2000], "psd": False}
 PTAP = {"outer": 9600, "width": 600, "contacts": [-4000, 0, 4000], "psd": True}
@@ -58,6 +60,10 @@ class Drawing:
     def pmos(self, x=0, y=0):
         self.nmos(x, y)
         self.add("pSD", (x - 1200, y - 700, x + 1200, y + 700))
+
+    def mim(self, x=0, y=0):
+        half = MIM // 2
+        self.add("MIM", (x - half, y - half, x + half, y + half))
 
     def ring(self, outer, width, contacts, psd, sides=("bottom", "top", "left", "right")):
         inner = outer - width
@@ -107,6 +113,13 @@ def guarded_pmos(ntap=True, ptap=True, **ntap_options):
 def guarded_nmos():
     drawing = Drawing()
     drawing.nmos()
+    drawing.ring(outer=4000, width=600, contacts=[-2000, 0, 2000], psd=True)
+    return drawing
+
+
+def guarded_mim(x=0, y=0):
+    drawing = Drawing()
+    drawing.mim(x, y)
     drawing.ring(outer=4000, width=600, contacts=[-2000, 0, 2000], psd=True)
     return drawing
 
@@ -312,6 +325,29 @@ def mixed_devices():
     return drawing
 
 
+# MIM cells
+
+def mim_ring_ok():
+    return guarded_mim()
+
+
+def mim_outside_ring():
+    return guarded_mim(OUTSIDE_X, 0)
+
+
+def mim_flush_with_ptap():
+    return guarded_mim(3400 - MIM // 2, 0)
+
+
+def mim_over_ptap_1nm():
+    # Reach 1 nm over the inner edge of the ring's right side
+    return guarded_mim(3401 - MIM // 2, 0)
+
+
+def nmos_ring_no_mim():
+    return guarded_nmos()
+
+
 def stranger():
     return guarded_pmos()
 
@@ -347,17 +383,25 @@ FLAT = [
     ntap_ring_other_well, ntap_wells_bridged, ntap_wells_bridge_1nm_short,
     pmos_outside_ring, two_pmos_inside_first, two_pmos_outside_first,
     nested_ntap_rings, nested_inner_ring_faulty,
-    nmos_ring_ok, nmos_ring_on_nwell, nmos_ring_no_pmos, mixed_devices, stranger,
+    nmos_ring_ok, nmos_ring_on_nwell, nmos_ring_no_pmos, mixed_devices,
+    mim_ring_ok, mim_outside_ring, mim_flush_with_ptap, mim_over_ptap_1nm, nmos_ring_no_mim,
+    stranger,
 ]
 
 PMOS_RULES = [("ntap", "pmos"), ("ptap", "nwell")]
 NMOS_RULES = [("ptap", "nmos")]
+MIM_RULES = [("ptap", "mim")]
 RULES = {
     "nmos_ring_ok": NMOS_RULES,
     "nmos_ring_on_nwell": NMOS_RULES,
     "nmos_ring_mirrored": NMOS_RULES,
     "nmos_ring_no_pmos": NMOS_RULES + [("ntap", "pmos")],
     "mixed_devices": NMOS_RULES + PMOS_RULES,
+    "mim_ring_ok": MIM_RULES,
+    "mim_outside_ring": MIM_RULES,
+    "mim_flush_with_ptap": MIM_RULES,
+    "mim_over_ptap_1nm": MIM_RULES,
+    "nmos_ring_no_mim": NMOS_RULES + MIM_RULES,
 }
 
 

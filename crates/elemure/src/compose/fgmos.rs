@@ -3,15 +3,13 @@
 use std::sync::Arc;
 
 use crate::cell::{Cell, Direction, MosFlavour, Transform};
-use crate::compose::{GuardRing, RingKind};
-use crate::device::{via_stack, DeviceError, MimCap, Mos};
-use crate::geom::{snap_up, Length, Nm, Point, Rect};
+use crate::compose::{CapArray, GuardRing, RingKind};
+use crate::device::{via_stack, DeviceError, Mos};
+use crate::geom::{Length, Nm, Point, Rect};
 use crate::kit::Kit;
 use crate::place::{beside, Footprint, Side};
 use crate::tech::{Metal, Tech};
 
-/// Width of the Metal4 input lines in the channel.
-const INPUT_LINE: Nm = 300;
 /// Width of the Metal2 and Metal3 lines that leave the device rings.
 const LINE: Nm = 300;
 /// Length of a pin at the end of a line.
@@ -22,9 +20,10 @@ pub const WEAK_INVERSION_GATE_FF_PER_UM2: f64 = 1.57;
 
 /// A pMOS floating-gate transistor with N cap_cmim inputs and a reset switch.
 ///
-/// The cell holds two instances. The input array `NAME_inputs` has every unit in one row,
-/// mirrored about its centre so that every input has the same centroid, inside a ring of dummy
-/// units on the row's own pitch whose plates are tied to VDD. The core `fgmos_core_wWlL` holds
+/// The cell holds two instances. The input array `NAME_inputs` is a `CapArray` with equal
+/// ratios: every unit in one row about one centroid, inside a ring of dummy units on the row's
+/// own pitch, the floating gate on the units' bottom plates (MINUS) and each input on its
+/// units' top plates (PLUS). The core `fgmos_core_wWlL` holds
 /// the floating-gate device and its reset switch inside an n+ ring in their n-well, and the well
 /// inside a p+ substrate ring; it is the same cell for every input count, so that the gate's
 /// coupling to RSTB is the same in every FG-MOS of one size. Source and n-well sit on VDD, and
@@ -34,13 +33,13 @@ pub struct FgMos {
     pub name: String,
     pub inputs: usize,
     pub units_per_input: usize,
-    pub unit: MimCap,
+    pub array: CapArray,
     pub device: Mos,
     pub switch: Mos,
 }
 
-/// Largest input count that the row's Metal4 lines serve under one unit.
-pub const MAX_INPUTS: usize = 8;
+/// Largest input count of the input array's channel.
+pub const MAX_INPUTS: usize = crate::compose::caparray::MAX_INPUTS;
 
 impl FgMos {
     pub fn new(
@@ -66,14 +65,21 @@ impl FgMos {
                 range: "an even number from 2 to 16".into(),
             });
         }
-        let unit = MimCap::new(tech, unit_side, unit_side)?;
+        let array = CapArray::new(
+            tech,
+            &format!("{name}_inputs"),
+            unit_side,
+            &vec![1; inputs],
+            units_per_input as u32,
+            "fg",
+        )?;
         let device = Mos::new(MosFlavour::HvPmos, device_width, device_length, 1)?;
         let switch = Mos::new(MosFlavour::HvPmos, Length::um(0.3), Length::um(10.0), 1)?;
         Ok(FgMos {
             name: name.to_string(),
             inputs,
             units_per_input,
-            unit,
+            array,
             device,
             switch,
         })
@@ -81,7 +87,7 @@ impl FgMos {
 
     /// Input capacitance in fF, at the typical corner.
     pub fn input_capacitance_ff(&self) -> f64 {
-        self.unit.capacitance_ff() * self.units_per_input as f64
+        self.array.capacitances_ff()[0]
     }
 
     /// Designed coupling weight of each input: its capacitance over the gate's total.
@@ -93,81 +99,6 @@ impl FgMos {
         let gate = WEAK_INVERSION_GATE_FF_PER_UM2 * self.device.gate_area_um2();
         let total = input * self.inputs as f64 + gate;
         vec![input / total; self.inputs]
-    }
-
-    /// Unit order along the row, as input indices: each half interleaves the inputs, the right half mirrors the left.
-    pub fn row_order(&self) -> Vec<usize> {
-        let half: Vec<usize> = (0..self.units_per_input / 2)
-            .flat_map(|_| 0..self.inputs)
-            .collect();
-        let mut order = half.clone();
-        order.extend(half.iter().rev());
-        order
-    }
-
-    fn side(&self) -> Nm {
-        self.unit.width.as_nm()
-    }
-
-    /// Gap between neighbouring units, MIM edge to MIM edge, the same all round the array.
-    ///
-    /// It is the largest of four needs: the wide-line space between two bottom plates; the gate
-    /// strip between the row and the top dummies, a wide-line space from the plates on each
-    /// side; the TopMetal1 space from the gate plate, which reaches up over the strip's
-    /// TopVia1, to the top dummies' plates; and the same space at the row's ends, where the
-    /// gate plate overhangs by half a gap as it does across every inner gap.
-    pub fn unit_gap(kit: &Kit) -> Nm {
-        let rules = &kit.rules;
-        let plates = 2 * rules.mim_metal5 + rules.wide_metal_space;
-        let strip = rules.top_via + 2 * rules.top_via_metal5;
-        let channel = plates + rules.wide_metal_space + strip;
-        let reach = Self::plate_reach(kit);
-        let above = reach + rules.top_metal1_space - rules.mim_top_inset;
-        let ends = 2 * (rules.top_metal1_space - rules.mim_top_inset);
-        snap_up(plates.max(channel).max(above).max(ends))
-    }
-
-    /// Height of the gate plate's top above the top of the active MIM row.
-    fn plate_reach(kit: &Kit) -> Nm {
-        let rules = &kit.rules;
-        let strip = rules.top_via + 2 * rules.top_via_metal5;
-        rules.mim_metal5
-            + rules.wide_metal_space
-            + strip / 2
-            + rules.top_via / 2
-            + rules.top_metal1_top_via
-    }
-
-    fn pitch(&self, kit: &Kit) -> Nm {
-        self.side() + Self::unit_gap(kit)
-    }
-
-    /// Top of the channel under the active row: one wide-metal space below the bottom plates.
-    fn channel_top(kit: &Kit) -> Nm {
-        -(kit.rules.mim_metal5 + kit.rules.wide_metal_space)
-    }
-
-    /// Centre of a Metal4 line in the shielded channel under the row: the even slots hold VDD
-    /// shields and input k slot 2k + 1, so a shield runs on each side of every input line.
-    ///
-    /// The lines lie a Metal4 space apart from each other's via pads.
-    fn channel_slot(kit: &Kit, slot: usize) -> Nm {
-        let rules = &kit.rules;
-        let first = rules.metal_space + INPUT_LINE / 2;
-        let pitch = rules.via_pad / 2 + rules.metal_space + INPUT_LINE / 2;
-        Self::channel_top(kit) - first - slot as Nm * pitch
-    }
-
-    fn input_line_centre(kit: &Kit, input: usize) -> Nm {
-        Self::channel_slot(kit, 2 * input + 1)
-    }
-
-    /// Left edges of the active units.
-    fn unit_positions(&self, kit: &Kit) -> Vec<Nm> {
-        let pitch = self.pitch(kit);
-        (0..self.inputs * self.units_per_input)
-            .map(|index| index as Nm * pitch)
-            .collect()
     }
 
     /// Name of the core cell, shared by every FG-MOS with this device.
@@ -182,7 +113,7 @@ impl FgMos {
 
     /// Draw every view's content into a new cell.
     pub fn build(&self, kit: &Kit) -> Result<Cell, DeviceError> {
-        let inputs = Arc::new(self.input_array(kit)?);
+        let inputs = Arc::new(self.array.build(kit)?);
         let core = Arc::new(self.core(kit)?);
         let mut cell = Cell::new(self.name.clone());
 
@@ -239,193 +170,6 @@ impl FgMos {
 
         cell.floating_gates.push("fg".to_string());
         cell.normalise();
-        Ok(cell)
-    }
-
-    /// The input array: active units, the dummy ring on the same pitch, the input lines in a
-    /// shielded channel and the gate plate.
-    fn input_array(&self, kit: &Kit) -> Result<Cell, DeviceError> {
-        let (rules, layers) = (&kit.rules, &kit.layers);
-        let metal = |metal: Metal| layers.metal(metal);
-        let mut cell = Cell::new(format!("{}_inputs", self.name));
-        let side = self.side();
-        let gap = Self::unit_gap(kit);
-        let pitch = side + gap;
-        let positions = self.unit_positions(kit);
-        let order = self.row_order();
-        let enclosure = rules.mim_metal5;
-        let inset = rules.mim_top_inset;
-        let left_column = -pitch;
-        let right_column = positions[positions.len() - 1] + pitch;
-        let top_row = pitch;
-        let bottom_row = -pitch;
-        let channel_top = Self::channel_top(kit);
-        let lowest_line = Self::channel_slot(kit, 2 * self.inputs) - INPUT_LINE / 2;
-        let band_bottom = (bottom_row - enclosure).min(lowest_line - INPUT_LINE);
-
-        // Place the active units, bottom plate on the input and top plate on the gate
-        let stub_top = -(enclosure - rules.via_pad / 2);
-        for (index, (&x, &input)) in positions.iter().zip(&order).enumerate() {
-            self.unit.draw(&mut cell, kit, Point::new(x, 0));
-            cell.add_device(self.unit.device(
-                &format!("C{index}"),
-                "fg",
-                &format!("IN{}", input + 1),
-            ));
-
-            // Drop each bottom plate on Metal3 to its input's line, which crosses no gap
-            let line = Self::input_line_centre(kit, input);
-            let centre = x + side / 2;
-            via_stack(
-                &mut cell,
-                kit,
-                Point::new(centre, stub_top),
-                Metal::Metal3,
-                Metal::Metal5,
-            );
-            via_stack(
-                &mut cell,
-                kit,
-                Point::new(centre, line),
-                Metal::Metal3,
-                Metal::Metal4,
-            );
-            cell.draw(
-                metal(Metal::Metal3),
-                Rect::new(centre - LINE / 2, line, centre + LINE / 2, stub_top),
-            );
-        }
-
-        // Run one Metal4 line per input in the shielded channel, out to the left edge, every
-        // line as long as the row so that each input carries the same wiring
-        let edge = left_column - enclosure;
-        let last = positions[positions.len() - 1] + side / 2 + rules.via_pad / 2;
-        for input in 0..self.inputs {
-            let line = Self::input_line_centre(kit, input);
-            let rect = Rect::new(edge, line - INPUT_LINE / 2, last, line + INPUT_LINE / 2);
-            cell.draw(metal(Metal::Metal4), rect);
-            let pin = Rect::new(edge, rect.y0, edge + PIN, rect.y1);
-            cell.add_port(
-                &format!("IN{}", input + 1),
-                Direction::Input,
-                Metal::Metal4,
-                pin,
-            );
-        }
-
-        // Shield the input lines from each other and from the slot between the bottom plates
-        // and the channel's Metal5, through which the extraction couples the nearest line to the
-        // gate plate, and tie each shield to the channel's Metal5 at both ends
-        let shield_end = right_column + side + enclosure;
-        for slot in (0..=2 * self.inputs).step_by(2) {
-            let shield_y = Self::channel_slot(kit, slot);
-            cell.draw(
-                metal(Metal::Metal4),
-                Rect::new(
-                    edge,
-                    shield_y - INPUT_LINE / 2,
-                    shield_end,
-                    shield_y + INPUT_LINE / 2,
-                ),
-            );
-            for x in [left_column, right_column] {
-                via_stack(
-                    &mut cell,
-                    kit,
-                    Point::new(x + side / 2, shield_y),
-                    Metal::Metal4,
-                    Metal::Metal5,
-                );
-            }
-        }
-
-        // Run a Metal5 gate strip above the row and the gate plate over it, both overhanging
-        // the end units by half a gap
-        let first = positions[0] - gap / 2;
-        let last = positions[positions.len() - 1] + side + gap / 2;
-        let strip_low = side + enclosure + rules.wide_metal_space;
-        let strip_height = rules.top_via + 2 * rules.top_via_metal5;
-        let strip = Rect::new(first, strip_low, last, strip_low + strip_height);
-        cell.draw(metal(Metal::Metal5), strip);
-        let centre_x = (positions[0] + positions[positions.len() - 1] + side) / 2;
-        let contact = Point::new(centre_x, strip.centre().y);
-        cell.draw(
-            layers.via_above(Metal::Metal5),
-            Rect::centred(contact, rules.top_via, rules.top_via),
-        );
-        let plate = Rect::new(first, inset, last, side + Self::plate_reach(kit));
-        cell.draw(metal(Metal::TopMetal1), plate);
-
-        // Ring the row with dummy units on its pitch, both plates on VDD
-        let mut dummies = Vec::new();
-        for &x in std::iter::once(&left_column)
-            .chain(positions.iter())
-            .chain(std::iter::once(&right_column))
-        {
-            dummies.push(Point::new(x, top_row));
-            dummies.push(Point::new(x, bottom_row));
-        }
-        dummies.push(Point::new(left_column, 0));
-        dummies.push(Point::new(right_column, 0));
-        for (index, origin) in dummies.iter().enumerate() {
-            self.unit.draw(&mut cell, kit, *origin);
-            cell.add_device(self.unit.device(&format!("D{index}"), "VDD", "VDD"));
-        }
-
-        // Cover the dummy rows, the columns and the channel on Metal5, and join the dummies'
-        // top plates
-        let across = |low: Nm, high: Nm| Rect::new(left_column, low, right_column + side, high);
-        let bands = [
-            across(top_row, top_row + side),
-            across(band_bottom + enclosure, channel_top - enclosure),
-            Rect::new(left_column, bottom_row, left_column + side, top_row + side),
-            Rect::new(
-                right_column,
-                bottom_row,
-                right_column + side,
-                top_row + side,
-            ),
-        ];
-        for band in bands {
-            cell.draw(metal(Metal::Metal5), band.grow(enclosure));
-        }
-        let plates = [
-            bands[0],
-            across(bottom_row, bottom_row + side),
-            bands[2],
-            bands[3],
-        ];
-        for plate in plates {
-            cell.draw(metal(Metal::TopMetal1), plate.grow(-inset));
-        }
-        let tie = Point::new(left_column + side / 2, -gap / 2);
-        cell.draw(
-            layers.via_above(Metal::Metal5),
-            Rect::centred(tie, rules.top_via, rules.top_via),
-        );
-
-        // Drop the gate to Metal3 and run it up under the top dummies to the edge
-        via_stack(&mut cell, kit, contact, Metal::Metal3, Metal::Metal5);
-        let top_edge = top_row + side + enclosure;
-        let gate = Rect::new(
-            centre_x - LINE / 2,
-            contact.y,
-            centre_x + LINE / 2,
-            top_edge,
-        );
-        cell.draw(metal(Metal::Metal3), gate);
-        cell.add_port(
-            "fg",
-            Direction::InOut,
-            Metal::Metal3,
-            Rect::new(gate.x0, top_edge - PIN, gate.x1, top_edge),
-        );
-        cell.add_port(
-            "VDD",
-            Direction::Power,
-            Metal::Metal5,
-            bands[0].grow(enclosure),
-        );
         Ok(cell)
     }
 
@@ -597,7 +341,7 @@ mod tests {
 
     #[test]
     fn inputs_share_one_centroid() {
-        eprintln!("compose: common centroid");
+        eprintln!("compose: common centroid of the input array");
         let tech = tech();
         let kit = kit();
         for inputs in 1..=3 {
@@ -611,8 +355,8 @@ mod tests {
                 Length::um(4.0),
             )
             .unwrap();
-            let positions = fg.unit_positions(&kit);
-            let order = fg.row_order();
+            let positions = fg.array.unit_positions(&kit);
+            let order = fg.array.row_order();
             let centroid = |input: usize| {
                 let xs: Vec<Nm> = positions
                     .iter()
@@ -704,7 +448,7 @@ mod tests {
         let inputs = array
             .devices
             .iter()
-            .filter(|device| matches!(device, crate::cell::Device::Mim { top, .. } if top == "fg"))
+            .filter(|device| matches!(device, crate::cell::Device::Mim { bottom, .. } if bottom == "fg"))
             .count();
         assert_eq!(inputs, 4);
         assert!((fg.input_capacitance_ff() - 20.0).abs() < 0.1);
@@ -731,48 +475,6 @@ mod layout_tests {
     fn fgmos(kit: &Kit, name: &str, inputs: usize) -> FgMos {
         let um = Length::um;
         FgMos::new(&kit.tech, name, inputs, 2, um(2.53), um(4.0), um(4.0)).unwrap()
-    }
-
-    #[test]
-    fn unit_gap_follows_the_rules() {
-        eprintln!("compose: unit gap from the rule table");
-        let kit = kit();
-
-        // Take the TopMetal1 space above the strip: 0.6 + 0.24 + 0.31 + 0.21 + 0.42 + 1.64 - 0.36
-        assert_eq!(FgMos::unit_gap(&kit), 3060);
-    }
-
-    #[test]
-    fn dummies_sit_on_the_array_pitch() {
-        eprintln!("compose: dummy ring on the row's pitch");
-        let kit = kit();
-        for inputs in [2, 3] {
-            let fg = fgmos(&kit, "fg", inputs);
-            let cell = fg.build(&kit).unwrap();
-            let array = &cell.instances[0].cell;
-            let pitch = fg.pitch(&kit);
-            let mut xs: Vec<i64> = array
-                .shapes
-                .iter()
-                .filter(|(layer, _)| *layer == kit.layers.mim)
-                .map(|(_, rect)| rect.x0)
-                .collect();
-            let mut ys: Vec<i64> = array
-                .shapes
-                .iter()
-                .filter(|(layer, _)| *layer == kit.layers.mim)
-                .map(|(_, rect)| rect.y0)
-                .collect();
-            for values in [&mut xs, &mut ys] {
-                values.sort();
-                values.dedup();
-                for pair in values.windows(2) {
-                    assert_eq!(pair[1] - pair[0], pitch, "{inputs} inputs: {values:?}");
-                }
-            }
-            assert_eq!(xs.len(), inputs * 2 + 2);
-            assert_eq!(ys.len(), 3);
-        }
     }
 
     #[test]
