@@ -23,28 +23,35 @@ The device is an sg13_hv_pmos of 4/4 um with its source and n-well on VDD. Each 
      - Contents
    * - inputs
      - fgmos2_inputs, fgmos3_inputs
-     - The active units in one row in mirrored order, IN1 IN2 IN2 IN1 in fgmos2 and IN1 IN2 IN3
-       IN3 IN2 IN1 in fgmos3, their top plates joined on TopMetal1 as the floating gate. A ring of
-       dummy units with both plates on VDD surrounds the row on the row's own pitch. The input
-       lines run on Metal4 between VDD shields in a channel under the bottom dummy row's Metal5.
+     - A ``CapArray`` ("Matched primitives, Capacitor arrays") with equal ratios. The active units
+       lie in one row in mirrored order, IN1 IN2 IN2 IN1 in fgmos2 and IN1 IN2 IN3 IN3 IN2 IN1 in
+       fgmos3. Their bottom plates, joined in one Metal5 strip, are the floating gate, and each
+       input drives its units' top plates. A ring of dummy units with both plates on VDD surrounds
+       the row on the row's own pitch. The input lines run on Metal4 between VDD shields in a
+       channel under the bottom dummy row's Metal5.
    * - core
      - fgmos_core_w4l4
      - The FG device and the reset switch inside an n+ ring on VDD in their n-well, and the well
        inside a p+ ring on VSS. Lines on Metal2 and Metal3 leave the rings. fgmos2 and fgmos3 use
        this one cell.
 
+The floating gate sits on the MINUS terminal of every unit, because the kit's model puts a
+55 mOhm resistor in series with PLUS and a gate behind it loses charge numerically in a
+transient. Nothing on Metal4 lies under the gate's strip, which would face it.
+
 The gap between units, MIM edge to MIM edge, is 3.06 um all round the array, so every active
 unit sees a neighbour at the same distance on every side. The gap is the largest of four needs
-that the library computes from the rule table. The one that sets it is the TopMetal1 space from
-the gate plate, which reaches up over the gate strip's TopVia1, to the top dummies' plates. The
-gate plate overhangs the end units by half a gap, as it spans every inner gap.
+that the library computes from the rule table. The one that sets it is TopMetal1's space from the
+end of each top plate's stub, which reaches down past the drop's TopVia1, to the top plates of the
+bottom dummy row. The gate's strip overhangs the end units by half a gap, as it spans every inner
+gap. With an overhang of only the MIM's Metal5 enclosure, IN1's units at the ends coupled
+0.13 fF less to the gate than IN2's, a weight spread of 0.57 to 0.64 %.
 
-A Metal4 shield on VDD runs on each side of every input line, and every line is as long as the
-row. The first shield lies between the lines and the 0.24 um slot that separates the bottom
-plates from the channel's Metal5. Without it the extraction coupled the nearest input line to the
-gate through that slot, by about 4 aF per um of line, and IN1, whose line was the longest, read
-81 aF above the other inputs in fgmos3, a spread of 0.55 %. The shields between the lines keep
-each input's load equal and its coupling to the next input near 0.3 fF.
+Each top plate reaches its input through a TopMetal1 stub down past the strip, a TopVia1 onto a
+Metal5 pad a wide-line space below the strip, and a Metal3 drop to the input's Metal4 line. A
+Metal4 shield on VDD runs on each side of every input line, every line is as long as the row, and
+the dummy row's Metal5 on VDD covers the channel up to a wide-line space below the pads. The
+shields keep each input's load equal and its coupling to the next input small.
 
 The gate leaves the array on Metal3 under the top dummy row, and the core sits above the array
 with its gate line over the array's. Inside the core the gate's wiring runs below the FG device,

@@ -146,3 +146,10 @@ netlist these are the wiring and overlap capacitors. A kit capacitor between the
 the netlist lacks, a netlist without a floating gate, or a line the reader cannot parse is an
 error. ``make test`` prints the coupling of each FG cell's gate to RSTB on the extracted netlists
 and fails when the two cells differ by more than 2 %.
+
+Matched primitives
+------------------
+
+``CapArray``, ``CommonCentroidMirror`` and ``MatchedPair`` place unit devices about one centroid
+with ``Pattern``. "Matched primitives" describes them, their parameters and the cells that the
+library builds from them.

@@ -51,7 +51,8 @@ Two cells exist now, fgmos2 with two inputs and fgmos3 with three. Each is an hv
 pMOS of W/L = 4/4 um with its source and n-well on VDD. Each input is 20 fF,
 made of two 10 fF cap_cmim units. The units of all inputs sit in one row in
 mirrored order, so that fgmos2 reads IN1, IN2, IN2, IN1, inside a ring of dummy
-units. The input lines run between VDD shields in a channel under the row,
+units. The floating gate is the units' bottom plates (MINUS) and each input drives
+its units' top plates (PLUS). The input lines run between VDD shields in a channel under the row,
 shielded by the dummy ring, so that the wiring couples the same charge from every
 input to the gate. A 0.3/10 um pMOS switch joins the floating gate to R. The
 device and the switch sit inside an n+ ring on VDD in their n-well, and the well
@@ -78,7 +79,7 @@ RSTB is low.
    * - RSTB
      - Gate of the reset switch, active low, between 0 V and VDD. It is released over about 100 us.
    * - IN1 to INn
-     - Inputs, the bottom plates of the input capacitors. n is 2 in fgmos2 and
+     - Inputs, the top plates of the input capacitors. n is 2 in fgmos2 and
        3 in fgmos3.
 
 The figures of both cells and the tests that cover them are in "Design review

@@ -123,7 +123,8 @@ so a layout that loses a ring cannot also lose the requirement.
        each without the Activ under GatPoly
    * - around
      - ``pmos`` (GatPoly over Activ with pSD in NWell), ``nmos`` (GatPoly over Activ without pSD
-       outside NWell) or ``nwell`` (each merged n-well)
+       outside NWell), ``nwell`` (each merged n-well) or ``mim`` (each merged MIM plate, from
+       MIM.drawing)
 
 A ring is a merged tap polygon with a hole. It holds a target that lies inside its outer edge
 without touching it. The ring must have a contact wholly on it along each of its four sides,
@@ -136,9 +137,26 @@ target is open, lacks a side's contact or its strap, or does not share the targe
 when the cell has no target of the kind that an entry names. A top cell that the file does not name, or an
 entry with an unknown key, kind or target, stops the check with exit 2.
 
-For fgmos2 and fgmos3 the file asks for an ntap ring around the pMOS devices and a ptap ring
-around the n-well. For hvdevices it asks for a ptap ring around the nMOS, an ntap ring around the
-pMOS and a ptap ring around the n-well.
+The file asks for these rings. The cap_array cell holds cap_cmim capacitors and no transistor,
+so its entry names the MIM plates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rings
+   * - fgmos2, fgmos3, output_mirror
+     - ntap around the pMOS, ptap around the n-well
+   * - hvdevices
+     - ptap around the nMOS, ntap around the pMOS, ptap around the n-well
+   * - reset_mirror, input_pair
+     - ptap around the nMOS
+   * - cap_array
+     - ptap around the MIM plates
+
+The mirrors carry a tap rail under every row of units. Their rails join on Metal2 and reach the
+ring through a via, not on Metal1, because the check wants every target inside one hole of the
+ring's Metal1 strap.
 
 The planted fault guard_ring_deleted (``tests/faults/guard_ring_deleted.patch``) builds the
 FG-MOS core without its n+ ring. LU.b cannot catch it, since the FG cells have no N+ Activ in the
@@ -276,7 +294,7 @@ and the space s are the rule's, and a wide line is 2w wide.
      - Exit 2 with a message
 
 The ring cases of ``tests/cases/rings/make_cases.py`` come with a rules file of their own, so
-that they do not follow the real entries. ``tests/rings_test.py`` runs 54 cases in about 14 s.
+that they do not follow the real entries. ``tests/rings_test.py`` runs 59 cases in about 11 s.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +323,9 @@ that they do not follow the real entries. ``tests/rings_test.py`` runs 54 cases 
      - Fail, pass when the bridge joins the wells, and fail when it stops 1 nm short
    * - Two pMOS, one outside the ring, written in both orders
      - Fail, naming the outside one in both
+   * - A 2 um square of MIM in a p+ ring, flush with the ring's inner edge, beside the ring, or
+       1 nm over its diffusion; a rule that names MIM in an nMOS cell without any
+     - Pass inside and flush, and fail beside, over the ring and without MIM
    * - Two top cells with and without ``--top``, a top cell not in the GDS or not in the rules,
        a missing, empty, cut or garbled GDS, a garbled or empty rules file, an unknown key, kind
        or target, and a missing or garbled layer table

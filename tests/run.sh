@@ -14,7 +14,7 @@ check() {
     shift
     echo "test $name ..."
     if "$@" > "$scratch/$name.out" 2>&1; then
-        grep -E "^(simulated|table|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices|case|sweep|  every|  worst|  fgmos|  missing|  simulated|rules_test|rings tests):? " "$scratch/$name.out" | sed 's/^/    /'
+        grep -E "^(simulated|table|tt|ss_cold|ff_hot|fgmos2|fgmos3|hvdevices|case|sweep|  every|  worst|  fgmos|  missing|  simulated|rules_test|rings tests|[a-z0-9_]+_sigma):? " "$scratch/$name.out" | sed 's/^/    /'
         echo "test $name ... ok"
         passed=$((passed + 1))
     else
@@ -29,6 +29,7 @@ spice() {
     local folder=$1 deck=$2
     mkdir -p "$folder"
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$folder/"
+    echo "set num_threads=1" >> "$folder/.spiceinit"
     (cd "$folder" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b "$deck" > run.log 2>&1)
     local faults="^Error|[Ee]rror:|too small|aborted|= +failed"
     if grep -q -E "$faults" "$folder/run.log"; then
@@ -306,7 +307,7 @@ kit_lvs_run() {
 
 kit_lvs() {
     local cell
-    for cell in fgmos2 fgmos3 hvdevices; do
+    for cell in fgmos2 fgmos3 hvdevices reset_mirror output_mirror input_pair cap_array; do
         kit_lvs_run "$cell" "build/cdl/$cell.cdl" "$scratch/kit_lvs_$cell" || { echo "$cell does not match"; return 1; }
         echo "$cell: netlists match"
     done
@@ -315,7 +316,7 @@ kit_lvs() {
 kit_lvs_catches_a_moved_unit() {
     # Move one unit of IN2 onto IN1: the sizes no longer match
     local netlist="$scratch/moved.cdl"
-    sed '0,/^CC1 fg IN2 /s//CC1 fg IN1 /' build/cdl/fgmos2.cdl > "$netlist"
+    sed '0,/^CC1 IN2 fg /s//CC1 IN1 fg /' build/cdl/fgmos2.cdl > "$netlist"
     ! cmp -s "$netlist" build/cdl/fgmos2.cdl || return 1
     expect_failure kit_lvs_run fgmos2 "$netlist" "$scratch/kit_lvs_moved"
 }
@@ -437,7 +438,10 @@ check figures_garbled_report figures_garbled_report
 check figures_mismatched_record figures_mismatched_record
 check figures_failed_corner figures_failed_corner
 check figures_good_run figures_good_run
+check figures_bench python3 tests/figures_test.py
 check fg_weight_hand fg_weight_hand
+check matching_scripts python3 tests/matching_test.py
+check matching python3 tests/matching.py
 check study_scripts python3 tests/study_test.py
 check study_short study_short
 

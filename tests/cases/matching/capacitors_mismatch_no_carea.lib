@@ -1,0 +1,14 @@
+* cap_cmim with its mismatch, as in the kit's capacitors_mod_mismatch.lib
+.subckt cap_cmim PLUS MINUS 
+.param l=7u
+.param w=7u
+.param mm_ok=1
+.param sf=1E-6
+.param ic=1E10
+R1 PLUS 1 r=55m
+.if (ic>1E9)
+  C1 1 MINUS cmim_core l=l/sf w=w/sf scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'
+.else
+  C1 1 MINUS cmim_core l=l/sf w=w/sf ic=ic scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'
+.endif  
+.ends cap_cmim

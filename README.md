@@ -7,10 +7,12 @@ an EMG patch: a current-mode true RMS-to-DC converter (rmsdc) made of sg13_hv fl
 transistors in weak inversion, followed by a low-noise biopotential preamp (preamp) whose
 voltage-to-current output feeds it.
 
-What exists now is the library core with cell hierarchy and guard rings, and the first
-floating-gate cells, fgmos2 and fgmos3, laid out inside their rings and signed off. The converter,
-the preamp and the monitor are open items in `signoff/pending`. doc/library.rst describes the
-library, doc/fgmos.rst the cells and doc/rules.rst the project's own layout rules.
+What exists now is the library core with cell hierarchy and guard rings, the first
+floating-gate cells, fgmos2 and fgmos3, and the matched primitives (capacitor arrays,
+common-centroid mirrors and matched pairs) with one cell of each, all laid out inside their rings
+and signed off. The converter, the preamp and the monitor are open items in `signoff/pending`.
+doc/library.rst describes the library, doc/fgmos.rst the floating-gate cells, doc/primitives.rst
+the matched primitives and their cells, and doc/rules.rst the project's own layout rules.
 
 ## Set-up and use
 
@@ -19,7 +21,7 @@ On a fresh machine, from the root of a clone, two commands do the whole set-up:
 | Command | What it does |
 |---|---|
 | `make` | Compiles the library and the `elemure` command, writes every view of every cell under `build/`, and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | Runs the unit tests (`cargo test`), the own layout rules on every built layout (`make rules`) and the script tests in `tests/run.sh`, among them the kit's KLayout LVS on every cell |
+| `make test` | Runs the unit tests (`cargo test`), the own layout rules on every built layout (`make rules`) and the script tests in `tests/run.sh`, among them the kit's KLayout LVS on every cell and the comparison of the mirror bench's Monte Carlo sigmas with the kit's mismatch parameters |
 
 Both need these tools on PATH, which the machine provides: Rust with cargo, ngspice, Magic, Netgen,
 KLayout, and `signoff`, the project's sign-off command. `signoff` is a tool the project needs and
@@ -37,7 +39,8 @@ changes, and the sha256 of the run's `report.json`. A run started with `signoff 
 leaves no record.
 
 `make figures` writes `doc/fgmos_figures.rst`, the FG bench's rows by corner, with
-`doc/figures.py build/signoff/rmsdc`. The table names the commit from the record and the signoff
+`doc/figures.py build/signoff/rmsdc`, and `doc/primitives_figures.rst`, the mirror bench's rows
+by corner and point, with `doc/figures.py --bench mirror build/signoff/rmsdc`. The table names the commit from the record and the signoff
 version from the report. The script stops with a message when the report is missing or
 unreadable, when a line of `spec/values.csv` does not parse, or when the report's hash differs
 from the record's, which means that a later run left no record. Each cell of the table holds one
@@ -91,7 +94,7 @@ choices that the study made.
 | `views` | Committed LEF and SPICE views, which sign-off compares with the rebuilt ones |
 | `rules` | The KLayout Python scripts for LU.b, the wide-metal spacing and the guard rings, and `rings.toml`, the rings that each cell needs |
 | `tests` | Script tests (`run.sh` and the Python tests it calls), their cases in `tests/cases` and the planted-fault patches in `tests/faults` |
-| `doc` | The library and cell guides, the rule scripts' guide, the design review table, the study's rules and the CI time count |
+| `doc` | The library, cell and primitive guides, the rule scripts' guide, the design review table, the study's rules and the CI time count |
 
 Run `make update-views` after a change that alters a cell, and commit `views/`.
 
