@@ -7,6 +7,11 @@ Matched cells: ratio errors of the two mirrors and of the 1:2:4 capacitor array
 * The array's common node is held at half the supply while each input in turn ramps by 0.5 V in
 * 1 us. The current into the common node's source over a ramp, less its value before the ramp,
 * gives that input's capacitance to the common node, the extracted wiring included.
+* Since the reference's own spread moves all six copies alike and drops out of the loop's
+* reset, each copy is also given against the mean of the six.
+* The input pair's gates sit on one bias with the tail on a 2 nA sink and both drains at half
+* the supply. GB then steps by 1 mV, and the change of ln(I_B / I_A) over the step gives n U_T;
+* the offset is the gate voltage that would balance the currents, -n U_T ln(I_B / I_A).
 * A second copy of each mirror holds its outputs at its own diode's voltage, so that its error
 * is the layout's alone, free of the drain voltage's effect; the Monte Carlo rows read the first
 * copy only.
@@ -21,7 +26,7 @@ vss vss 0 0
 
 * Reset copies
 ireset vdd ref {iref}
-xreset ref ref out1 out2 out3 out4 out5 out6 vss reset_mirror
+xreset ref out1 out2 out3 out4 out5 out6 vss reset_mirror
 vout1 out1 0 {vdd/2}
 vout2 out2 0 {vdd/2}
 vout3 out3 0 {vdd/2}
@@ -36,7 +41,7 @@ viout iout 0 {vdd/2}
 
 * Copies with each output on the diode's voltage
 imatch vdd refm {iref}
-xmatch refm refm m1 m2 m3 m4 m5 m6 vss reset_mirror
+xmatch refm m1 m2 m3 m4 m5 m6 vss reset_mirror
 em1 m1 0 refm 0 1
 em2 m2 0 refm 0 1
 em3 m3 0 refm 0 1
@@ -46,6 +51,14 @@ em6 m6 0 refm 0 1
 ioutm diodem 0 {iref}
 xoutm diodem diodem ioutm vdd vss output_mirror
 eoutm ioutm 0 diodem 0 1
+
+* Input pair, GB stepped by 1 mV at 0.5 us; the tail settles in about 1 us
+xpair pda pdb ptail pga pgb vss input_pair
+vpga pga 0 {vdd/2}
+vpgb pgb 0 pwl(0 {vdd/2} 0.5u {vdd/2} 0.6u {vdd/2+1m})
+ipair ptail 0 2n
+vpda pda 0 {vdd/2}
+vpdb pdb 0 {vdd/2}
 
 * Capacitor array
 xcap in1 in2 in3 com vdd vss cap_array
@@ -76,6 +89,23 @@ vin3 in3 0 pwl(0 0.5 5u 0.5 6u 1.0)
 .meas tran iout find i(viout) at=0.2u
 .meas tran output_out1_pct param='(iout/(2*iref)-1)*100'
 .meas tran output_error_pct param='abs(output_out1_pct)'
+
+* Each copy against the mean of the six
+.meas tran reset_mean param='(reset1+reset2+reset3+reset4+reset5+reset6)/6'
+.meas tran reset_dev1_pct param='(reset1/reset_mean-1)*100'
+.meas tran reset_dev2_pct param='(reset2/reset_mean-1)*100'
+.meas tran reset_dev3_pct param='(reset3/reset_mean-1)*100'
+.meas tran reset_dev4_pct param='(reset4/reset_mean-1)*100'
+.meas tran reset_dev5_pct param='(reset5/reset_mean-1)*100'
+.meas tran reset_dev6_pct param='(reset6/reset_mean-1)*100'
+
+* Input pair's offset
+.meas tran pair_a0 find i(vpda) at=0.2u
+.meas tran pair_b0 find i(vpdb) at=0.2u
+.meas tran pair_a1 find i(vpda) at=6.9u
+.meas tran pair_b1 find i(vpdb) at=6.9u
+.meas tran pair_nut_mv param='1/(ln(pair_b1/pair_a1)-ln(pair_b0/pair_a0))'
+.meas tran pair_offset_mv param='-pair_nut_mv*ln(pair_b0/pair_a0)'
 
 * Layout's own ratio errors
 .meas tran match1 find i(em1) at=0.2u

@@ -53,8 +53,9 @@ made of two 10 fF cap_cmim units. The units of all inputs sit in one row in
 mirrored order, so that fgmos2 reads IN1, IN2, IN2, IN1, inside a ring of dummy
 units. The floating gate is the units' bottom plates (MINUS) and each input drives
 its units' top plates (PLUS). The input lines run between VDD shields in a channel under the row,
-shielded by the dummy ring, so that the wiring couples the same charge from every
-input to the gate. A 0.3/10 um pMOS switch joins the floating gate to R. The
+shielded by the dummy ring, so that the lines couple the same charge from every
+input to the gate. The units at the row's ends, IN1's, couple 53 aF less to the
+gate than the inner ones ("Matched primitives, Capacitor arrays"). A 0.3/10 um pMOS switch joins the floating gate to R. The
 device and the switch sit inside an n+ ring on VDD in their n-well, and the well
 inside a p+ ring on VSS ("Floating-gate cells, The cells"). The gate has no other DC
 path, and ``elemure build`` refuses a netlist that gives it one.

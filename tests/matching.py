@@ -4,8 +4,8 @@
     python3 tests/matching.py --values build/matching/signoff/spec/values.csv
 
 The script runs the mirror bench of signoff/rmsdc.toml with 40 fixed-seed samples at tt,
-iref=1n, and compares the nine sigma rows with estimates from the kit's mismatch parameters and
-the unit areas of the emitted views. It also compares the nominal run's extracted capacitances
+iref=1n, and compares the sixteen sigma rows with estimates from the kit's mismatch parameters
+and the unit areas of the emitted views. It also compares the nominal run's extracted capacitances
 of cap_array with a hand value. With --values it reads an earlier run's values.csv instead, and
 the nominal run's log beside it unless --nominal names another.
 
@@ -24,6 +24,17 @@ law holds whether the extraction keeps a device whole or splits it into fingers.
 
 n U_T is the slope of V_GS against ln I_D of the reference device alone, diode-connected at tt
 and 27 C, taken between 1 nA and 1.1 nA as dV / ln 1.1.
+
+A reset copy against the mean of the n = 6 copies leaves out the reference. With s_i^2 the
+relative variance (A_VT^2 / (n U_T)^2 + A_F^2) / A_i of copy i, its sigma in percent is
+
+    100 sqrt((1 - 1/n)^2 s_k^2 + sum over i other than k of s_i^2 / n^2)
+
+The input pair's offset in mV, each device of gate area A, is
+
+    1000 sqrt(2 (A_VT^2 + (n U_T A_F)^2) / A)
+
+with n U_T of one of its devices as a diode at 1 nA.
 
 The kit scales each cap_cmim instance's capacitance by a relative sigma A_C / sqrt(w l), with
 A_C = 0.01 um. For the ratio C_k / C_1 of two inputs with total MIM areas A_1 and A_k in um2,
@@ -91,6 +102,11 @@ THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
 MIRROR_ROWS = [(f"reset_out{k}_sigma", "reset_mirror", "nmos", f"OUT{k}") for k in range(1, 7)]
 MIRROR_ROWS.append(("output_mirror_sigma", "output_mirror", "pmos", "OUT1"))
 
+# Reset copies against their mean: row, drain net
+COPY_NETS = [f"OUT{k}" for k in range(1, 7)]
+DEVIATION_ROWS = [(f"reset_dev{k}_sigma", f"OUT{k}") for k in range(1, 7)]
+PAIR_ROW = "input_pair_sigma"
+
 # Row, input of the larger capacitor
 CAP_ROWS = [("cap_ratio2_sigma", "IN2"), ("cap_ratio4_sigma", "IN3")]
 CAP_INPUTS = ["IN1", "IN2", "IN3"]
@@ -112,12 +128,18 @@ ip1 dp1 0 1n
 xp1 dp1 dp1 vdd vdd sg13_hv_pmos w=100u l=10u ng=20
 ip2 dp2 0 1.1n
 xp2 dp2 dp2 vdd vdd sg13_hv_pmos w=100u l=10u ng=20
+iq1 0 dq1 1n
+xq1 dq1 dq1 0 0 sg13_hv_nmos w=8u l=1u ng=4
+iq2 0 dq2 1.1n
+xq2 dq2 dq2 0 0 sg13_hv_nmos w=8u l=1u ng=4
 .control
 op
 let nmos_step = v(dn2) - v(dn1)
 let pmos_step = v(dp1) - v(dp2)
+let pair_step = v(dq2) - v(dq1)
 echo "nmos_step = $&nmos_step"
 echo "pmos_step = $&pmos_step"
+echo "pair_step = $&pair_step"
 .endc
 .end
 """
@@ -258,7 +280,7 @@ def need(table, key, path, what):
 # n U_T
 
 def slope_factor(folder, models):
-    """n U_T in volts of the HV nMOS and pMOS reference devices, from one ngspice run."""
+    """n U_T in volts of the mirrors' reference devices and of a pair device, from one ngspice run."""
     if shutil.which("ngspice") is None:
         raise Unusable("ngspice is not on the PATH")
     folder = Path(folder)
@@ -270,7 +292,7 @@ def slope_factor(folder, models):
         raise Unusable(f"ngspice failed on {folder / 'diode.sp'}; see diode.log there")
     figures = ngspice_run.figures(log)
     slopes = {}
-    for device in ["nmos", "pmos"]:
+    for device in ["nmos", "pmos", "pair"]:
         try:
             slopes[device] = float(figures[f"{device}_step"]) / math.log(1.1)
         except (KeyError, ValueError):
@@ -289,6 +311,20 @@ def mirror_sigma(a_vt, a_f, nut, area_reference, area_output):
     return 100 * math.sqrt((a_vt ** 2 / nut ** 2 + a_f ** 2) * (1 / area_reference + 1 / area_output))
 
 
+def deviation_sigma(a_vt, a_f, nut, areas, index):
+    """Sigma in percent of one copy against the mean of all the copies, given each copy's area."""
+    count = len(areas)
+    variance = [(a_vt ** 2 / nut ** 2 + a_f ** 2) / area for area in areas]
+    own = (1 - 1 / count) ** 2 * variance[index]
+    others = sum(value for position, value in enumerate(variance) if position != index) / count ** 2
+    return 100 * math.sqrt(own + others)
+
+
+def pair_sigma(a_vt, a_f, nut, area):
+    """Sigma in mV of the offset of two devices of one gate area."""
+    return 1000 * math.sqrt(2 * (a_vt ** 2 + (nut * a_f) ** 2) / area)
+
+
 def cap_ratio_sigma(a_c, area_first, area_other):
     """Sigma in percent of the ratio of two MIM capacitors' values."""
     return 100 * a_c * math.sqrt(1 / area_first + 1 / area_other)
@@ -301,7 +337,7 @@ def hand_capacitance(area, perimeter):
 # Monte Carlo figures
 
 def read_values(path, rows):
-    """The sigma rows of a values.csv, each a value in percent."""
+    """The sigma rows of a values.csv, in the units that `rows` maps each row to."""
     text = read_text(path, "values")
     lines = text.splitlines()
     if not lines or lines[0].strip() != "row,where,value,unit,netlist":
@@ -315,9 +351,9 @@ def read_values(path, rows):
             continue
         if row in values:
             raise Unusable(f"{path} line {number}: row {row} a second time")
-        if where != WHERE or unit != "%" or netlist != "layout":
+        if where != WHERE or unit != rows[row] or netlist != "layout":
             raise Unusable(f"{path} line {number}: {row} is '{where}' in {unit} on {netlist}, "
-                           f"not '{WHERE}' in % on layout")
+                           f"not '{WHERE}' in {rows[row]} on layout")
         try:
             values[row] = float(value)
         except ValueError:
@@ -364,10 +400,10 @@ def run_bench(folder):
 
 # Comparisons
 
-def compare_sigma(row, simulated, estimate):
+def compare_sigma(row, simulated, estimate, unit="%"):
     ratio = simulated / estimate
     holds = RATIO_LOW <= ratio <= RATIO_HIGH
-    line = (f"{row}: Monte Carlo {simulated:.3f} %, estimate {estimate:.3f} %, ratio {ratio:.3f}"
+    line = (f"{row}: Monte Carlo {simulated:.3f} {unit}, estimate {estimate:.3f} {unit}, ratio {ratio:.3f}"
             f" ... {'ok' if holds else 'FAILED'}")
     return holds, line
 
@@ -418,10 +454,21 @@ def main():
         for cell, device in [("reset_mirror", "nmos"), ("output_mirror", "pmos")]:
             path = arguments.views / f"{cell}.spice"
             mirrors[cell] = mirror_areas(path, cell, device)
-            nets = ["REF"] + sorted(net for _, c, _, net in MIRROR_ROWS if c == cell)
+            # Take the reference on REF, or on G where the cell ties it as a diode
+            reference = "REF" if "REF" in mirrors[cell] else "G"
+            mirrors[cell]["reference"] = need(mirrors[cell], reference, path,
+                                              f"sg13_hv_{device} with its drain")
+            nets = [reference] + sorted(net for _, c, _, net in MIRROR_ROWS if c == cell)
             for net in nets:
                 area, fingers = need(mirrors[cell], net, path, f"sg13_hv_{device} with its drain")
                 print(f"{cell} {net}: {fingers // 2} units of two fingers, {area:.0f} um2")
+        path = arguments.views / "input_pair.spice"
+        pair = mirror_areas(path, "input_pair", "nmos")
+        for net in ["DA", "DB"]:
+            area, fingers = need(pair, net, path, "sg13_hv_nmos with its drain")
+            print(f"input_pair {net}: {fingers} fingers, {area:.0f} um2")
+        if pair["DA"][0] != pair["DB"][0]:
+            raise Unusable(f"{path}: the pair's devices differ, {pair['DA'][0]} and {pair['DB'][0]} um2")
         path = arguments.views / "cap_array.spice"
         inputs = cap_areas(path)
         for net in CAP_INPUTS:
@@ -430,7 +477,8 @@ def main():
                   f"{perimeter:.1f} um of edge")
 
         # Read an earlier run's figures
-        rows = [row for row, *_ in MIRROR_ROWS] + [row for row, _ in CAP_ROWS]
+        rows = {row: "%" for row, *_ in MIRROR_ROWS + DEVIATION_ROWS + CAP_ROWS}
+        rows[PAIR_ROW] = "mV"
         if arguments.values:
             sigmas = read_values(arguments.values, rows)
             capacitances = read_nominal(arguments.nominal or arguments.values.parent / NOMINAL_RUN)
@@ -439,7 +487,7 @@ def main():
         arguments.folder.mkdir(parents=True, exist_ok=True)
         nut = slope_factor(arguments.folder / "diode", models)
         slopes_hold = True
-        for device in ["nmos", "pmos"]:
+        for device in ["nmos", "pmos", "pair"]:
             holds = slope_factor_holds(nut[device])
             slopes_hold &= holds
             print(f"n U_T {device}: {1000 * nut[device]:.2f} mV, {nut[device] / THERMAL_VOLTAGE:.3f} kT/q "
@@ -458,10 +506,17 @@ def main():
     # Compare the sigmas
     held = []
     for row, cell, device, net in MIRROR_ROWS:
-        area_reference = mirrors[cell]["REF"][0]
+        area_reference = mirrors[cell]["reference"][0]
         area_output = mirrors[cell][net][0]
         estimate = mirror_sigma(mos[device, "delvto"], mos[device, "factuo"], nut[device],
                                 area_reference, area_output)
+        holds, line = compare_sigma(row, sigmas[row], estimate)
+        held.append(holds)
+        print(line)
+    copies = [mirrors["reset_mirror"][net][0] for net in COPY_NETS]
+    for row, net in DEVIATION_ROWS:
+        estimate = deviation_sigma(mos["nmos", "delvto"], mos["nmos", "factuo"], nut["nmos"],
+                                   copies, COPY_NETS.index(net))
         holds, line = compare_sigma(row, sigmas[row], estimate)
         held.append(holds)
         print(line)
@@ -470,8 +525,13 @@ def main():
         holds, line = compare_sigma(row, sigmas[row], estimate)
         held.append(holds)
         print(line)
+    estimate = pair_sigma(mos["nmos", "delvto"], mos["nmos", "factuo"], nut["pair"], pair["DA"][0])
+    holds, line = compare_sigma(PAIR_ROW, sigmas[PAIR_ROW], estimate, "mV")
+    held.append(holds)
+    print(line)
     print(f"tt iref=1n: {sum(held)} of {len(held)} sigmas within {RATIO_LOW} to {RATIO_HIGH} of the "
-          f"estimate, n U_T {1000 * nut['nmos']:.2f} mV nMOS and {1000 * nut['pmos']:.2f} mV pMOS")
+          f"estimate, n U_T {1000 * nut['nmos']:.2f} mV nMOS, {1000 * nut['pmos']:.2f} mV pMOS and "
+          f"{1000 * nut['pair']:.2f} mV pair")
 
     # Compare the capacitances
     hand = [hand_capacitance(inputs[net][0], inputs[net][1]) for net in CAP_INPUTS]

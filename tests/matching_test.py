@@ -62,6 +62,24 @@ print("case estimates")
 estimate = matching.mirror_sigma(0.007, 0.005, 0.035, 1000, 1000)
 expect("mirror sigma 0.8947 %", near(estimate, 0.8947, 0.001), f"{estimate}")
 
+# Take the same copy against the mean of six equal copies: 0.8947 % / sqrt(2) for one copy,
+# 0.6326 %, times the root of (5/6)^2 + 5/36 = 5/6, gives 0.5775 %
+estimate = matching.deviation_sigma(0.007, 0.005, 0.035, [1000] * 6, 0)
+expect("copy against the mean 0.5775 %", near(estimate, 0.5775, 0.001), f"{estimate}")
+
+# Give copy 1 twice the area of the other five: its variance 4.0025e-5 halves, so
+# (5/6)^2 x 2.001e-5 + 5 x 4.0025e-5 / 36 = 1.946e-5 and 0.4411 %; with the larger copy
+# elsewhere, (5/6)^2 x 4.0025e-5 + (4 x 4.0025e-5 + 2.001e-5) / 36 = 3.280e-5 and 0.5727 %
+estimate = matching.deviation_sigma(0.007, 0.005, 0.035, [2000] + [1000] * 5, 0)
+expect("larger copy against the mean 0.4411 %", near(estimate, 0.4411, 0.001), f"{estimate}")
+estimate = matching.deviation_sigma(0.007, 0.005, 0.035, [1000] * 5 + [2000], 0)
+expect("smaller copy beside a larger one 0.5727 %", near(estimate, 0.5727, 0.001), f"{estimate}")
+
+# Take 7 mV um and 0.5 % um at 33 mV on two 8 um2 devices: 7^2 + (33 x 0.005 x 1000)^2 mV2 um2
+# is 49.027, times 2 / 8 gives 12.257, whose root is 3.501 mV
+estimate = matching.pair_sigma(0.007, 0.005, 0.033, 8)
+expect("pair offset 3.501 mV", near(estimate, 3.501, 0.001), f"{estimate}")
+
 # Take A_C 1 % um with 4 um2 and 8 um2: 1 % times the root of 1/4 + 1/8 is 0.6124 %
 estimate = matching.cap_ratio_sigma(0.01, 4, 8)
 expect("capacitor ratio sigma 0.6124 %", near(estimate, 0.6124, 0.001), f"{estimate}")
@@ -123,6 +141,12 @@ expect("reset_mirror has 1000 um2 and 20 fingers on REF and OUT1 to OUT6, no dum
 output = matching.mirror_areas(CASES / "views/output_mirror.spice", "output_mirror", "pmos")
 expect("output_mirror has 1000 um2 on REF and 2000 um2 on OUT1",
        output == {"REF": (1000.0, 20), "OUT1": (2000.0, 40)}, str(output))
+diode = matching.mirror_areas(CASES / "reset_mirror_diode.spice", "reset_mirror", "nmos")
+expect("a diode-connected reset_mirror has its reference on G",
+       diode.get("G") == (1000.0, 20) and "REF" not in diode, str(diode))
+pair = matching.mirror_areas(CASES / "views/input_pair.spice", "input_pair", "nmos")
+expect("input_pair has 8 um2 and 4 fingers on DA and DB",
+       pair["DA"] == (8.0, 4) and pair["DB"] == (8.0, 4), str(pair))
 inputs = matching.cap_areas(CASES / "views/cap_array.spice")
 expect("cap_array has 1, 2 and 4 units of 4 um2",
        inputs == {"IN1": (4.0, 8.0, 1), "IN2": (8.0, 16.0, 2), "IN3": (16.0, 32.0, 4)}, str(inputs))
@@ -145,15 +169,19 @@ refused("refuses a view of another cell",
 
 # Monte Carlo values and the nominal run
 print("case values")
-rows = [row for row, *_ in matching.MIRROR_ROWS] + [row for row, _ in matching.CAP_ROWS]
+rows = {row: "%" for row, *_ in matching.MIRROR_ROWS + matching.DEVIATION_ROWS + matching.CAP_ROWS}
+rows[matching.PAIR_ROW] = "mV"
 values = matching.read_values(CASES / "values.csv", rows)
-expect("reads the nine sigma rows",
-       sorted(values) == sorted(rows) and values["cap_ratio4_sigma"] == 0.4568864482802686, str(values))
+expect("reads the sixteen sigma rows",
+       sorted(values) == sorted(rows) and values["cap_ratio4_sigma"] == 0.5560617053629201, str(values))
 refused("refuses a line cut short", lambda: matching.read_values(CASES / "values_garbled.csv", rows),
-        "values_garbled.csv line 10: garbled")
+        "values_garbled.csv line 82: garbled")
 refused("refuses a value that is not a number",
         lambda: matching.read_values(CASES / "values_not_a_number.csv", rows),
-        "value '0.53200o352162939' is not a number")
+        "value '0.59352o5083148225' is not a number")
+wrong = dict(rows, input_pair_sigma="%")
+refused("refuses a row in another unit", lambda: matching.read_values(CASES / "values.csv", wrong),
+        "input_pair_sigma is 'tt iref=1n, sigma of 40 samples' in mV on layout")
 refused("refuses a missing row", lambda: matching.read_values(CASES / "values_missing_row.csv", rows),
         "no row cap_ratio4_sigma")
 refused("refuses a missing values.csv", lambda: matching.read_values(CASES / "no_such.csv", rows),
@@ -167,8 +195,8 @@ refused("refuses a log without cap3_ff",
 print("case whole script")
 with tempfile.TemporaryDirectory() as folder:
     for values_file, code, text in [("values.csv", 0, "case matching: PASS"),
-                                    ("values_doubled.csv", 1, "output_mirror_sigma: Monte Carlo 0.831 %"),
-                                    ("values_garbled.csv", 2, "line 10: garbled"),
+                                    ("values_doubled.csv", 1, "output_mirror_sigma: Monte Carlo 0.991 %"),
+                                    ("values_garbled.csv", 2, "line 82: garbled"),
                                     ("no_such.csv", 2, "cannot read values")]:
         result = subprocess.run(
             [sys.executable, str(ROOT / "tests/matching.py"), "--values", str(CASES / values_file),

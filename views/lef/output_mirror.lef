@@ -3,7 +3,7 @@ MACRO output_mirror ;
     CLASS BLOCK  ;
     FOREIGN output_mirror 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 92.910 BY 86.760 ;
+    SIZE 94.110 BY 86.760 ;
     PIN G 
         DIRECTION INOUT ; 
         USE ANALOG ; 
@@ -17,7 +17,7 @@ MACRO output_mirror ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 89.210 86.360 89.510 86.760 ; 
+                RECT 89.810 86.360 90.110 86.760 ; 
         END 
     END REF 
     PIN OUT1 
@@ -25,7 +25,7 @@ MACRO output_mirror ;
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 89.810 86.360 90.110 86.760 ; 
+                RECT 91.010 86.360 91.310 86.760 ; 
         END 
     END OUT1 
     PIN VDD 
@@ -41,10 +41,10 @@ MACRO output_mirror ;
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.030 86.430 92.880 86.730 ; 
-                RECT 0.030 0.030 92.880 0.330 ; 
+                RECT 0.030 86.430 94.080 86.730 ; 
+                RECT 0.030 0.030 94.080 0.330 ; 
                 RECT 0.030 0.330 0.330 86.430 ; 
-                RECT 92.580 0.330 92.880 86.430 ; 
+                RECT 93.780 0.330 94.080 86.430 ; 
         END 
     END VSS 
     OBS 
@@ -297,33 +297,33 @@ MACRO output_mirror ;
             RECT 14.620 69.700 15.360 70.440 ; 
             RECT 14.620 76.480 77.520 77.100 ; 
             RECT 14.620 76.420 15.360 77.160 ; 
-            RECT 24.430 13.410 25.170 14.150 ; 
-            RECT 45.700 12.810 46.440 13.550 ; 
-            RECT 66.970 13.410 67.710 14.150 ; 
+            RECT 24.430 12.810 25.170 13.550 ; 
+            RECT 45.700 13.410 46.440 14.150 ; 
+            RECT 66.970 12.810 67.710 13.550 ; 
             RECT 24.430 20.130 25.170 20.870 ; 
             RECT 45.700 19.530 46.440 20.270 ; 
             RECT 66.970 20.130 67.710 20.870 ; 
-            RECT 24.430 26.850 25.170 27.590 ; 
+            RECT 24.430 26.250 25.170 26.990 ; 
             RECT 45.700 26.250 46.440 26.990 ; 
             RECT 66.970 26.850 67.710 27.590 ; 
-            RECT 24.430 33.570 25.170 34.310 ; 
-            RECT 45.700 32.970 46.440 33.710 ; 
+            RECT 24.430 32.970 25.170 33.710 ; 
+            RECT 45.700 33.570 46.440 34.310 ; 
             RECT 66.970 33.570 67.710 34.310 ; 
             RECT 24.430 40.290 25.170 41.030 ; 
             RECT 45.700 39.690 46.440 40.430 ; 
-            RECT 66.970 40.290 67.710 41.030 ; 
+            RECT 66.970 39.690 67.710 40.430 ; 
             RECT 24.430 47.010 25.170 47.750 ; 
-            RECT 45.700 46.410 46.440 47.150 ; 
-            RECT 66.970 47.010 67.710 47.750 ; 
-            RECT 24.430 53.730 25.170 54.470 ; 
+            RECT 45.700 47.010 46.440 47.750 ; 
+            RECT 66.970 46.410 67.710 47.150 ; 
+            RECT 24.430 53.130 25.170 53.870 ; 
             RECT 45.700 53.130 46.440 53.870 ; 
             RECT 66.970 53.730 67.710 54.470 ; 
-            RECT 24.430 60.450 25.170 61.190 ; 
-            RECT 45.700 59.850 46.440 60.590 ; 
+            RECT 24.430 59.850 25.170 60.590 ; 
+            RECT 45.700 60.450 46.440 61.190 ; 
             RECT 66.970 60.450 67.710 61.190 ; 
-            RECT 24.430 67.170 25.170 67.910 ; 
-            RECT 45.700 66.570 46.440 67.310 ; 
-            RECT 66.970 67.170 67.710 67.910 ; 
+            RECT 24.430 66.570 25.170 67.310 ; 
+            RECT 45.700 67.170 46.440 67.910 ; 
+            RECT 66.970 66.570 67.710 67.310 ; 
             RECT 24.430 73.890 25.170 74.630 ; 
             RECT 45.700 73.290 46.440 74.030 ; 
             RECT 66.970 73.890 67.710 74.630 ; 
@@ -340,11 +340,17 @@ MACRO output_mirror ;
             RECT 8.350 70.360 9.090 71.100 ; 
             RECT 8.350 77.080 9.090 77.820 ; 
             RECT 8.350 1.350 9.090 2.090 ; 
+            RECT 88.990 84.670 89.730 85.410 ; 
+            RECT 88.990 1.350 89.730 2.090 ; 
+            RECT 90.190 84.670 90.930 85.410 ; 
+            RECT 90.190 1.350 90.930 2.090 ; 
+            RECT 91.390 84.670 92.130 85.410 ; 
+            RECT 91.390 1.350 92.130 2.090 ; 
             RECT 8.350 84.670 9.090 85.410 ; 
-            RECT 1.390 1.390 91.520 2.050 ; 
-            RECT 1.390 84.710 91.520 85.370 ; 
+            RECT 1.390 1.390 92.720 2.050 ; 
+            RECT 1.390 84.710 92.720 85.370 ; 
             RECT 1.390 1.690 2.050 85.070 ; 
-            RECT 90.860 1.690 91.520 85.070 ; 
+            RECT 92.060 1.690 92.720 85.070 ; 
         LAYER Metal2 ;
             RECT 14.590 15.910 15.390 16.710 ; 
             RECT 14.590 22.630 15.390 23.430 ; 
@@ -356,76 +362,76 @@ MACRO output_mirror ;
             RECT 14.590 62.950 15.390 63.750 ; 
             RECT 14.590 69.670 15.390 70.470 ; 
             RECT 14.590 76.390 15.390 77.190 ; 
-            RECT 24.400 13.380 25.200 14.180 ; 
-            RECT 45.670 12.780 46.470 13.580 ; 
-            RECT 66.940 13.380 67.740 14.180 ; 
+            RECT 24.400 12.780 25.200 13.580 ; 
+            RECT 45.670 13.380 46.470 14.180 ; 
+            RECT 66.940 12.780 67.740 13.580 ; 
             RECT 24.400 20.100 25.200 20.900 ; 
             RECT 45.670 19.500 46.470 20.300 ; 
             RECT 66.940 20.100 67.740 20.900 ; 
-            RECT 24.400 26.820 25.200 27.620 ; 
+            RECT 24.400 26.220 25.200 27.020 ; 
             RECT 45.670 26.220 46.470 27.020 ; 
             RECT 66.940 26.820 67.740 27.620 ; 
-            RECT 24.400 33.540 25.200 34.340 ; 
-            RECT 45.670 32.940 46.470 33.740 ; 
+            RECT 24.400 32.940 25.200 33.740 ; 
+            RECT 45.670 33.540 46.470 34.340 ; 
             RECT 66.940 33.540 67.740 34.340 ; 
             RECT 24.400 40.260 25.200 41.060 ; 
             RECT 45.670 39.660 46.470 40.460 ; 
-            RECT 66.940 40.260 67.740 41.060 ; 
+            RECT 66.940 39.660 67.740 40.460 ; 
             RECT 24.400 46.980 25.200 47.780 ; 
-            RECT 45.670 46.380 46.470 47.180 ; 
-            RECT 66.940 46.980 67.740 47.780 ; 
-            RECT 24.400 53.700 25.200 54.500 ; 
+            RECT 45.670 46.980 46.470 47.780 ; 
+            RECT 66.940 46.380 67.740 47.180 ; 
+            RECT 24.400 53.100 25.200 53.900 ; 
             RECT 45.670 53.100 46.470 53.900 ; 
             RECT 66.940 53.700 67.740 54.500 ; 
-            RECT 24.400 60.420 25.200 61.220 ; 
-            RECT 45.670 59.820 46.470 60.620 ; 
+            RECT 24.400 59.820 25.200 60.620 ; 
+            RECT 45.670 60.420 46.470 61.220 ; 
             RECT 66.940 60.420 67.740 61.220 ; 
-            RECT 24.400 67.140 25.200 67.940 ; 
-            RECT 45.670 66.540 46.470 67.340 ; 
-            RECT 66.940 67.140 67.740 67.940 ; 
+            RECT 24.400 66.540 25.200 67.340 ; 
+            RECT 45.670 67.140 46.470 67.940 ; 
+            RECT 66.940 66.540 67.740 67.340 ; 
             RECT 24.400 73.860 25.200 74.660 ; 
             RECT 45.670 73.260 46.470 74.060 ; 
             RECT 66.940 73.860 67.740 74.660 ; 
-            RECT 24.440 12.820 89.720 13.540 ; 
-            RECT 88.960 12.780 89.760 13.580 ; 
-            RECT 24.440 13.420 90.320 14.140 ; 
+            RECT 24.440 13.420 91.520 14.140 ; 
             RECT 89.560 13.380 90.360 14.180 ; 
-            RECT 24.440 19.540 89.720 20.260 ; 
-            RECT 88.960 19.500 89.760 20.300 ; 
-            RECT 24.440 20.140 90.320 20.860 ; 
-            RECT 89.560 20.100 90.360 20.900 ; 
-            RECT 24.440 26.260 89.720 26.980 ; 
-            RECT 88.960 26.220 89.760 27.020 ; 
-            RECT 24.440 26.860 90.320 27.580 ; 
+            RECT 24.440 12.820 91.520 13.540 ; 
+            RECT 90.760 12.780 91.560 13.580 ; 
+            RECT 24.440 19.540 91.520 20.260 ; 
+            RECT 89.560 19.500 90.360 20.300 ; 
+            RECT 24.440 20.140 91.520 20.860 ; 
+            RECT 90.760 20.100 91.560 20.900 ; 
+            RECT 24.440 26.860 91.520 27.580 ; 
             RECT 89.560 26.820 90.360 27.620 ; 
-            RECT 24.440 32.980 89.720 33.700 ; 
-            RECT 88.960 32.940 89.760 33.740 ; 
-            RECT 24.440 33.580 90.320 34.300 ; 
-            RECT 89.560 33.540 90.360 34.340 ; 
-            RECT 24.440 39.700 89.720 40.420 ; 
-            RECT 88.960 39.660 89.760 40.460 ; 
-            RECT 24.440 40.300 90.320 41.020 ; 
+            RECT 24.440 26.260 91.520 26.980 ; 
+            RECT 90.760 26.220 91.560 27.020 ; 
+            RECT 24.440 32.980 91.520 33.700 ; 
+            RECT 89.560 32.940 90.360 33.740 ; 
+            RECT 24.440 33.580 91.520 34.300 ; 
+            RECT 90.760 33.540 91.560 34.340 ; 
+            RECT 24.440 40.300 91.520 41.020 ; 
             RECT 89.560 40.260 90.360 41.060 ; 
-            RECT 24.440 46.420 89.720 47.140 ; 
-            RECT 88.960 46.380 89.760 47.180 ; 
-            RECT 24.440 47.020 90.320 47.740 ; 
-            RECT 89.560 46.980 90.360 47.780 ; 
-            RECT 24.440 53.140 89.720 53.860 ; 
-            RECT 88.960 53.100 89.760 53.900 ; 
-            RECT 24.440 53.740 90.320 54.460 ; 
+            RECT 24.440 39.700 91.520 40.420 ; 
+            RECT 90.760 39.660 91.560 40.460 ; 
+            RECT 24.440 46.420 91.520 47.140 ; 
+            RECT 89.560 46.380 90.360 47.180 ; 
+            RECT 24.440 47.020 91.520 47.740 ; 
+            RECT 90.760 46.980 91.560 47.780 ; 
+            RECT 24.440 53.740 91.520 54.460 ; 
             RECT 89.560 53.700 90.360 54.500 ; 
-            RECT 24.440 59.860 89.720 60.580 ; 
-            RECT 88.960 59.820 89.760 60.620 ; 
-            RECT 24.440 60.460 90.320 61.180 ; 
-            RECT 89.560 60.420 90.360 61.220 ; 
-            RECT 24.440 66.580 89.720 67.300 ; 
-            RECT 88.960 66.540 89.760 67.340 ; 
-            RECT 24.440 67.180 90.320 67.900 ; 
+            RECT 24.440 53.140 91.520 53.860 ; 
+            RECT 90.760 53.100 91.560 53.900 ; 
+            RECT 24.440 59.860 91.520 60.580 ; 
+            RECT 89.560 59.820 90.360 60.620 ; 
+            RECT 24.440 60.460 91.520 61.180 ; 
+            RECT 90.760 60.420 91.560 61.220 ; 
+            RECT 24.440 67.180 91.520 67.900 ; 
             RECT 89.560 67.140 90.360 67.940 ; 
-            RECT 24.440 73.300 89.720 74.020 ; 
-            RECT 88.960 73.260 89.760 74.060 ; 
-            RECT 24.440 73.900 90.320 74.620 ; 
-            RECT 89.560 73.860 90.360 74.660 ; 
+            RECT 24.440 66.580 91.520 67.300 ; 
+            RECT 90.760 66.540 91.560 67.340 ; 
+            RECT 24.440 73.300 91.520 74.020 ; 
+            RECT 89.560 73.260 90.360 74.060 ; 
+            RECT 24.440 73.900 91.520 74.620 ; 
+            RECT 90.760 73.860 91.560 74.660 ; 
             RECT 8.530 3.340 8.910 3.720 ; 
             RECT 8.530 10.060 8.910 10.440 ; 
             RECT 8.530 16.780 8.910 17.160 ; 
@@ -440,6 +446,12 @@ MACRO output_mirror ;
             RECT 8.530 77.260 8.910 77.640 ; 
             RECT 8.530 1.530 8.910 1.910 ; 
             RECT 8.570 1.720 8.870 77.450 ; 
+            RECT 88.960 84.640 89.760 85.440 ; 
+            RECT 88.960 1.320 89.760 2.120 ; 
+            RECT 90.160 84.640 90.960 85.440 ; 
+            RECT 90.160 1.320 90.960 2.120 ; 
+            RECT 91.360 84.640 92.160 85.440 ; 
+            RECT 91.360 1.320 92.160 2.120 ; 
             RECT 8.530 84.850 8.910 85.230 ; 
             RECT 8.570 77.450 8.870 86.360 ; 
         LAYER Metal3 ;
@@ -453,29 +465,38 @@ MACRO output_mirror ;
             RECT 14.800 63.160 15.180 63.540 ; 
             RECT 14.800 69.880 15.180 70.260 ; 
             RECT 14.800 76.600 15.180 76.980 ; 
-            RECT 89.170 12.990 89.550 13.370 ; 
             RECT 89.770 13.590 90.150 13.970 ; 
-            RECT 89.170 19.710 89.550 20.090 ; 
-            RECT 89.770 20.310 90.150 20.690 ; 
-            RECT 89.170 26.430 89.550 26.810 ; 
+            RECT 90.970 12.990 91.350 13.370 ; 
+            RECT 89.770 19.710 90.150 20.090 ; 
+            RECT 90.970 20.310 91.350 20.690 ; 
             RECT 89.770 27.030 90.150 27.410 ; 
-            RECT 89.170 33.150 89.550 33.530 ; 
-            RECT 89.770 33.750 90.150 34.130 ; 
-            RECT 89.170 39.870 89.550 40.250 ; 
+            RECT 90.970 26.430 91.350 26.810 ; 
+            RECT 89.770 33.150 90.150 33.530 ; 
+            RECT 90.970 33.750 91.350 34.130 ; 
             RECT 89.770 40.470 90.150 40.850 ; 
-            RECT 89.170 46.590 89.550 46.970 ; 
-            RECT 89.770 47.190 90.150 47.570 ; 
-            RECT 89.170 53.310 89.550 53.690 ; 
+            RECT 90.970 39.870 91.350 40.250 ; 
+            RECT 89.770 46.590 90.150 46.970 ; 
+            RECT 90.970 47.190 91.350 47.570 ; 
             RECT 89.770 53.910 90.150 54.290 ; 
-            RECT 89.170 60.030 89.550 60.410 ; 
-            RECT 89.770 60.630 90.150 61.010 ; 
-            RECT 89.170 66.750 89.550 67.130 ; 
+            RECT 90.970 53.310 91.350 53.690 ; 
+            RECT 89.770 60.030 90.150 60.410 ; 
+            RECT 90.970 60.630 91.350 61.010 ; 
             RECT 89.770 67.350 90.150 67.730 ; 
-            RECT 89.170 73.470 89.550 73.850 ; 
-            RECT 89.770 74.070 90.150 74.450 ; 
+            RECT 90.970 66.750 91.350 67.130 ; 
+            RECT 89.770 73.470 90.150 73.850 ; 
+            RECT 90.970 74.070 91.350 74.450 ; 
+            RECT 88.960 84.640 89.760 85.440 ; 
+            RECT 88.960 1.320 89.760 2.120 ; 
+            RECT 89.000 1.510 89.720 85.250 ; 
+            RECT 90.160 84.640 90.960 85.440 ; 
+            RECT 90.160 1.320 90.960 2.120 ; 
+            RECT 90.200 1.510 90.920 85.250 ; 
+            RECT 91.360 84.640 92.160 85.440 ; 
+            RECT 91.360 1.320 92.160 2.120 ; 
+            RECT 91.400 1.510 92.120 85.250 ; 
             RECT 14.840 16.310 15.140 86.360 ; 
-            RECT 89.210 13.030 89.510 86.360 ; 
             RECT 89.810 13.630 90.110 86.360 ; 
+            RECT 91.010 13.030 91.310 86.360 ; 
     END 
 END output_mirror 
 END LIBRARY 

@@ -37,9 +37,10 @@ pub fn matched_cells(kit: &Kit) -> Result<Vec<Cell>, DeviceError> {
         um(10.0),
         &[1; 7],
         10,
-        14,
-        5,
-    )?;
+        12,
+        6,
+    )?
+    .diode_connected();
     let output = CommonCentroidMirror::new(
         "output_mirror",
         MosFlavour::HvPmos,

@@ -9,7 +9,7 @@ use crate::tech::Metal;
 
 /// Width of the Metal2 tracks and the Metal3 spines.
 const LINE: Nm = 300;
-/// Pitch of the Metal2 tracks over a row and of the Metal3 spines beside the array.
+/// Pitch of the Metal2 tracks over a row and of the Metal3 spines and shields beside the array.
 const TRACK_PITCH: Nm = 600;
 /// Length of a pin at the end of a spine.
 const PIN: Nm = 400;
@@ -28,8 +28,9 @@ pub const MAX_BRANCHES: usize = 8;
 /// leaves over are dummies. Each row of units sits on a tap rail of the bulk's kind that carries
 /// the sources, so that no diffusion lies far from a tie; every unit's gate joins one Metal1
 /// line along its row, and the rows' lines join one Metal3 gate spine. Each row has a Metal2
-/// track for every branch over its diffusion, and each unit's drain lands on its branch's
-/// track; the tracks end on one Metal3 spine per branch beside the array. A dummy finger ends
+/// track for every branch over its diffusion, the branches taking the track places in turn from
+/// row to row, and each unit's drain lands on its branch's track; the tracks end on one Metal3
+/// spine per branch beside the array, with a shield on the rail on each side. A dummy finger ends
 /// every row, a row of dummy units lies above and below, and every dummy has its gate, drain
 /// and source on the rail. An nMOS array sits in a p+ ring on VSS; a pMOS array sits in an n+
 /// ring on VDD in its well, and the well in a p+ ring on VSS.
@@ -41,6 +42,8 @@ pub struct CommonCentroidMirror {
     pub units: u32,
     pub rows: usize,
     pub columns: usize,
+    /// The reference's drains on the gate line inside the cell, with no REF port.
+    pub diode: bool,
 }
 
 /// Where the units of a mirror go, by diffusion origin in the array's own coordinates: each
@@ -101,9 +104,23 @@ impl CommonCentroidMirror {
             units,
             rows,
             columns,
+            diode: false,
         };
         mirror.pattern()?;
         Ok(mirror)
+    }
+
+    /// The same mirror with its reference diode-connected inside the cell.
+    ///
+    /// The reference then needs no drain track, so every track of a row carries an output, and
+    /// an output's neighbours on the row's tracks move with it when the drains move together,
+    /// as they do at a refresh's release. A reference track would be a still neighbour to two
+    /// of the outputs and load them more than the rest.
+    pub fn diode_connected(self) -> CommonCentroidMirror {
+        CommonCentroidMirror {
+            diode: true,
+            ..self
+        }
     }
 
     /// Units of each branch.
@@ -118,14 +135,21 @@ impl CommonCentroidMirror {
         Pattern::common_centroid(&self.counts(), self.rows, self.columns)
     }
 
-    /// The drain port of each branch: REF, then OUT1 and on.
+    /// The drain net of each branch: REF, or G for a diode, then OUT1 and on.
     pub fn drain_names(&self) -> Vec<String> {
         (0..self.ratios.len())
             .map(|branch| match branch {
+                0 if self.diode => "G".to_string(),
                 0 => "REF".to_string(),
                 output => format!("OUT{output}"),
             })
             .collect()
+    }
+
+    /// The branches whose drains run on tracks, in their order of places.
+    fn tracked(&self) -> Vec<usize> {
+        let first = usize::from(self.diode);
+        (first..self.ratios.len()).collect()
     }
 
     fn rail(&self) -> &'static str {
@@ -258,7 +282,6 @@ impl CommonCentroidMirror {
         let placement = self.placement(kit);
         let width = self.unit.finger_width.as_nm();
         let rail = self.rail();
-        let branches = self.ratios.len();
         let end_finger = Mos {
             fingers: 1,
             ..self.unit
@@ -373,54 +396,65 @@ impl CommonCentroidMirror {
             gate_rows.push(line.centre().y);
         }
 
-        // Land each drain on its branch's track, and run the tracks to the spines on the right
-        let track_y = |row_y: Nm, branch: usize| -> Nm {
-            let span = (branches as Nm - 1) * TRACK_PITCH;
-            row_y + width / 2 - span / 2 + branch as Nm * TRACK_PITCH
+        // Land each drain on its branch's track. The branches take the track places in turn
+        // from row to row, so that over the rows every branch has the same neighbours and the
+        // same distance to the gate line.
+        let tracked = self.tracked();
+        let tracks = tracked.len();
+        let track_y = |row_y: Nm, index: usize| -> Nm {
+            let row = (row_y / placement.pitch_y) as usize;
+            let place = (index + row) % tracks;
+            let span = (tracks as Nm - 1) * TRACK_PITCH;
+            row_y + width / 2 - span / 2 + place as Nm * TRACK_PITCH
         };
-        let spine_x0 = row_end + TRACK_PITCH;
-        let spine_x = |branch: usize| spine_x0 + branch as Nm * TRACK_PITCH;
-        let mut spine_low = vec![Nm::MAX; branches];
         for (branch, terminals) in &units {
             let drain = terminals.columns[1];
-            let y = track_y(terminals.activ.y0, *branch);
-            via_stack(
-                &mut cell,
-                kit,
-                Point::new(drain.centre().x, y),
-                Metal::Metal1,
-                Metal::Metal2,
-            );
-            spine_low[*branch] = spine_low[*branch].min(y);
+            match tracked.iter().position(|tracked| tracked == branch) {
+                Some(index) => via_stack(
+                    &mut cell,
+                    kit,
+                    Point::new(drain.centre().x, track_y(terminals.activ.y0, index)),
+                    Metal::Metal1,
+                    Metal::Metal2,
+                ),
+
+                // Take a diode's drain up its column to the gate line
+                None => cell.draw(
+                    metal(Metal::Metal1),
+                    Rect::new(drain.x0, drain.y1, drain.x1, terminals.gate.y1),
+                ),
+            }
         }
+
+        // Run every branch's track in every row past the last spine, so that all tracks have
+        // one length, the spines beside the array between shields on the rail
+        let spine_x0 = row_end + TRACK_PITCH;
+        let spine_x = |index: usize| spine_x0 + (2 * index + 1) as Nm * TRACK_PITCH;
+        let shield_x = |index: usize| spine_x0 + (2 * index) as Nm * TRACK_PITCH;
         let first_drain = units
             .iter()
             .map(|(_, terminals)| terminals.columns[1].centre().x)
             .min()
             .expect("active units");
+        let mut spine_low = vec![Nm::MAX; tracks];
         for row in 1..=self.rows {
             let y = row as Nm * placement.pitch_y;
-            for branch in 0..branches {
-                let track = track_y(y, branch);
-                let used = units
-                    .iter()
-                    .any(|(owner, terminals)| *owner == branch && terminals.activ.y0 == y);
-                if !used {
-                    continue;
-                }
+            for index in 0..tracks {
+                let track = track_y(y, index);
+                spine_low[index] = spine_low[index].min(track);
                 cell.draw(
                     metal(Metal::Metal2),
                     Rect::new(
                         first_drain - LINE / 2,
                         track - LINE / 2,
-                        spine_x(branch) + LINE / 2,
+                        spine_x(tracks - 1) + LINE / 2,
                         track + LINE / 2,
                     ),
                 );
                 via_stack(
                     &mut cell,
                     kit,
-                    Point::new(spine_x(branch), track),
+                    Point::new(spine_x(index), track),
                     Metal::Metal2,
                     Metal::Metal3,
                 );
@@ -478,22 +512,43 @@ impl CommonCentroidMirror {
             ),
         );
 
+        // Run a shield on the rail beside every spine, from the ring's bottom side to its top
+        let sides = rail_ring.pins(rail);
+        let (ring_top, ring_bottom) = (sides[0].1, sides[1].1);
+        for index in 0..=tracks {
+            let x = shield_x(index);
+            for side in [ring_top, ring_bottom] {
+                via_stack(
+                    &mut cell,
+                    kit,
+                    Point::new(x, side.centre().y),
+                    Metal::Metal1,
+                    Metal::Metal3,
+                );
+            }
+            cell.draw(
+                metal(Metal::Metal3),
+                Rect::new(
+                    x - LINE / 2,
+                    ring_bottom.centre().y,
+                    x + LINE / 2,
+                    ring_top.centre().y,
+                ),
+            );
+        }
+
         // Run the spines up through the top dummies and the rings to the top edge
         let top = outline.y1;
         let mut spines = vec![(
             "G".to_string(),
             Rect::new(gate_x - LINE / 2, gate_rows[0], gate_x + LINE / 2, top),
         )];
-        for (branch, name) in self.drain_names().into_iter().enumerate() {
-            let x = spine_x(branch);
+        let names = self.drain_names();
+        for (index, &branch) in tracked.iter().enumerate() {
+            let x = spine_x(index);
             spines.push((
-                name,
-                Rect::new(
-                    x - LINE / 2,
-                    spine_low[branch] - LINE / 2,
-                    x + LINE / 2,
-                    top,
-                ),
+                names[branch].clone(),
+                Rect::new(x - LINE / 2, spine_low[index] - LINE / 2, x + LINE / 2, top),
             ));
         }
         for (name, spine) in spines {
@@ -570,10 +625,11 @@ mod tests {
             Length::um(10.0),
             &[1; 7],
             10,
-            14,
-            5,
+            12,
+            6,
         )
         .unwrap()
+        .diode_connected()
     }
 
     #[test]
@@ -671,6 +727,148 @@ mod tests {
         assert!(message(make(&[1; 9], 2, 6, 3, 5.0)).contains("parameter branches = 9"));
     }
 
+    /// Each active unit's branch and diffusion centre, read from a built cell: a drain's Via1
+    /// lies on the unit's diffusion, and its place among the row's tracks gives the branch.
+    fn drawn_units(
+        kit: &Kit,
+        mirror: &CommonCentroidMirror,
+        cell: &Cell,
+    ) -> Vec<(usize, f64, f64)> {
+        let shapes = cell.flat_shapes();
+        let width = mirror.activ_width(kit, 2);
+        let via = kit.layers.via_above(Metal::Metal1);
+        let tracked = mirror.tracked();
+        let tracks = tracked.len() as Nm;
+        let pitch_y = mirror.placement(kit).pitch_y;
+        let units: Vec<Rect> = shapes
+            .iter()
+            .filter(|(layer, rect)| *layer == kit.layers.activ && rect.width() == width)
+            .map(|(_, rect)| *rect)
+            .collect();
+        let bottom = units.iter().map(|rect| rect.y0).min().expect("units");
+        let mut found = Vec::new();
+        for unit in &units {
+            let vias: Vec<Rect> = shapes
+                .iter()
+                .filter(|(layer, rect)| *layer == via && unit.contains(rect))
+                .map(|(_, rect)| *rect)
+                .collect();
+            let centre = unit.centre();
+            let (_, gate) = shapes
+                .iter()
+                .filter(|(layer, rect)| {
+                    *layer == kit.layers.metal(Metal::Metal1)
+                        && rect.x0 <= centre.x
+                        && rect.x1 >= centre.x
+                        && rect.y0 >= unit.y1
+                        && rect.y0 < unit.y1 + pitch_y / 4
+                })
+                .min_by_key(|(_, rect)| rect.y0)
+                .expect("a gate strip above the unit");
+
+            // Take a unit without a drain via, whose drain column reaches the gate line, as the
+            // diode; a dummy's gate strip is tied to its source column instead
+            if vias.is_empty() {
+                let diode = shapes.iter().any(|(layer, rect)| {
+                    *layer == kit.layers.metal(Metal::Metal1)
+                        && rect.x0 <= centre.x
+                        && rect.x1 >= centre.x
+                        && rect.y0 <= unit.y1
+                        && rect.y1 >= gate.y0
+                        && rect.width() < gate.width()
+                });
+                if mirror.diode && diode {
+                    found.push((0, centre.x as f64 / 1000.0, centre.y as f64 / 1000.0));
+                }
+                continue;
+            }
+            assert_eq!(vias.len(), 1, "one drain via on {unit:?}");
+            let row = (unit.y0 - bottom) / pitch_y;
+            let span = (tracks - 1) * TRACK_PITCH;
+            let first = unit.y0 + mirror.unit.finger_width.as_nm() / 2 - span / 2;
+            let place = (vias[0].centre().y - first) / TRACK_PITCH;
+            let branch = tracked[(place - row).rem_euclid(tracks) as usize];
+            found.push((branch, centre.x as f64 / 1000.0, centre.y as f64 / 1000.0));
+        }
+        found
+    }
+
+    #[test]
+    fn drawn_branches_keep_their_centroid_and_moments() {
+        eprintln!("mirror: branches read back from the built layouts");
+        let kit = kit();
+        let output = CommonCentroidMirror::new(
+            "output",
+            MosFlavour::HvPmos,
+            Length::um(5.0),
+            Length::um(10.0),
+            &[1, 2],
+            10,
+            10,
+            3,
+        )
+        .unwrap();
+        for mirror in [reset_copies(), output] {
+            let cell = mirror.build(&kit).unwrap();
+            let units = drawn_units(&kit, &mirror, &cell);
+            let placement = mirror.placement(&kit);
+            let count = units.len() as f64;
+            let centre = units.iter().fold((0.0, 0.0), |sum, (_, x, y)| {
+                (sum.0 + x / count, sum.1 + y / count)
+            });
+            let moments = |select: &dyn Fn(usize) -> bool| -> [f64; 3] {
+                let own: Vec<(f64, f64)> = units
+                    .iter()
+                    .filter(|(branch, _, _)| select(*branch))
+                    .map(|(_, x, y)| (x - centre.0, y - centre.1))
+                    .collect();
+                let n = own.len() as f64;
+                [
+                    own.iter().map(|(x, _)| x * x).sum::<f64>() / n,
+                    own.iter().map(|(_, y)| y * y).sum::<f64>() / n,
+                    own.iter().map(|(x, y)| x * y).sum::<f64>() / n,
+                ]
+            };
+            let all = moments(&|_| true);
+            let (pitch_x, pitch_y) = (
+                placement.pitch_x as f64 / 1000.0,
+                placement.pitch_y as f64 / 1000.0,
+            );
+            for (branch, &expected) in mirror.counts().iter().enumerate() {
+                let own: Vec<&(usize, f64, f64)> = units
+                    .iter()
+                    .filter(|(owner, _, _)| *owner == branch)
+                    .collect();
+                assert_eq!(own.len(), expected, "{} branch {branch}", mirror.name);
+                let n = own.len() as f64;
+                let x = own.iter().map(|(_, x, _)| x).sum::<f64>() / n;
+                let y = own.iter().map(|(_, _, y)| y).sum::<f64>() / n;
+                assert!(
+                    (x - centre.0).abs() < pitch_x / 2.0 && (y - centre.1).abs() < pitch_y / 2.0,
+                    "{} branch {branch} at ({x}, {y})",
+                    mirror.name
+                );
+
+                // Hold each second moment to a tenth of the array's, in um2 with a pitch added
+                let second = moments(&|owner| owner == branch);
+                let scale = [
+                    all[0] + pitch_x * pitch_x,
+                    all[1] + pitch_y * pitch_y,
+                    ((all[0] + pitch_x * pitch_x) * (all[1] + pitch_y * pitch_y)).sqrt(),
+                ];
+                for axis in 0..3 {
+                    assert!(
+                        (second[axis] - all[axis]).abs() <= 0.1 * scale[axis],
+                        "{} branch {branch} axis {axis}: {} um2 against {}",
+                        mirror.name,
+                        second[axis],
+                        all[axis]
+                    );
+                }
+            }
+        }
+    }
+
     #[test]
     fn schematic_holds_one_device_per_branch() {
         eprintln!("mirror: schematic and ports");
@@ -679,7 +877,15 @@ mod tests {
         let cell = mirror.build(&kit).unwrap();
         assert_eq!(
             cell.port_names(),
-            vec!["G", "REF", "OUT1", "OUT2", "OUT3", "OUT4", "OUT5", "OUT6", "VSS"]
+            vec!["G", "OUT1", "OUT2", "OUT3", "OUT4", "OUT5", "OUT6", "VSS"]
+        );
+        let undiode = CommonCentroidMirror {
+            diode: false,
+            ..mirror.clone()
+        };
+        assert_eq!(
+            undiode.build(&kit).unwrap().port_names()[..3],
+            ["G", "REF", "OUT1"]
         );
         let mut branches = 0;
         for device in &cell.devices {
@@ -692,7 +898,7 @@ mod tests {
             else {
                 panic!("only transistors");
             };
-            if name != "MD" {
+            if name != "MD" && name != "MS" {
                 assert_eq!((total_width.as_nm(), *fingers), (100_000, 20), "{name}");
                 branches += 1;
             }

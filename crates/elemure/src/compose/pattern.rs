@@ -2,6 +2,9 @@
 
 use crate::device::DeviceError;
 
+/// Most rounds of swaps when the second moments are balanced.
+const MAX_ROUNDS: usize = 20;
+
 /// A grid of unit places, each holding a unit of one device or a dummy, row 0 at the bottom.
 ///
 /// Every unit of a device has a partner at the place mirrored through the grid's centre, so
@@ -92,11 +95,100 @@ impl Pattern {
             dealt[device] += 1;
             place += 1;
         }
-        Ok(Pattern {
+        let mut pattern = Pattern {
             rows,
             columns,
             places: grid,
-        })
+        };
+        pattern.balance_second_moments();
+        Ok(pattern)
+    }
+
+    /// Swap the devices of two places of the first half, with their mirror places, wherever
+    /// that brings every device's second moments nearer the array's, until no swap helps.
+    /// Spare places stay where the dealing left them.
+    ///
+    /// Dealing alone can line a device up in whole columns, as it does for 1:2 on three
+    /// columns, where a gradient of the second order then reaches the ratio in full. The swaps
+    /// keep every centroid on the centre. Rounds stop at a fixed count.
+    fn balance_second_moments(&mut self) {
+        let places = self.places.len();
+        let mut best = self.moment_cost();
+        for _ in 0..MAX_ROUNDS {
+            let mut moved = false;
+            for first in 0..places / 2 {
+                for second in first + 1..places / 2 {
+                    let (a, b) = (self.places[first], self.places[second]);
+                    if a == b || a.is_none() || b.is_none() {
+                        continue;
+                    }
+                    self.swap_pairs(first, second);
+                    let cost = self.moment_cost();
+                    if cost < best - 1e-12 {
+                        best = cost;
+                        moved = true;
+                    } else {
+                        self.swap_pairs(first, second);
+                    }
+                }
+            }
+            if !moved {
+                break;
+            }
+        }
+    }
+
+    fn swap_pairs(&mut self, first: usize, second: usize) {
+        let last = self.places.len() - 1;
+        self.places.swap(first, second);
+        self.places.swap(last - first, last - second);
+    }
+
+    /// Sum over the devices of the squared distance of each second moment from the array's.
+    fn moment_cost(&self) -> f64 {
+        let devices = self
+            .places
+            .iter()
+            .flatten()
+            .max()
+            .map_or(0, |&last| last + 1);
+        let all = self.second_moments_of(|place| place.is_some());
+        (0..devices)
+            .map(|device| {
+                let own = self.second_moments(device);
+                (0..3)
+                    .map(|axis| (own[axis] - all[axis]).powi(2))
+                    .sum::<f64>()
+            })
+            .sum()
+    }
+
+    /// A device's mean of x^2, y^2 and x y about the grid's centre, in places squared.
+    pub fn second_moments(&self, device: usize) -> [f64; 3] {
+        self.second_moments_of(|place| place == Some(device))
+    }
+
+    /// The same mean over every unit of every device.
+    pub fn array_second_moments(&self) -> [f64; 3] {
+        self.second_moments_of(|place| place.is_some())
+    }
+
+    fn second_moments_of(&self, select: impl Fn(Option<usize>) -> bool) -> [f64; 3] {
+        let (centre_x, centre_y) = self.centre();
+        let mut sums = [0.0; 3];
+        let mut count = 0.0;
+        for row in 0..self.rows {
+            for column in 0..self.columns {
+                if select(self.at(row, column)) {
+                    let (x, y) = (column as f64 - centre_x, row as f64 - centre_y);
+                    sums[0] += x * x;
+                    sums[1] += y * y;
+                    sums[2] += x * y;
+                    count += 1.0;
+                }
+            }
+        }
+        sums.map(|sum| sum / count)
     }
 
     /// The device at a place, or None for a dummy.
@@ -186,16 +278,59 @@ mod tests {
     }
 
     #[test]
+    fn second_moments_follow_the_array() {
+        eprintln!("pattern: second moments of the mirrors' grids");
+        for (counts, rows, columns) in [
+            (vec![10; 7], 12, 6),
+            (vec![10; 7], 14, 5),
+            (vec![10, 20], 10, 3),
+        ] {
+            let pattern = Pattern::common_centroid(&counts, rows, columns).unwrap();
+            let all = pattern.array_second_moments();
+            for device in 0..counts.len() {
+                let own = pattern.second_moments(device);
+                let scale = [
+                    all[0] + 1.0,
+                    all[1] + 1.0,
+                    ((all[0] + 1.0) * (all[1] + 1.0)).sqrt(),
+                ];
+                for axis in 0..3 {
+                    let allowed = 0.1 * scale[axis];
+                    assert!(
+                        (own[axis] - all[axis]).abs() <= allowed,
+                        "{counts:?} on {rows} x {columns}: device {device} axis {axis} {} against {}",
+                        own[axis],
+                        all[axis]
+                    );
+                }
+            }
+        }
+
+        // Deal 1:2 on three columns in whole columns, as dealing alone does, and see it fail
+        let columns_only = Pattern {
+            rows: 10,
+            columns: 3,
+            places: (0..30)
+                .map(|place| Some(usize::from(place % 3 != 1)))
+                .collect(),
+        };
+        let all = columns_only.array_second_moments();
+        let diode = columns_only.second_moments(0);
+        assert!((diode[0] - all[0]).abs() > 0.1 * (all[0] + 1.0));
+    }
+
+    #[test]
     fn units_spread_over_the_grid() {
         eprintln!("pattern: spread of a seven-device grid");
         let pattern = Pattern::common_centroid(&[10; 7], 14, 5).unwrap();
 
-        // Keep every device in at least eight of the fourteen rows
+        // Keep every device in at least six of the fourteen rows; balancing the second moments
+        // groups some units in pairs of rows
         for device in 0..7 {
             let rows = (0..14)
                 .filter(|&row| (0..5).any(|column| pattern.at(row, column) == Some(device)))
                 .count();
-            assert!(rows >= 8, "device {device} in {rows} rows");
+            assert!(rows >= 6, "device {device} in {rows} rows");
         }
     }
 

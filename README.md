@@ -9,8 +9,10 @@ voltage-to-current output feeds it.
 
 What exists now is the library core with cell hierarchy and guard rings, the first
 floating-gate cells, fgmos2 and fgmos3, and the matched primitives (capacitor arrays,
-common-centroid mirrors and matched pairs) with one cell of each, all laid out inside their rings
-and signed off. The converter, the preamp and the monitor are open items in `signoff/pending`.
+common-centroid mirrors and matched pairs) with one cell of each, all laid out inside their rings.
+Every cell passes the kit's DRC, LVS and extraction under `signoff`, and the rows that the cells
+do not meet yet, like the converter, the preamp and the monitor, are open items in
+`signoff/pending`.
 doc/library.rst describes the library, doc/fgmos.rst the floating-gate cells, doc/primitives.rst
 the matched primitives and their cells, and doc/rules.rst the project's own layout rules.
 
