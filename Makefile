@@ -61,13 +61,15 @@ update-views: views
 	cp build/lef/*.lef views/lef/
 	cp build/spice/*.spice views/spice/
 
-# Write the FG and mirror benches' figure tables from the last sign-off run, on the commit that its
+# Write the FG, mirror and release benches' figure tables from the last sign-off run, on the commit that its
 # record names
 figures:
 	python3 doc/figures.py build/signoff/rmsdc > doc/fgmos_figures.rst.partial
 	mv doc/fgmos_figures.rst.partial doc/fgmos_figures.rst
 	python3 doc/figures.py --bench mirror build/signoff/rmsdc > doc/primitives_figures.rst.partial
 	mv doc/primitives_figures.rst.partial doc/primitives_figures.rst
+	python3 doc/figures.py --bench release build/signoff/rmsdc > doc/release_figures.rst.partial
+	mv doc/release_figures.rst.partial doc/release_figures.rst
 
 # Run every deck of the signal-path study, the five sweeps side by side on six ngspice
 # processes, and write their records under build/study/. More processes do not help: on this

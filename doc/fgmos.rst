@@ -72,12 +72,12 @@ floating-gate cells do not use.
      - Extracted gate-to-RSTB wiring (fF)
    * - fgmos2
      - 815
-     - IN1 2.344, IN2 2.387
-     - 0.0285
+     - IN1 0.889, IN2 0.942
+     - 0.0283
    * - fgmos3
      - 1081
-     - IN1 2.344, IN2 2.387, IN3 2.387
-     - 0.0285
+     - IN1 0.889, IN2 0.942, IN3 0.942
+     - 0.0283
    * - hvdevices
      - 82
      -
@@ -136,18 +136,20 @@ Figures
 
 .. include:: fgmos_figures.rst
 
-The weight error at tt is 9.5 to 9.9 %, which is the wiring capacitance that the design value
-does not count, about 9 fF to VDD in fgmos2 and 11 fF in fgmos3, 1.3 to 1.6 fF to VSS and 2.3 fF
-to each input. The spread between inputs stays within 0.26 % at every corner.
+The weight error at tt is 8.2 to 9.0 %, which is the wiring capacitance that the design value
+does not count, 5.7 fF to VDD in fgmos2 and 6.8 fF in fgmos3, 1.6 to 2.0 fF to VSS and 0.89 to
+0.94 fF to each input. With the gate on the top plates it was 9.5 to 9.9 %, with 9 to 11 fF to
+VDD. The spread between inputs stays within 0.26 % at every corner. IN1's units at the row's
+ends couple 53 aF less to the gate than the inner units, and that sets the spread.
 
 The release step is 0.22 to 0.26 mV on both cells, within 0.02 mV of each other at every corner,
-since the gate's coupling to RSTB is 0.0285 fF in both. Before the cells were rebuilt inside their
+since the gate's coupling to RSTB is 0.0283 fF in both. Before the cells were rebuilt inside their
 rings, fgmos3's gate ran under the RSTB poly with twice fgmos2's coupling and stepped 0.46 to
 0.49 mV. The first plan's release from -1.0 V in 1 us steps the gate by 109 to 139 mV.
 
 The leakage into either gate is 0.062 fA at tt, 0.0028 fA at ss_cold and 4.6 fA at ff_hot. On
-fgmos2's 78 to 84 fF gate that drifts 0.77, 0.034 and 59 mV/s. At ff_hot the drift reaches
-0.36 mV, or 1 % of the device current, in 6.1 ms. Equal drift on every gate of a loop cancels, so
+fgmos2's 72 to 78 fF gate that drifts 0.83, 0.036 and 63 mV/s. At ff_hot the drift reaches
+0.36 mV, or 1 % of the device current, in 5.7 ms. Equal drift on every gate of a loop cancels, so
 the refresh interval comes from the spread of leakage between gates, which the signal-path study
 measures.
 
@@ -161,7 +163,7 @@ Second measurements
 
    * - Test
      - What it compares
-     - Result in the run of ``tests/run.sh`` on ab5aae8
+     - Result in the run of ``tests/run.sh`` on the tree of 052827d
    * - fg_measure
      - Every figure that the bench prints, on stand-in gates with known voltages and currents,
        against its hand value, each own row just inside and just past its limit, and the
@@ -170,7 +172,7 @@ Second measurements
    * - fg_drift
      - The slope of each free gate with 1 pA injected, against (1 pA + leakage) / capacitance
        from the bench, and the switch alone against the bench's leakage, at tt and ff_hot
-     - Slope 12.44 V/s against 12.43 V/s on fgmos2 at tt, within 0.1 % on both cells at both
+     - Slope 13.40 V/s against 13.39 V/s on fgmos2 at tt, within 0.1 % on both cells at both
        corners. The switch alone leaks 0.06209 fA at tt and 4.557 fA at ff_hot, as the bench's
        gate does
    * - fg_weight_hand
@@ -183,4 +185,4 @@ Second measurements
      - 0.0500 fF and 0.0200 fF, as summed
    * - coupling_to_reset
      - The extracted gate-to-RSTB coupling of fgmos2 against fgmos3, within 2 %
-     - 0.0285 fF against 0.0285 fF
+     - 0.0283 fF against 0.0283 fF

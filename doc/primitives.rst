@@ -276,3 +276,54 @@ Figures
 -------
 
 .. include:: primitives_figures.rst
+
+.. include:: release_figures.rst
+
+The tables above are the sign-off run's. The rows that miss are in ``signoff/pending`` with their
+reasons. The ratio errors at half the supply come from the drain voltage, since the same copies
+with their outputs on the diode's voltage match within 0.0001 %. The Monte Carlo sigmas miss the
+plan's budget by the areas that the study chose, as the estimates say. The output mirror's sigma
+of 0.348 % meets its 0.35 % row in these 40 samples, where the estimate is 0.435 %, so a change
+that draws the samples anew can take it past the row.
+
+The comparison of ``tests/matching.py`` in the ``make test`` run on the tree of 052827d gave
+these figures. n U_T was 35.77 mV for the reset copies' device, 40.07 mV for the output mirror's
+and 34.66 mV for the pair's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Monte Carlo
+     - Estimate
+     - Ratio
+   * - reset_out1_sigma to reset_out6_sigma
+     - 0.701 to 0.826 %
+     - 0.875 %
+     - 0.800 to 0.943
+   * - reset_dev1_sigma to reset_dev6_sigma
+     - 0.530 to 0.598 %
+     - 0.565 %
+     - 0.938 to 1.058
+   * - output_mirror_sigma
+     - 0.348 %
+     - 0.435 %
+     - 0.799
+   * - cap_ratio2_sigma, cap_ratio4_sigma
+     - 0.614 %, 0.543 %
+     - 0.612 %, 0.559 %
+     - 1.002, 0.971
+   * - input_pair_sigma
+     - 3.288 mV
+     - 3.501 mV
+     - 0.939
+
+The extracted capacitances of cap_array at tt were 6.797, 13.566 and 27.082 fF against 6.32,
+12.64 and 25.28 fF by hand, 7.1 to 7.6 % above from the extracted wiring, and the ratios 1.9958
+and 3.9841 against 2 and 4.
+
+The release bench gave a spread of 0.0051 mV at tt, 0.0008 mV at ss_cold and 0.016 mV at ff_hot
+on gate steps of 2.2, 0.76 and 2.7 mV. The copies' wiring loads each drain with about 490 fF,
+which makes the steps larger than the fg bench's 0.25 mV with the drain on its reset current
+alone. Before the reference was diode-connected inside the cell, its track was a still neighbour
+to two of the outputs, and the spread was 0.125, 0.022 and 0.525 mV.

@@ -289,7 +289,9 @@ and those rows name the pending rows.
 
 6. **Node capacitance (N12).** The 80 fF rule of a drive node counts each
    input's line wiring beside its 20 fF of MIM. With a VDD shield on each side
-   of every input line it is 16.2 fF per input in fgmos2 and 21.2 to 21.4 fF in
-   fgmos3, and two neighbouring inputs couple by 0.3 fF (extracted netlists of
-   the sign-off run on ab5aae8). A drive node therefore feeds two fgmos2 inputs
-   within 80 fF, but two fgmos3 inputs come to 83 fF (review J3).
+   of every input line and the gate on the bottom plates it is 13.9 to 14.1 fF
+   per input in fgmos2 and 19.0 to 19.3 fF in fgmos3 (extracted netlists of the
+   sign-off run on 052827d). A drive node therefore feeds two inputs of either
+   cell within 80 fF, at most 78.6 fF for two fgmos3 inputs. With the gate on
+   the top plates the fgmos3 inputs came to 21.2 to 21.4 fF and two of them to
+   83 fF (review J3).

@@ -40,10 +40,10 @@ output of `git describe --always --dirty`, which ends in `-dirty` when the tree 
 changes, and the sha256 of the run's `report.json`. A run started with `signoff run` directly
 leaves no record.
 
-`make figures` writes `doc/fgmos_figures.rst`, the FG bench's rows by corner, with
-`doc/figures.py build/signoff/rmsdc`, and `doc/primitives_figures.rst`, the mirror bench's rows
-by corner and point, with `doc/figures.py --bench mirror build/signoff/rmsdc`. The table names the commit from the record and the signoff
-version from the report. The script stops with a message when the report is missing or
+`make figures` writes three tables with `doc/figures.py`: `doc/fgmos_figures.rst`, the FG bench's
+rows by corner, `doc/primitives_figures.rst`, the mirror bench's rows by corner and point
+(`--bench mirror`), and `doc/release_figures.rst`, the release bench's row (`--bench release`).
+Each table names the commit from the record and the signoff version from the report. The script stops with a message when the report is missing or
 unreadable, when a line of `spec/values.csv` does not parse, or when the report's hash differs
 from the record's, which means that a later run left no record. Each cell of the table holds one
 of these entries:
