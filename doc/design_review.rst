@@ -26,6 +26,11 @@ the FG cells were rebuilt inside their rings (issue 9), and rows J1 to J9 are a
 review of that change by a reviewer who had not worked on it, made on commit
 96e089b by reading, by measuring the layouts and the extracted netlists, and by
 probe layouts that are not kept.
+Rows L1 to L7 were found while the matched primitives were built (issue 10), and
+rows P1 to P7 are a review of that change by a reviewer who had not worked on it,
+made on commits 92b00c3 and f074fac by reading, by extracted netlists, by side
+runs of the mirror and fg benches and by probe layouts and decks that are not
+kept.
 "Signal-path and
 reset study" gives the figures of the study's runs. Where the
 covering test comes with a later part of the work, the row
@@ -782,6 +787,8 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
        20 fF to it and lowers every weight, so the choice comes with the
        CapArray primitive, from which FgMos is to take its input array
        (issue 10). The weight spread rows hold it at 0.2 % meanwhile.
+       With the gate on the bottom plates the end units couple 53 aF less
+       (0.889 against 0.942 fF), and P4 records the attempt of issue 10.
      - The rows ``fg2_weight_spread`` and ``fg3_weight_spread``.
    * - J3
      - The input lines loaded their drive nodes unequally, 10.9 to 20.4 fF
@@ -838,3 +845,135 @@ sign-off. The script tests fg_weight_hand, fg_measure and fg_drift run in
      - LOW
      - Fixed. Both use ``${PYTHON_EXE:-python3}``.
      - ``tests/run.sh``.
+   * - L1
+     - The landed FG cells had the floating gate on the cap_cmim PLUS
+       terminal, behind the model's 55 mOhm series resistor, where a gate
+       loses charge numerically in a transient (architecture, Simulating the
+       floating gate).
+     - HIGH
+     - Fixed in the layout. ``CapArray`` joins the active units' bottom
+       plates (MINUS) as its common node, and FgMos takes its input array
+       from it. The lint's refusal of a gate on PLUS and the study's decks
+       come with issue 16.
+     - The fg bench's rows in the sign-off run on 052827d, all met, with the
+       weight errors at 8.2 to 9.0 % against 9.5 to 9.9 % before.
+   * - L2
+     - With the gate's Metal5 strip ending at the MIM's enclosure beyond the
+       end units, IN1's units at the ends coupled 0.13 fF less to the gate
+       than IN2's, a weight spread of 0.52 to 0.64 % against the 0.5 % row.
+     - MEDIUM
+     - Fixed. The strip overhangs the end units by half a gap, as it spans
+       every inner gap. The spread is 0.20 to 0.25 %.
+     - The rows ``fg2_weight_spread`` and ``fg3_weight_spread``.
+   * - L3
+     - A mirror's rows of N+ diffusion lay up to 60 um from the p+ ring, past
+       LU.b's 20 um, and the p+ rail implant came within 0.37 um of a thick
+       oxide nMOS gate (pSD.j1, 0.4 um).
+     - MEDIUM
+     - Fixed. Every row sits on a contacted tap rail that carries the
+       sources, 0.43 um below the diffusion.
+     - ``make rules`` and the kit's DRC in the sign-off run.
+   * - L4
+     - Rails joined to the ring on Metal1 cut the ring's strap into one hole
+       per row, and the ring check, which wants every target in one hole,
+       failed both mirrors.
+     - LOW
+     - Fixed. The rails join on a Metal2 bar and reach the ring through a
+       via. The ring check's strap rule stays as it is.
+     - ``make rules``.
+   * - L5
+     - The kit's KLayout LVS drops a MOS whose four terminals share one net
+       from the layout, while the CDL kept the mirrors' dummies, so the kit's
+       LVS failed both mirrors.
+     - LOW
+     - Fixed. The CDL leaves out such a MOS, and the SPICE view keeps it.
+     - The unit test cdl_uses_elements_and_drops_shorted_capacitors and the
+       test kit_lvs.
+   * - L6
+     - The reset copies' ratio error with their outputs at half the supply is
+       0.506 % at ff_hot and 1 nA against the 0.5 % row, from the drain
+       voltage; on their diode's voltage they match within 0.0001 %.
+     - LOW
+     - None in the cell. The error is common to the six copies and drops out
+       of the loop's reset. A cascode or drains nearer the diode's voltage
+       comes with the converter.
+     - The row ``reset_mirror_error``, pending.
+   * - L7
+     - The Monte Carlo sigmas at the study's sizes miss the plan's budget: a
+       reset copy against the reference 0.70 to 0.83 % and against the mean
+       of the copies 0.53 to 0.60 % (0.5 %), the capacitor ratios 0.54 and
+       0.61 % (0.3 %) and the input pair's offset 3.3 mV (2 mV). The kit's
+       parameters give the same by estimate, within 0.80 to 1.06.
+     - MEDIUM
+     - None in this work, which builds at the study's sizes. The matching
+       part of the study's second round weighs area against a stored copy,
+       and the tracked-switch part chooses the buffer's offset.
+     - The sigma rows, pending, and ``tests/matching.py``.
+   * - P1
+     - The mirror rows cannot see placement. A layout with each branch dealt
+       into rows of its own passed every mirror row with the same figures,
+       since the simulator has no gradients and the kit's mismatch does not
+       depend on place, and the guide said the match rows showed the
+       layout.
+     - HIGH
+     - Fixed. A unit test reads each unit's branch back from the built
+       layouts, by the track its drain lands on, and holds every branch's
+       centroid and second moments to the array's. It fails on the clustered
+       layout. The guide says that the match rows compare the netlists only.
+     - The unit test drawn_branches_keep_their_centroid_and_moments.
+   * - P2
+     - The reset copies loaded their drains unequally, 224 to 340 fF, and the
+       gates of six fgmos2 released on them stepped 0.21 mV apart at tt.
+     - MEDIUM
+     - Fixed in two steps. Every track in every row with the branches
+       rotated over the places evened the loads to 500 to 505 fF but left the
+       reference's track beside two of the outputs, and the steps spread
+       0.125 mV at tt and 0.525 mV at ff_hot. With the reference
+       diode-connected inside the cell, every neighbour of an output moves
+       with it, and the spread is 0.005 mV at tt and 0.016 mV at ff_hot.
+     - The row ``copy_release_spread`` of ``benches/release.sp``.
+   * - P3
+     - The output mirror's 10 x 3 grid put every diode unit in the middle
+       column, so a gradient of the second order reaches the ratio in full,
+       and the unit test checked a 6 x 5 grid that the library did not build.
+     - MEDIUM
+     - Fixed. The pattern swaps pairs of places until every device's second
+       moments follow the array's, and the tests use the built grids.
+     - The unit tests second_moments_follow_the_array and
+       drawn_branches_keep_their_centroid_and_moments.
+   * - P4
+     - The capacitor arrays' end units couple 26 aF less each to the common
+       node, so the 1:2:4 ratios err by -0.21 and -0.40 % at tt, and the
+       common node's take-off beside the centre unit adds to it. The guide
+       said every unit saw the same strip.
+     - MEDIUM
+     - None yet. End units with both plates on the common node were tried
+       and reverted: IN1 then coupled 0.32 fF more than the inner inputs, the
+       spread rose to 1.4 to 1.7 % and fgmos2's weight error to 13.6 %. The
+       guides now give the end units' figures.
+     - The rows ``cap_array_error``, ``fg2_weight_spread`` and
+       ``fg3_weight_spread``, all met, and J2 above.
+   * - P5
+     - The reset copies' sigma rows count the reference's own spread, which
+       moves all six alike and drops out of the loop's reset.
+     - MEDIUM
+     - Fixed. Rows of each copy against the mean of the six stand beside
+       them, with their estimate.
+     - The rows ``reset_dev1_sigma`` to ``reset_dev6_sigma``, pending.
+   * - P6
+     - The input pair's offset is about 3.5 mV by the kit's parameters, not
+       the plan's 2 mV, and no bench measured the pair.
+     - MEDIUM
+     - The mirror bench measures the pair's offset, and its sigma row is
+       pending with its estimate.
+     - The row ``input_pair_sigma``.
+   * - P7
+     - Smaller claims: the plan's 0.3 % for capacitor ratios holds for one
+       20 fF unit, not for a ratio (0.40 % for 1:1); DA couples 0.499 fF to
+       GA where DB couples 0.463 fF to GB; the README called the cells signed
+       off beside their pending rows.
+     - LOW
+     - Fixed in the pending list, the guide and the README. The pair's gate
+       vias were tried over each device's own first unit and gave 0.587 fF
+       against 0.499 fF with cross coupling, so they stay over A's.
+     - None; the figures are in the guide.
