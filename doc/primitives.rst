@@ -319,8 +319,8 @@ and 34.66 mV for the pair's.
      - 0.939
 
 The extracted capacitances of cap_array at tt were 6.797, 13.566 and 27.082 fF against 6.32,
-12.64 and 25.28 fF by hand, 7.1 to 7.6 % above from the extracted wiring, and the ratios 1.9958
-and 3.9841 against 2 and 4.
+12.64 and 25.28 fF from the model's area and edge terms, 7.1 to 7.6 % above them from the
+extracted wiring, and the ratios 1.9958 and 3.9841 against 2 and 4.
 
 The release bench gave a spread of 0.0051 mV at tt, 0.0008 mV at ss_cold and 0.016 mV at ff_hot
 on gate steps of 2.2, 0.76 and 2.7 mV. The copies' wiring loads each drain with about 490 fF,

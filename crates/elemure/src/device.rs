@@ -255,6 +255,16 @@ impl Mos {
         })
     }
 
+    /// Width of the diffusion that `draw` gives the fingers, with a contact column at each end
+    /// and between every two fingers.
+    pub fn diffusion_width(&self, kit: &Kit) -> Nm {
+        let rules = &kit.rules;
+        let end = rules.activ_cont + rules.cont + rules.cont_gate;
+        let middle = 2 * rules.cont_gate + rules.cont;
+        let fingers = self.fingers as Nm;
+        2 * end + fingers * self.length.as_nm() + (fingers - 1) * middle
+    }
+
     /// Draw with the lower left of the diffusion at `origin`; gate contacts above, or below if `gate_below`.
     pub fn draw(
         &self,
@@ -269,7 +279,7 @@ impl Mos {
         let fingers = self.fingers as Nm;
         let end = rules.activ_cont + rules.cont + rules.cont_gate;
         let middle = 2 * rules.cont_gate + rules.cont;
-        let activ_width = 2 * end + fingers * length + (fingers - 1) * middle;
+        let activ_width = self.diffusion_width(kit);
         let activ = Rect::new(0, 0, activ_width, width).translate(origin.x, origin.y);
         cell.draw(layers.activ, activ);
 

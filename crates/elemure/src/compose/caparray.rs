@@ -1,6 +1,7 @@
 //! Capacitor arrays: cap_cmim units with integer ratios about one centroid
 
 use crate::cell::{Cell, Direction};
+use crate::compose::pattern::unit_counts;
 use crate::compose::Pattern;
 use crate::device::{via_stack, DeviceError, MimCap};
 use crate::geom::{snap_up, Length, Nm, Point, Rect};
@@ -58,27 +59,7 @@ impl CapArray {
                 range: format!("1 to {MAX_INPUTS}"),
             });
         }
-        if let Some(&ratio) = ratios
-            .iter()
-            .find(|&&ratio| ratio == 0 || ratio > MAX_RATIO)
-        {
-            return Err(DeviceError::OutOfRange {
-                parameter: "ratios",
-                value: ratio.to_string(),
-                range: format!("1 to {MAX_RATIO}"),
-            });
-        }
-        if units == 0 {
-            return Err(DeviceError::OutOfRange {
-                parameter: "units",
-                value: "0".into(),
-                range: "at least 1 per step of ratio".into(),
-            });
-        }
-        let counts: Vec<usize> = ratios
-            .iter()
-            .map(|&ratio| (ratio * units) as usize)
-            .collect();
+        let counts = unit_counts(ratios, MAX_RATIO, units)?;
         let total: usize = counts.iter().sum();
         if total > MAX_UNITS {
             return Err(DeviceError::OutOfRange {

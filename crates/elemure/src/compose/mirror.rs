@@ -1,6 +1,7 @@
 //! Current mirrors of unit devices in a two-dimensional common-centroid array
 
 use crate::cell::{Cell, Device, Direction, MosFlavour};
+use crate::compose::pattern::unit_counts;
 use crate::compose::{GuardRing, Pattern, RingKind};
 use crate::device::{via_stack, DeviceError, Mos, MosTerminals, Tap, TapKind};
 use crate::geom::{format_um, snap_up, Length, Nm, Point, Rect};
@@ -79,23 +80,7 @@ impl CommonCentroidMirror {
                 range: format!("2 to {MAX_BRANCHES}, the reference first"),
             });
         }
-        if let Some(&ratio) = ratios
-            .iter()
-            .find(|&&ratio| ratio == 0 || ratio > MAX_RATIO)
-        {
-            return Err(DeviceError::OutOfRange {
-                parameter: "ratios",
-                value: ratio.to_string(),
-                range: format!("1 to {MAX_RATIO}"),
-            });
-        }
-        if units == 0 {
-            return Err(DeviceError::OutOfRange {
-                parameter: "units",
-                value: "0".into(),
-                range: "at least 1 per step of ratio".into(),
-            });
-        }
+        unit_counts(ratios, MAX_RATIO, units)?;
         let unit = Mos::new(flavour, finger_width, length, 2)?;
         let mirror = CommonCentroidMirror {
             name: name.to_string(),
@@ -125,10 +110,7 @@ impl CommonCentroidMirror {
 
     /// Units of each branch.
     pub fn counts(&self) -> Vec<usize> {
-        self.ratios
-            .iter()
-            .map(|&ratio| (ratio * self.units) as usize)
-            .collect()
+        unit_counts(&self.ratios, MAX_RATIO, self.units).expect("checked when the mirror was made")
     }
 
     pub fn pattern(&self) -> Result<Pattern, DeviceError> {
@@ -216,11 +198,12 @@ impl CommonCentroidMirror {
     }
 
     /// Width of the diffusion of a device of this unit's size with some fingers.
-    fn activ_width(&self, kit: &Kit, fingers: Nm) -> Nm {
-        let rules = &kit.rules;
-        let end = rules.activ_cont + rules.cont + rules.cont_gate;
-        let middle = 2 * rules.cont_gate + rules.cont;
-        2 * end + fingers * self.unit.length.as_nm() + (fingers - 1) * middle
+    fn activ_width(&self, kit: &Kit, fingers: u32) -> Nm {
+        Mos {
+            fingers,
+            ..self.unit
+        }
+        .diffusion_width(kit)
     }
 
     /// Gap from the bottom of a row's diffusion down to its rail: the diffusion space, for an

@@ -4,7 +4,7 @@ pub mod caparray;
 mod fgmos;
 pub mod mirror;
 pub mod pair;
-mod pattern;
+pub mod pattern;
 mod ring;
 
 pub use caparray::CapArray;

@@ -75,11 +75,12 @@ impl MatchedPair {
     }
 
     /// Width of the diffusion of a device of this unit's size with some fingers.
-    fn activ_width(&self, kit: &Kit, fingers: Nm) -> Nm {
-        let rules = &kit.rules;
-        let end = rules.activ_cont + rules.cont + rules.cont_gate;
-        let middle = 2 * rules.cont_gate + rules.cont;
-        2 * end + fingers * self.unit.length.as_nm() + (fingers - 1) * middle
+    fn activ_width(&self, kit: &Kit, fingers: u32) -> Nm {
+        Mos {
+            fingers,
+            ..self.unit
+        }
+        .diffusion_width(kit)
     }
 
     /// Width of the end of a diffusion that two neighbours share: one contact column.

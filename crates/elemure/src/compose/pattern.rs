@@ -5,6 +5,29 @@ use crate::device::DeviceError;
 /// Most rounds of swaps when the second moments are balanced.
 const MAX_ROUNDS: usize = 20;
 
+/// Unit counts of devices with integer ratios, `units` units for each step of ratio, after
+/// checking each ratio against 1 and `most` and the step against 1.
+pub fn unit_counts(ratios: &[u32], most: u32, units: u32) -> Result<Vec<usize>, DeviceError> {
+    if let Some(&ratio) = ratios.iter().find(|&&ratio| ratio == 0 || ratio > most) {
+        return Err(DeviceError::OutOfRange {
+            parameter: "ratios",
+            value: ratio.to_string(),
+            range: format!("1 to {most}"),
+        });
+    }
+    if units == 0 {
+        return Err(DeviceError::OutOfRange {
+            parameter: "units",
+            value: "0".into(),
+            range: "at least 1 per step of ratio".into(),
+        });
+    }
+    Ok(ratios
+        .iter()
+        .map(|&ratio| (ratio * units) as usize)
+        .collect())
+}
+
 /// A grid of unit places, each holding a unit of one device or a dummy, row 0 at the bottom.
 ///
 /// Every unit of a device has a partner at the place mirrored through the grid's centre, so
