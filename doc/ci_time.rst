@@ -21,7 +21,12 @@ and tt, took 35.5 s, and ``signoff run`` 26 s. The study's own sweeps run under 
 outside CI. A clean clone of commit 93f5e8e, which adds the cell hierarchy, the guard rings, the
 own layout rules and the deleted-ring fault, took 206 s: build 14 s, ``make test`` 143 s with 111
 unit tests, ``make rules`` on three layouts and 27 script tests, of which the rule scripts' tests
-run the kit's DRC five times, and ``signoff run`` 49 s. The table below is of that run.
+run the kit's DRC five times, and ``signoff run`` 49 s.
+
+A clean clone of commit 688dc2e, which adds the matched primitives and their four cells, the mirror
+bench with 40-sample Monte Carlo rows, the release bench and the comparison of the sigmas with the
+kit's mismatch parameters, took 393 s on the same 8 cores: build 15 s, ``make test`` 233 s with
+126 unit tests and 30 script tests, and ``signoff run`` 145 s. The table below is of that run.
 
 .. list-table::
    :header-rows: 1
@@ -31,14 +36,14 @@ run the kit's DRC five times, and ``signoff run`` 49 s. The table below is of th
    * - Install (nothing was missing)
      - 0
    * - Build: cargo downloads and compiles the crates, then ``elemure build``
-     - 14
-   * - ``make test``: 111 unit tests, ``make rules`` on three layouts, and 27 script tests with 4
-       listed misses, among them the kit's KLayout LVS on three cells, the fg bench at tt and
-       ff_hot in fg_drift, 122 cases of the LU.b and wide-metal scripts with five kit DRC runs,
-       54 cases of the ring check and the study's short case
-     - 143
+     - 15
+   * - ``make test``: 126 unit tests, ``make rules`` on seven layouts, and 30 script tests with 4
+       listed misses, among them the kit's KLayout LVS on seven cells, the fg bench at tt and
+       ff_hot in fg_drift, the mirror bench's 40 Monte Carlo samples in ``tests/matching.py``,
+       the rule scripts' cases with five kit DRC runs, and the study's short case
+     - 233
    * - ``signoff run signoff/rmsdc.toml``
-     - 49
+     - 145
 
 The sign-off steps, from the ``seconds`` of each check in report.json of that run:
 
@@ -53,32 +58,39 @@ The sign-off steps, from the ``seconds`` of each check in report.json of that ru
      - Nothing in a clone without the shared lock beside it; otherwise the project's copies of
        the locked files against the shared lock
    * - drc
-     - 6.0
-     - The kit's KLayout deck on fgmos2, fgmos3 and hvdevices
+     - 8.9
+     - The kit's KLayout deck on the seven cells
    * - lvs
-     - 0.6
-     - Magic extraction and Netgen on the three cells
+     - 1.9
+     - Magic extraction and Netgen on the seven cells
    * - pex
-     - 0.6
-     - Capacitance extraction of the three cells
+     - 1.9
+     - Capacitance extraction of the seven cells
    * - lef
-     - 0.1
-     - The three LEF abstracts
+     - 0.7
+     - The seven LEF abstracts
    * - spec
-     - 32.6
-     - Three runs of the fg bench, one per corner, on the extracted netlists. The bench now runs
-       2.15 ms with a 10 us largest step and 12 cell instances, against 3.3 s for the earlier
-       104 ms bench with a 100 us step
+     - 114.6
+     - Three runs of the fg bench, nine nominal runs of the mirror bench (three corners and
+       three currents), its 40 Monte Carlo samples at tt and 1 nA, and three runs of the release
+       bench
    * - rebuilt
-     - 0.1
+     - 0.5
      - Committed views against the rebuilt ones
    * - goals
      - 0
      - Nothing to judge yet (no goal has a bound)
    * - faults
-     - 15.2
+     - 29.8
      - The fault guard_ring_deleted: a copy of the project, the patch, ``make views`` and
        ``make rules``
+
+These are wall times on 8 cores, where signoff and ``tests/matching.py`` spread their ngspice
+runs over the cores. The processor time of the same steps was measured with ``time`` on the tree
+of commit 052827d, which held the same benches: 664 s for ``make test`` and 905 s for
+``make signoff``. Spread evenly over 2 cores, that is about 13 minutes for the two, a figure
+scaled and not measured on 2 cores. Most of it is the mirror bench's 40 samples, which run twice,
+once in ``tests/matching.py`` and once in ``signoff run``, at about 5 s each.
 
 ``elemure build`` itself, which writes every view of the three cells, took 10 to 20 ms in three
 runs of the debug build, measured with ``/usr/bin/time``.
