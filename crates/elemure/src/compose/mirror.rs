@@ -256,8 +256,8 @@ impl CommonCentroidMirror {
 
     /// Draw the array inside its rings, with the gate and drain spines out at the top edge.
     ///
-    /// The ports are G, REF, OUT1 and on, all on Metal3 at the top, then the rail's net and, for
-    /// a pMOS, VSS of the outer ring.
+    /// The ports are G, REF unless the reference is a diode, and OUT1 and on, all on Metal3 at
+    /// the top, then the rail's net and, for a pMOS, VSS of the outer ring.
     pub fn build(&self, kit: &Kit) -> Result<Cell, DeviceError> {
         let (rules, layers) = (&kit.rules, &kit.layers);
         let metal = |metal: Metal| layers.metal(metal);
@@ -310,9 +310,8 @@ impl CommonCentroidMirror {
             let strip = Rect::new(row_left, y - RAIL, row_end, y);
             rails.push(tap.draw(&mut cell, kit, strip, strip.grow(-rules.activ_cont)));
         }
-        let rail_of = |point: Point| -> Rect {
-            let row = ((point.y + rail_gap) / placement.pitch_y) as usize;
-            rails[row]
+        let rail_of = |terminals: &MosTerminals| -> Rect {
+            rails[((terminals.activ.y0 + rail_gap) / placement.pitch_y) as usize]
         };
 
         // Take every source down to its rail, and every dummy's drain and gate with it
@@ -323,13 +322,13 @@ impl CommonCentroidMirror {
             );
         };
         for (_, terminals) in &units {
-            let rail = rail_of(Point::new(0, terminals.activ.y0));
+            let rail = rail_of(terminals);
             for column in [terminals.columns[0], terminals.columns[2]] {
                 down(&mut cell, column, rail);
             }
         }
         for terminals in &dummies {
-            let rail = rail_of(Point::new(0, terminals.activ.y0));
+            let rail = rail_of(terminals);
             for column in &terminals.columns {
                 down(&mut cell, *column, rail);
             }
@@ -341,7 +340,7 @@ impl CommonCentroidMirror {
             terminals.tie_gate(&mut cell, kit, outer, false);
         }
         for terminals in &spares {
-            let rail = rail_of(Point::new(0, terminals.activ.y0));
+            let rail = rail_of(terminals);
             for column in &terminals.columns {
                 down(&mut cell, *column, rail);
             }
