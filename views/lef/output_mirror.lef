@@ -340,13 +340,13 @@ MACRO output_mirror ;
             RECT 8.350 70.360 9.090 71.100 ; 
             RECT 8.350 77.080 9.090 77.820 ; 
             RECT 8.350 1.350 9.090 2.090 ; 
-            RECT 88.990 84.670 89.730 85.410 ; 
-            RECT 88.990 1.350 89.730 2.090 ; 
-            RECT 90.190 84.670 90.930 85.410 ; 
-            RECT 90.190 1.350 90.930 2.090 ; 
-            RECT 91.390 84.670 92.130 85.410 ; 
-            RECT 91.390 1.350 92.130 2.090 ; 
             RECT 8.350 84.670 9.090 85.410 ; 
+            RECT 88.990 1.350 89.730 2.090 ; 
+            RECT 88.990 84.670 89.730 85.410 ; 
+            RECT 90.190 1.350 90.930 2.090 ; 
+            RECT 90.190 84.670 90.930 85.410 ; 
+            RECT 91.390 1.350 92.130 2.090 ; 
+            RECT 91.390 84.670 92.130 85.410 ; 
             RECT 1.390 1.390 92.720 2.050 ; 
             RECT 1.390 84.710 92.720 85.370 ; 
             RECT 1.390 1.690 2.050 85.070 ; 
@@ -445,15 +445,14 @@ MACRO output_mirror ;
             RECT 8.530 70.540 8.910 70.920 ; 
             RECT 8.530 77.260 8.910 77.640 ; 
             RECT 8.530 1.530 8.910 1.910 ; 
-            RECT 8.570 1.720 8.870 77.450 ; 
-            RECT 88.960 84.640 89.760 85.440 ; 
-            RECT 88.960 1.320 89.760 2.120 ; 
-            RECT 90.160 84.640 90.960 85.440 ; 
-            RECT 90.160 1.320 90.960 2.120 ; 
-            RECT 91.360 84.640 92.160 85.440 ; 
-            RECT 91.360 1.320 92.160 2.120 ; 
             RECT 8.530 84.850 8.910 85.230 ; 
-            RECT 8.570 77.450 8.870 86.360 ; 
+            RECT 8.570 1.720 8.870 86.360 ; 
+            RECT 88.960 1.320 89.760 2.120 ; 
+            RECT 88.960 84.640 89.760 85.440 ; 
+            RECT 90.160 1.320 90.960 2.120 ; 
+            RECT 90.160 84.640 90.960 85.440 ; 
+            RECT 91.360 1.320 92.160 2.120 ; 
+            RECT 91.360 84.640 92.160 85.440 ; 
         LAYER Metal3 ;
             RECT 14.800 16.120 15.180 16.500 ; 
             RECT 14.800 22.840 15.180 23.220 ; 
@@ -485,14 +484,14 @@ MACRO output_mirror ;
             RECT 90.970 66.750 91.350 67.130 ; 
             RECT 89.770 73.470 90.150 73.850 ; 
             RECT 90.970 74.070 91.350 74.450 ; 
-            RECT 88.960 84.640 89.760 85.440 ; 
             RECT 88.960 1.320 89.760 2.120 ; 
+            RECT 88.960 84.640 89.760 85.440 ; 
             RECT 89.000 1.510 89.720 85.250 ; 
-            RECT 90.160 84.640 90.960 85.440 ; 
             RECT 90.160 1.320 90.960 2.120 ; 
+            RECT 90.160 84.640 90.960 85.440 ; 
             RECT 90.200 1.510 90.920 85.250 ; 
-            RECT 91.360 84.640 92.160 85.440 ; 
             RECT 91.360 1.320 92.160 2.120 ; 
+            RECT 91.360 84.640 92.160 85.440 ; 
             RECT 91.400 1.510 92.120 85.250 ; 
             RECT 14.840 16.310 15.140 86.360 ; 
             RECT 89.810 13.630 90.110 86.360 ; 

@@ -585,34 +585,34 @@ MACRO reset_mirror ;
             RECT 6.810 85.150 7.550 85.890 ; 
             RECT 6.990 0.000 7.370 0.040 ; 
             RECT 6.990 0.340 7.370 0.380 ; 
-            RECT 151.440 92.770 151.820 92.810 ; 
-            RECT 151.440 93.110 151.820 93.150 ; 
             RECT 151.440 0.000 151.820 0.040 ; 
             RECT 151.440 0.340 151.820 0.380 ; 
-            RECT 152.640 92.770 153.020 92.810 ; 
-            RECT 152.640 93.110 153.020 93.150 ; 
+            RECT 151.440 92.770 151.820 92.810 ; 
+            RECT 151.440 93.110 151.820 93.150 ; 
             RECT 152.640 0.000 153.020 0.040 ; 
             RECT 152.640 0.340 153.020 0.380 ; 
-            RECT 153.840 92.770 154.220 92.810 ; 
-            RECT 153.840 93.110 154.220 93.150 ; 
+            RECT 152.640 92.770 153.020 92.810 ; 
+            RECT 152.640 93.110 153.020 93.150 ; 
             RECT 153.840 0.000 154.220 0.040 ; 
             RECT 153.840 0.340 154.220 0.380 ; 
-            RECT 155.040 92.770 155.420 92.810 ; 
-            RECT 155.040 93.110 155.420 93.150 ; 
+            RECT 153.840 92.770 154.220 92.810 ; 
+            RECT 153.840 93.110 154.220 93.150 ; 
             RECT 155.040 0.000 155.420 0.040 ; 
             RECT 155.040 0.340 155.420 0.380 ; 
-            RECT 156.240 92.770 156.620 92.810 ; 
-            RECT 156.240 93.110 156.620 93.150 ; 
+            RECT 155.040 92.770 155.420 92.810 ; 
+            RECT 155.040 93.110 155.420 93.150 ; 
             RECT 156.240 0.000 156.620 0.040 ; 
             RECT 156.240 0.340 156.620 0.380 ; 
-            RECT 157.440 92.770 157.820 92.810 ; 
-            RECT 157.440 93.110 157.820 93.150 ; 
+            RECT 156.240 92.770 156.620 92.810 ; 
+            RECT 156.240 93.110 156.620 93.150 ; 
             RECT 157.440 0.000 157.820 0.040 ; 
             RECT 157.440 0.340 157.820 0.380 ; 
-            RECT 158.640 92.770 159.020 92.810 ; 
-            RECT 158.640 93.110 159.020 93.150 ; 
+            RECT 157.440 92.770 157.820 92.810 ; 
+            RECT 157.440 93.110 157.820 93.150 ; 
             RECT 158.640 0.000 159.020 0.040 ; 
             RECT 158.640 0.340 159.020 0.380 ; 
+            RECT 158.640 92.770 159.020 92.810 ; 
+            RECT 158.640 93.110 159.020 93.150 ; 
         LAYER Metal2 ;
             RECT 0.000 0.000 159.640 93.150 ; 
         LAYER Metal3 ;
@@ -700,26 +700,26 @@ MACRO reset_mirror ;
             RECT 155.640 82.240 156.020 82.620 ; 
             RECT 156.840 82.840 157.220 83.220 ; 
             RECT 158.040 83.440 158.420 83.820 ; 
-            RECT 151.230 92.560 152.030 93.150 ; 
             RECT 151.230 0.000 152.030 0.590 ; 
+            RECT 151.230 92.560 152.030 93.150 ; 
             RECT 151.270 0.000 151.990 93.150 ; 
-            RECT 152.430 92.560 153.230 93.150 ; 
             RECT 152.430 0.000 153.230 0.590 ; 
+            RECT 152.430 92.560 153.230 93.150 ; 
             RECT 152.470 0.000 153.190 93.150 ; 
-            RECT 153.630 92.560 154.430 93.150 ; 
             RECT 153.630 0.000 154.430 0.590 ; 
+            RECT 153.630 92.560 154.430 93.150 ; 
             RECT 153.670 0.000 154.390 93.150 ; 
-            RECT 154.830 92.560 155.630 93.150 ; 
             RECT 154.830 0.000 155.630 0.590 ; 
+            RECT 154.830 92.560 155.630 93.150 ; 
             RECT 154.870 0.000 155.590 93.150 ; 
-            RECT 156.030 92.560 156.830 93.150 ; 
             RECT 156.030 0.000 156.830 0.590 ; 
+            RECT 156.030 92.560 156.830 93.150 ; 
             RECT 156.070 0.000 156.790 93.150 ; 
-            RECT 157.230 92.560 158.030 93.150 ; 
             RECT 157.230 0.000 158.030 0.590 ; 
+            RECT 157.230 92.560 158.030 93.150 ; 
             RECT 157.270 0.000 157.990 93.150 ; 
-            RECT 158.430 92.560 159.230 93.150 ; 
             RECT 158.430 0.000 159.230 0.590 ; 
+            RECT 158.430 92.560 159.230 93.150 ; 
             RECT 158.470 0.000 159.190 93.150 ; 
             RECT 13.300 13.790 13.600 92.740 ; 
             RECT 152.080 9.910 152.380 92.740 ; 

@@ -462,65 +462,48 @@ impl CommonCentroidMirror {
         let outline = outer.outline().expect("substrate ring");
         let rail_ring = inner.as_ref().unwrap_or(&outer);
 
+        // Draw a vertical line on a metal from Metal1 stops, a via stack at each
+        let sides = rail_ring.pins(rail);
+        let (ring_top, ring_bottom) = (sides[0].1.centre().y, sides[1].1.centre().y);
+        let top = outline.y1;
+        let post = |cell: &mut Cell, x: Nm, stops: &[Nm], to: Metal, end: Nm| -> Rect {
+            for &y in stops {
+                via_stack(cell, kit, Point::new(x, y), Metal::Metal1, to);
+            }
+            let low = *stops.iter().min().expect("a stop");
+            let line = Rect::new(x - LINE / 2, low, x + LINE / 2, end);
+            cell.draw(metal(to), line);
+            line
+        };
+
         // Join the rails on a Metal2 bar over the left end fingers, down to the ring's bottom
-        // side. Joined on Metal1 instead, the rails would cut the ring's strap into one hole per
-        // row, and the ring check wants every target inside one hole of the strap.
+        // side, and for a pMOS up its top side and past the p+ ring, which walls in the n+ ring's
+        // Metal1, to the edge. Joined on Metal1 instead, the rails would cut the ring's strap
+        // into one hole per row, and the ring check wants every target inside one hole.
         let bar_x = row_left + end_width / 2;
-        let bottom = rail_ring.pins(rail)[1].1;
-        for strip in &rails {
-            via_stack(
-                &mut cell,
-                kit,
-                Point::new(bar_x, strip.centre().y),
-                Metal::Metal1,
-                Metal::Metal2,
-            );
-        }
-        via_stack(
-            &mut cell,
-            kit,
-            Point::new(bar_x, bottom.centre().y),
-            Metal::Metal1,
-            Metal::Metal2,
-        );
-        let top_rail = rails[rails.len() - 1];
-        cell.draw(
-            metal(Metal::Metal2),
-            Rect::new(
-                bar_x - LINE / 2,
-                bottom.centre().y,
-                bar_x + LINE / 2,
-                top_rail.centre().y,
-            ),
-        );
+        let mut stops: Vec<Nm> = rails.iter().map(|strip| strip.centre().y).collect();
+        stops.push(ring_bottom);
+        let bar_end = match inner {
+            Some(_) => {
+                stops.push(ring_top);
+                top
+            }
+            None => rails[rails.len() - 1].centre().y,
+        };
+        let bar = post(&mut cell, bar_x, &stops, Metal::Metal2, bar_end);
 
         // Run a shield on the rail beside every spine, from the ring's bottom side to its top
-        let sides = rail_ring.pins(rail);
-        let (ring_top, ring_bottom) = (sides[0].1, sides[1].1);
         for index in 0..=tracks {
-            let x = shield_x(index);
-            for side in [ring_top, ring_bottom] {
-                via_stack(
-                    &mut cell,
-                    kit,
-                    Point::new(x, side.centre().y),
-                    Metal::Metal1,
-                    Metal::Metal3,
-                );
-            }
-            cell.draw(
-                metal(Metal::Metal3),
-                Rect::new(
-                    x - LINE / 2,
-                    ring_bottom.centre().y,
-                    x + LINE / 2,
-                    ring_top.centre().y,
-                ),
+            post(
+                &mut cell,
+                shield_x(index),
+                &[ring_bottom, ring_top],
+                Metal::Metal3,
+                ring_top,
             );
         }
 
         // Run the spines up through the top dummies and the rings to the top edge
-        let top = outline.y1;
         let mut spines = vec![(
             "G".to_string(),
             Rect::new(gate_x - LINE / 2, gate_rows[0], gate_x + LINE / 2, top),
@@ -542,34 +525,16 @@ impl CommonCentroidMirror {
                 Rect::new(spine.x0, top - PIN, spine.x1, top),
             );
         }
-        match inner {
-            None => {
-                for (_, side) in outer.pins("VSS") {
-                    cell.add_port("VSS", Direction::Ground, Metal::Metal1, side);
-                }
-            }
-            Some(inner) => {
-                // Take VDD up the rail bar past the p+ ring, which walls in the n+ ring's Metal1
-                let top_side = inner.pins("VDD")[0].1;
-                via_stack(
-                    &mut cell,
-                    kit,
-                    Point::new(bar_x, top_side.centre().y),
-                    Metal::Metal1,
-                    Metal::Metal2,
-                );
-                let line = Rect::new(bar_x - LINE / 2, top_rail.centre().y, bar_x + LINE / 2, top);
-                cell.draw(metal(Metal::Metal2), line);
-                cell.add_port(
-                    "VDD",
-                    Direction::Power,
-                    Metal::Metal2,
-                    Rect::new(line.x0, top - PIN, line.x1, top),
-                );
-                for (_, side) in outer.pins("VSS") {
-                    cell.add_port("VSS", Direction::Ground, Metal::Metal1, side);
-                }
-            }
+        if inner.is_some() {
+            cell.add_port(
+                "VDD",
+                Direction::Power,
+                Metal::Metal2,
+                Rect::new(bar.x0, top - PIN, bar.x1, top),
+            );
+        }
+        for (_, side) in outer.pins("VSS") {
+            cell.add_port("VSS", Direction::Ground, Metal::Metal1, side);
         }
         cell.normalise();
         Ok(cell)
