@@ -8,10 +8,11 @@ FG-MOS cells: coupling weights, release step, leakage drift and recovery from a 
 * ss_cold, and released over 100 us, each drain on its reset current alone from a mirror of their
 * own, as the converter releases its gates. RSTB starts at -1.0 V for 5 us only to give ngspice an
 * operating point.
-* The refresh instances have a 100 fF drive node. After the first reset their inputs step by
-* +-90 mV, which moves each gate about 50 mV off its reset charge, as drift between refreshes
-* would. A second 10 us pulse from 30 us must bring the gate back to where an undisturbed
-* instance sits, with RSTB at -1.0 V and, in a second set, at 0 V.
+* The refresh instances have a 100 fF drive node on an hv nMOS sink. After the first release their
+* inputs step by +-90 mV, which moves each gate about 50 mV, as drift between refreshes would.
+* Every instance also carries the first release's injection into the second pulse. That pulse,
+* 10 us from 30 us, must bring the gate back to where the instance whose inputs stay put sits,
+* with RSTB at -1.0 V and, in a second set, at 0 V.
 * The leak instances sit on a supply of their own whose reference is the gate. Their gate is held
 * at the reset voltage by a source to node 0, so the source's current at the operating point is the
 * gate's leakage, and a 10 mV ramp on it gives the gate's capacitance. Measured against node 0,

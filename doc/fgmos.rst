@@ -104,12 +104,16 @@ these figures.
    * - Figure
      - How it is measured
    * - Weight of input i
-     - The gate's step over the input's 20 mV step, 20 us after it, with D held on 1 uF
+     - The gate's step over the input's 20 mV step, 20 us after it, with D held on 1 uF, on the
+       reference instances. Their gate sits above its reset voltage by the first release's
+       injection (row fg_injection), and their inputs step in turn and stay up
    * - Weight error
      - Against the designed weight C_in / (sum of C_in + 1.57 fF/um2 x gate area), 0.3072 in
        fgmos2 and 0.2350 in fgmos3
    * - Weight spread
-     - Greatest minus least weight of a cell, over their mean
+     - Greatest minus least weight of a cell, over their mean. At the reset voltage, where a
+       converter's released gates sit, with each input stepped from the same base, the spread
+       is larger than the table's
    * - Release step
      - The gate's change while RSTB rises from 0 V to VDD over 100 us, after 2 ms at 0 V, with
        the drain on its reset current alone
@@ -117,8 +121,12 @@ these figures.
      - Gate against the held drain after RSTB rises from -1.0 V in 1 us, the first plan's
        release, kept for comparison
    * - Refresh error
-     - Gate error at the end of a second 10 us pulse, after the inputs moved the gate by about
-       100 to 170 mV, against a cell that was not disturbed, with RSTB at -1.0 V and at 0 V
+     - Gate error at the end of a second 10 us pulse, against an instance whose inputs did not
+       step, with RSTB at -1.0 V and at 0 V. The inputs move the gate by about 50 mV, and every
+       instance starts the second pulse with the injection of the first release. D sits on a
+       2/10 um hv nMOS sink with 100 fF. On the reset_mirror copies a 10 us pulse fails to
+       settle at either drive, and the pulse T_R follows rule 1 of "RMS-to-DC converter, Rules
+       for the parts not built yet"
    * - Leakage, capacitance and drift
      - The gate is held at its reset voltage by a source to node 0, on a supply referred to the
        gate. The source's current at the operating point is the leakage, a 10 mV ramp on it gives
@@ -139,13 +147,17 @@ Figures
 The weight error at tt is 8.2 to 9.0 %, which is the wiring capacitance that the design value
 does not count, 5.7 fF to VDD in fgmos2 and 6.8 fF in fgmos3, 1.6 to 2.0 fF to VSS and 0.89 to
 0.94 fF to each input. With the gate on the top plates it was 9.5 to 9.9 %, with 9 to 11 fF to
-VDD. The spread between inputs stays within 0.26 % at every corner. IN1's units at the row's
-ends couple 53 aF less to the gate than the inner units, and that sets the spread.
+VDD. IN1's units at the row's ends couple 53 aF less to the gate than the inner units, 0.25 % of
+an input's 20.9 fF, and at the reset voltage that sets the spread.
 
-The release step is 0.22 to 0.26 mV on both cells, within 0.02 mV of each other at every corner,
-since the gate's coupling to RSTB is 0.0283 fF in both. Before the cells were rebuilt inside their
-rings, fgmos3's gate ran under the RSTB poly with twice fgmos2's coupling and stepped 0.46 to
-0.49 mV. The first plan's release from -1.0 V in 1 us steps the gate by 109 to 139 mV.
+The release step is 0.23 to 0.26 mV on both cells at I_R = 2 nA on an hv nMOS copy, within
+0.02 mV of each other at every corner, since the gate's coupling to RSTB is 0.0283 fF in both.
+Before the cells were rebuilt inside their rings, fgmos3's gate ran under the RSTB poly with twice
+fgmos2's coupling and stepped 0.46 to 0.49 mV. The first plan's release from -1.0 V in 1 us
+steps the gate by 117 to 147 mV (row fg_injection).
+
+The two refresh rows hold for the bench's drain load and first release, which row "Refresh
+error" of "The FG bench" gives, and not for a gate on the reset_mirror copies.
 
 The leakage into either gate is 0.062 fA at tt, 0.0028 fA at ss_cold and 4.6 fA at ff_hot. On
 fgmos2's 72 to 78 fF gate that drifts 0.83, 0.036 and 63 mV/s. At ff_hot the drift reaches

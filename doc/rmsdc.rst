@@ -274,11 +274,12 @@ and those rows name the pending rows.
    renew the CI time count when you change the bench.
 
 5. **Release step (F1, N1, N2, C1).** A release from -1.0 V with a 1 us edge
-   steps a gate by 114 to 144 mV, a current factor of more than 20, and the
+   steps a gate by more than 100 mV, a current factor of more than 20, and the
    steps do not cancel between a drive diode and a device with a held drain.
    You therefore release RSTB from 0 V over about 100 us and hold every drain
-   on its own reset current alone until its switch is off. The fg bench then
-   measures 0.31 to 0.34 mV on fgmos2 and 0.46 to 0.49 mV on fgmos3. The step
+   on its own reset current alone until its switch is off. The fg bench's
+   figures for both releases are the rows fg_injection, fg2_release_step and
+   fg3_release_step of "Floating-gate cells, Figures". The step
    cancels only where it is equal, so every FG-MOS of a loop has the same
    switch, gate capacitance, edge, drain load at release and coupling to RSTB.
    In the study's whole loop, with the 100 us release from 0 V, the six FG
