@@ -156,8 +156,7 @@ Before the cells were rebuilt inside their rings, fgmos3's gate ran under the RS
 fgmos2's coupling and stepped 0.46 to 0.49 mV. The first plan's release from -1.0 V in 1 us
 steps the gate by 117 to 147 mV (row fg_injection).
 
-The two refresh rows hold for the bench's drain load and first release, which row "Refresh
-error" of "The FG bench" gives, and not for a gate on the reset_mirror copies.
+The two refresh rows hold under the conditions that row "Refresh error" of "The FG bench" gives.
 
 The leakage into either gate is 0.062 fA at tt, 0.0028 fA at ss_cold and 4.6 fA at ff_hot. On
 fgmos2's 72 to 78 fF gate that drifts 0.83, 0.036 and 63 mV/s. At ff_hot the drift reaches
